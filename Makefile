@@ -1,0 +1,59 @@
+# ---------------------------------------------------------------------------
+# Makefile  builds the ratcol netlists, logic and stimuli
+# ---------------------------------------------------------------------------
+CELLS   := bitcell wldrv precharge colmux wrdrv sa outlatch timer ctrl
+PYTHON  ?= python3
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM   = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all cells schematics netlists rtl stimuli test signoff demo clean
+
+all: cells rtl
+
+# ---------------------------------------------------------------------------
+# Leaf cells
+# ---------------------------------------------------------------------------
+cells: $(CELLS:%=build/%.spice)
+
+build/%.spice: cells/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	$(XSCHEM) -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || (echo "xschem wrote no subcircuit $*" >&2; rm -f $@; exit 1)
+
+schematics:
+	cd cells && for cell in $(CELLS); do $(PYTHON) $$cell.py || exit 1; done
+
+# ---------------------------------------------------------------------------
+# Regular levels and bench netlists typed out by scripts
+# ---------------------------------------------------------------------------
+netlists:
+	$(PYTHON) netlist/gen_levels.py
+	$(PYTHON) benches/gen_macro.py
+
+# ---------------------------------------------------------------------------
+# Calibration logic for d_cosim
+# ---------------------------------------------------------------------------
+rtl: build/rtl/ratcol_cal.vvp
+
+build/rtl/ratcol_cal.vvp: rtl/ratcol_cal.sv rtl/ratcol_cal_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s ratcol_cal_cosim $^
+
+# ---------------------------------------------------------------------------
+# Stimuli, tests, sign-off
+# ---------------------------------------------------------------------------
+stimuli:
+	$(PYTHON) -m ratcol.stimulus benches/stim
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+demo: all
+	signoff sim signoff/ratcol.toml checkerboard --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# ctrl.py  types out the control block from kit standard cells
+# ---------------------------------------------------------------------------
+import schgen
+
+BITS = 16
+
+
+def build(s):
+    s.ports_from("CLK CE WE A3 A2 A1 A0", "in")
+    s.ports_from(" ".join(f"D{bit}" for bit in reversed(range(BITS))), "in")
+    s.ports_from("CAL WLOFF WLR", "in")
+    s.ports_from("WLEN TRIG SAEN PCH_B WREN SEL SEL_B A3T A3C A2T A2C A1T A1C LCLK", "out")
+    s.ports_from(" ".join(f"DI{bit}" for bit in reversed(range(BITS))), "out")
+    s.ports_from(" ".join(f"DB{bit}" for bit in reversed(range(BITS))), "out")
+    s.ports_from("VDD VSS")
+
+    # clock branches
+    s.cell("clkbuf_4", "XCKA", "enable branch, ahead of the latch clock", A="CLK", X="CKA")
+    s.cell("clkbuf_8", "XCKL", "22 latch gates", A="CLK", X="CKL")
+
+    # input latches, transparent while CLK is low
+    for name in ("CE", "WE", "A3", "A2", "A1", "A0"):
+        s.cell("dlxtn_1", f"XL{name}", D=name, GATE_N="CKL", Q=f"{name}_L")
+    for bit in range(BITS):
+        s.cell("dlxtn_1", f"XLD{bit}", D=f"D{bit}", GATE_N="CKL", Q=f"DI{bit}")
+        s.cell("inv_1", f"XDB{bit}", A=f"DI{bit}", Y=f"DB{bit}")
+
+    # wordline enable, ended early by the timer
+    s.cell("inv_1", "XNCAL", A="CAL", Y="NCAL")
+    s.cell("inv_1", "XNWLOFF", A="WLOFF", Y="NWLOFF")
+    s.cell("nand4_2", "XWLEN1", A="CKA", B="CE_L", C="NCAL", D="NWLOFF", Y="WLENB")
+    s.cell("inv_4", "XWLEN2", "9 row NAND gates", A="WLENB", Y="WLEN")
+
+    # timer start and sense enable
+    s.cell("or2_1", "XTRIG1", A="CE_L", B="CAL", X="ACTIVE")
+    s.cell("and2_2", "XTRIG2", A="CKA", B="ACTIVE", X="TRIG")
+    s.cell("inv_1", "XNWE", A="WE_L", Y="NWE")
+    s.cell("and2_1", "XRD", A="CE_L", B="NWE", X="READ")
+    s.cell("or2_1", "XSENS", A="CAL", B="READ", X="SENSE")
+    s.cell("and2_1", "XSAEN", A="CKA", B="SENSE", X="SAEN")
+    s.cell("and2_4", "XWREN", "16 write-driver stacks", A="WLEN", B="WE_L", X="WREN")
+
+    # precharge, on in calibration, back only once the wordline is down
+    s.cell("clkinv_2", "XPCH1", "own branch, released ahead of the wordline", A="CLK", Y="CKB")
+    s.cell("inv_1", "XPCH2", A="WLR", Y="WLRB")
+    s.cell("a21o_2", "XPCH3", A1="CKB", A2="WLRB", B1="CAL", X="PCH_ON")
+    s.cell("clkinv_8", "XPCH4", "96 precharge gates and 12 fF of wire", A="PCH_ON", Y="PCH_B")
+
+    # column select, input 0 in calibration
+    s.cell("and2_1", "XSEL1", A="A0_L", B="NCAL", X="SELX")
+    s.cell("buf_4", "XSEL2", "64 mux gates", A="SELX", X="SEL")
+    s.cell("inv_4", "XSEL3", "64 mux gates", A="SELX", Y="SEL_B")
+
+    # row predecode
+    for bit in ("A3", "A2", "A1"):
+        s.cell("buf_2", f"XP{bit}T", A=f"{bit}_L", X=f"{bit}T")
+        s.cell("inv_2", f"XP{bit}C", A=f"{bit}_L", Y=f"{bit}C")
+
+    # logic clock, gated off once calibration is done
+    s.cell("dlclkp_1", "XLCLK", "logic draws only leakage after calibration", CLK="CKA", GATE="CAL", GCLK="LCLK")
+
+
+if __name__ == "__main__":
+    schgen.main(build)

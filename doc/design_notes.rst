@@ -1,0 +1,46 @@
+=====================
+ratcol design notes
+=====================
+
+1. Design failures
+==================
+
+Each failure met while the first cut was built is listed with its cause and its fix. The runs named are
+schematic simulations at the typical corner unless stated otherwise.
+
+1.1 Sense enable stuck high
+---------------------------
+
+The first timer drove SAE through the NAND with SAEN and two inverters, so SAE was the NAND's output and stayed
+high whenever SAEN was low. The sense amplifiers never reset between cycles. The driver now has three inverters
+after the NAND (fanout of about three each), so SAE is the AND of the delay tap and SAEN.
+
+1.2 Precharge released together with the wordline
+--------------------------------------------------
+
+PCH_B was first made by two NOR gates and a buffer from the enable clock branch. The two-high PMOS stack of the
+NOR charged the 120 fF precharge line so slowly that PCH_B crossed mid-rail at the same time as the selected
+wordline, and the precharge fought the cell for about 0.2 ns. PCH_B now has its own branch from CLK: an inverter,
+an a21o gate with the replica wordline and CAL, and a clkinv_8 driver. It crosses mid-rail about 0.13 ns before
+the wordline at the typical corner.
+
+1.3 Timer far slower than the bitline
+-------------------------------------
+
+Six inverters with 0.5 um channels fired SAE about 1.5 ns after the wordline. With about 17 fF on each data line
+and bitline, the read current discharges the low side to ground within 0.5 ns, so the amplifiers waited on a full
+swing. The chain now uses 0.25 um channels.
+
+1.4 Analyses run twice in batch mode
+------------------------------------
+
+ngspice in batch mode runs the netlist again after a control block that ran an analysis itself, and the second
+pass reports every parameter measure as failed. Every control block of the benches ends with quit.
+
+1.5 Symmetric cells at the operating point
+------------------------------------------
+
+Without mismatch a 6T cell starts at its metastable point, and a write from there gives no meaningful write time.
+The bitcell bench times only the two writes that flip a state set by an earlier write. The same metastable cells
+draw about 1 mA from VDD at the operating point of the whole macro, which the transients settle within the first
+cycle.

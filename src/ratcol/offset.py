@@ -1,0 +1,331 @@
+# ---------------------------------------------------------------------------
+# offset.py  trim search and offset of one sense amplifier
+# ---------------------------------------------------------------------------
+"""Offset of one mismatch sample before and after the trim search.
+
+One ngspice process holds the sample for the whole run. It is driven
+through a pipe, with alterparam and reset between transients, so every
+decision sees the same mismatch draw.
+
+Calibration: both data lines sit at the precharge level, CAL is high (the
+half-step finger is on), and ratcol.search sets the code with three
+decisions per trial bit. The transient is noiseless, so the votes agree.
+
+Reading: CAL is low. The offset at a code is the DL - DLB split at which
+Q flips, found by bisection to 0.05 mV. It is taken at the final code
+(trimmed_mv) and at mid-scale (untrimmed_mv). step_mv is the offset shift
+per code around the final code.
+
+Noise: ngspice has no periodic noise analysis, so noise_uv is an estimate.
+The amplifier is biased at its decision point (SAE held high, the split set
+to the trimmed offset, both outputs at the metastable point) and .noise
+gives the input-referred density from DL to OUTP - OUTN. It is integrated
+from 1 MHz up to 1/(4 tau), the noise bandwidth of one pole at the
+regeneration time constant tau. tau is taken from a transient as the time
+for OUTP - OUTN to grow from 20 mV to 200 mV, divided by ln 10. The source
+resistors are noiseless because they stand for the bench, not the block.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from ratcol import MeasureError
+from ratcol.search import BITS, VOTES, search
+
+MID_CODE = 1 << (BITS - 1)
+LAST_CODE = (1 << BITS) - 1
+RESOLUTION_MV = 0.05
+BRACKET_MV = 10.0
+WIDEST_MV = 160.0
+NOISE_START_HZ = 1e6
+MARK = "@@ratcol-offset-done@@"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+# Trim lines are driven as in the slice: T from a kit buffer, TB from a kit
+# inverter on T, sized with the finger group they drive.
+
+DRIVE = {4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
+
+BENCH = """\
+.param split = 0
+.param code  = {mid}
+.param cal   = 1
+.param hold  = 0
+.param bit0  = {{code - 2*floor(code/2)}}
+.param bit1  = {{floor(code/2)  - 2*floor(code/4)}}
+.param bit2  = {{floor(code/4)  - 2*floor(code/8)}}
+.param bit3  = {{floor(code/8)  - 2*floor(code/16)}}
+.param bit4  = {{floor(code/16) - 2*floor(code/32)}}
+.option sparse
+
+* supply
+VDD   vdd 0 {{vdd}}
+VSS   vss 0 0
+
+* data lines, low line drops from the precharge level
+VDL   dl_src  0 {{vdd - max(-split, 0)}}
+VDLB  dlb_src 0 {{vdd - max(split, 0)}}
+RDL   dl_src  dl  2k noisy=0
+RDLB  dlb_src dlb 2k noisy=0
+CDL   dl  0 20f
+CDLB  dlb 0 20f
+
+* sense enable, held high for the noise analysis
+VSAE  sae_src 0 dc {{vdd*hold}} pulse({{vdd*hold}} {{vdd}} 1n 100p 100p 3n 10n)
+RSAE  sae_src sae_in 100 noisy=0
+XSAE  sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_8
+CSAE  sae 0 10f
+
+* trim and calibration lines
+{trim}
+VCAL  cal_src 0 {{vdd*cal}}
+XBCAL cal_src vss vss vdd vdd cal sky130_fd_sc_hd__buf_1
+
+* amplifier, output latch and its load
+XSA   dl dlb sae outp outn t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 cal vdd vss sa
+XOUT  outp outn q vdd vss outlatch
+XFF   vss q vss vss vdd vdd qff sky130_fd_sc_hd__dfxtp_1
+CQ    q 0 10f
+"""
+
+
+def trim_lines():
+    lines = []
+    for bit in reversed(range(BITS)):
+        size = DRIVE[bit]
+        lines.append(f"VT{bit}   t{bit}_src 0 {{vdd*bit{bit}}}")
+        lines.append(f"XBT{bit}  t{bit}_src vss vss vdd vdd t{bit}  sky130_fd_sc_hd__buf_{size}")
+        lines.append(f"XBTB{bit} t{bit} vss vss vdd vdd tb{bit} sky130_fd_sc_hd__inv_{size}")
+    return "\n".join(lines)
+
+
+def deck(header, netlist):
+    return (f"* sa_offset  trim search and offset of one sense amplifier\n"
+            f".include {header}\n.include {netlist}\n"
+            + BENCH.format(mid=MID_CODE, trim=trim_lines()) + ".end\n")
+
+
+# ---------------------------------------------------------------------------
+# ngspice output
+# ---------------------------------------------------------------------------
+
+def check_errors(text):
+    for line in text.splitlines():
+        if re.search(r"\berror\b|\bfatal\b|aborted|failed", line, re.IGNORECASE):
+            raise MeasureError(f"ngspice reported: {line.strip()}")
+
+
+def value(text, name):
+    """The last 'name = number' line of an ngspice reply."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if not found:
+        raise MeasureError(f"no value of {name} in the ngspice reply")
+    if not re.fullmatch(NUMBER, found[-1]):
+        raise MeasureError(f"{name} = {found[-1]} is not a number")
+    number = float(found[-1])
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} = {found[-1]} is not finite")
+    return number
+
+
+def decision(text):
+    """Q at the end of a transient: 1, 0, or a failure when undecided."""
+    check_errors(text)
+    q = value(text, "qend")
+    supply = value(text, "vsup")
+    if supply <= 0:
+        raise MeasureError(f"supply read as {supply} V")
+    if q > 0.7 * supply:
+        return 1
+    if q < 0.3 * supply:
+        return 0
+    raise MeasureError(f"Q undecided at {q:.3f} V of {supply:.3f} V")
+
+
+# ---------------------------------------------------------------------------
+# Session
+# ---------------------------------------------------------------------------
+
+class Session:
+    """One ngspice process in pipe mode."""
+
+    def __init__(self, deck_path, folder):
+        self.log = open(Path(folder) / "offset.log", "w")
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "-eL", "ngspice", "-p", str(deck_path)], cwd=folder,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+            text=True, bufsize=1)
+        check_errors(self.run(["set num_threads=1"]))
+
+    def run(self, commands):
+        self.process.stdin.write("\n".join(commands) + f"\necho {MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == MARK:
+                return "".join(lines)
+            lines.append(line)
+        raise MeasureError("ngspice ended before answering: output truncated")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+
+class Bench:
+    """Decisions and figures of one amplifier through a session."""
+
+    def __init__(self, session):
+        self.session = session
+        self.runs = 0
+
+    def decide(self, code, split_mv, cal):
+        self.runs += 1
+        text = self.session.run([
+            f"alterparam code = {code}",
+            f"alterparam split = {split_mv * 1e-3:.6e}",
+            f"alterparam cal = {cal}",
+            "alterparam hold = 0",
+            "reset",
+            "tran 2p 3n",
+            "let qend = v(q)[length(v(q)) - 1]",
+            "let vsup = v(vdd)[length(v(vdd)) - 1]",
+            "print qend vsup",
+            "destroy all",
+        ])
+        return decision(text)
+
+    def calibrate(self):
+        return search(lambda code: self.decide(code, 0.0, 1), BITS, VOTES).code
+
+    def offset_mv(self, code, centre_mv=0.0):
+        """Split at which Q flips at this code with CAL low."""
+        half = BRACKET_MV
+        while True:
+            low, high = centre_mv - half, centre_mv + half
+            if self.decide(code, low, 0) == 0 and self.decide(code, high, 0) == 1:
+                break
+            if half >= WIDEST_MV:
+                raise MeasureError(f"no flip of Q within {centre_mv:+.1f} +- {half:.0f} mV at code {code}")
+            half *= 2
+        while high - low > RESOLUTION_MV:
+            middle = 0.5 * (low + high)
+            if self.decide(code, middle, 0):
+                high = middle
+            else:
+                low = middle
+        return 0.5 * (low + high)
+
+    def regeneration_s(self, code, split_mv):
+        text = self.session.run([
+            f"alterparam code = {code}",
+            f"alterparam split = {split_mv * 1e-3:.6e}",
+            "alterparam cal = 0",
+            "alterparam hold = 0",
+            "reset",
+            "tran 2p 3n",
+            "let spread = v(outp) - v(outn)",
+            "meas tran grow_start when spread=0.02 rise=1",
+            "meas tran grow_end when spread=0.2 rise=1",
+            "print grow_start grow_end",
+            "destroy all",
+        ])
+        check_errors(text)
+        tau = (value(text, "grow_end") - value(text, "grow_start")) / math.log(10)
+        if tau <= 0:
+            raise MeasureError(f"regeneration time constant {tau:.3e} s is not positive")
+        return tau
+
+    def noise_uv(self, code, split_mv, tau):
+        stop = 1 / (4 * tau)
+        text = self.session.run([
+            f"alterparam code = {code}",
+            f"alterparam split = {split_mv * 1e-3:.6e}",
+            "alterparam cal = 0",
+            "alterparam hold = 1",
+            "reset",
+            "op",
+            "let balance = v(outp) - v(outn)",
+            "print balance",
+            f"noise v(outp,outn) VDL dec 20 {NOISE_START_HZ:.3e} {stop:.3e}",
+            "setplot noise2",
+            "print inoise_total",
+            "destroy all",
+        ])
+        check_errors(text)
+        balance = value(text, "balance")
+        if abs(balance) > 0.05:
+            raise MeasureError(f"outputs {balance:.3f} V apart, not at the metastable point")
+        return value(text, "inoise_total") * 1e6
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+def environment(name):
+    text = os.environ.get(name)
+    if not text:
+        raise MeasureError(f"{name} is not set")
+    return text
+
+
+def measure(bench):
+    code = bench.calibrate()
+    trimmed = bench.offset_mv(code)
+    untrimmed = bench.offset_mv(MID_CODE, trimmed)
+    below = bench.offset_mv(max(code - 1, 0), trimmed)
+    above = bench.offset_mv(min(code + 1, LAST_CODE), trimmed)
+    step = (below - above) / (min(code + 1, LAST_CODE) - max(code - 1, 0))
+    tau = bench.regeneration_s(code, trimmed + 1.0)
+    noise = bench.noise_uv(code, trimmed, tau)
+    return {
+        "trimmed_mv": abs(trimmed),
+        "untrimmed_mv": abs(untrimmed),
+        "code": code,
+        "step_mv": step,
+        "noise_uv": noise,
+    }
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing")
+
+    deck_path = folder / "offset.sp"
+    deck_path.write_text(deck(header, netlist))
+    session = Session(deck_path, folder)
+    try:
+        bench = Bench(session)
+        figures = measure(bench)
+    finally:
+        session.close()
+
+    for name, number in figures.items():
+        print(f"{name} = {number:d}" if isinstance(number, int) else f"{name} = {number:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"sa_offset failed: {error}", file=sys.stderr)
+        sys.exit(1)

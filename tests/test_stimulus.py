@@ -1,0 +1,217 @@
+# ---------------------------------------------------------------------------
+# test_stimulus.py  plans and sources of the macro benches
+# ---------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ratcol import MeasureError
+from ratcol.rawfile import Waves
+from ratcol.stimulus import (BENCHES, INPUT_NETS, RAMP_NS, build_plan, deck, levels, plan_text,
+                             read_plan, write)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def operations(plan, op):
+    return [cycle for cycle in plan["cycles"] if cycle["op"] == op]
+
+
+def cell(address, data, pair):
+    """Stored value of bitline pair `pair` in the row of `address`, if the word lives there."""
+    bit, select = divmod(pair, 2)
+    return (data >> bit) & 1 if select == address & 1 else None
+
+
+def sources(text):
+    """Net name to list of (time ns, level) breakpoints, parsed from a generated deck."""
+    result = {}
+    for match in re.finditer(r"^V(\w+)_src \1_src 0 PWL\(\n((?:\+ .*\n)+)", text, re.M):
+        body = match.group(2).replace("+", " ").replace(")", " ").split()
+        points = []
+        for time, value in zip(body[0::2], body[1::2]):
+            points.append((float(time.rstrip("n")), {"0": 0, "{vdd}": 1}[value]))
+        result[match.group(1)] = points
+    return result
+
+
+def edges(points):
+    """(50 % time, new level, 0-100 % ramp) of each change between breakpoints."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 != v1:
+            found.append(((t0 + t1) / 2, v1, t1 - t0))
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Sequences
+# ---------------------------------------------------------------------------
+def test_checkerboard_is_physical():
+    plan = build_plan("checkerboard")
+    writes = operations(plan, "write")
+    assert [cycle["addr"] for cycle in writes] == list(range(16))
+    assert [cycle["data"] for cycle in writes[:4]] == [0x0000, 0xFFFF, 0xFFFF, 0x0000]
+    for cycle in writes:
+        row = cycle["addr"] >> 1
+        for pair in range(32):
+            value = cell(cycle["addr"], cycle["data"], pair)
+            if value is not None:
+                assert value == (row + pair) % 2
+
+
+def test_reads_follow_writes():
+    for bench in ("checkerboard", "inverse", "walking", "calce"):
+        plan = build_plan(bench)
+        writes, reads = operations(plan, "write"), operations(plan, "read")
+        assert len(writes) == len(reads) == 16
+        assert writes[-1]["index"] < reads[0]["index"]
+        assert [cycle["addr"] for cycle in reads] == list(range(16))
+        assert [cycle["expect"] for cycle in reads] == [cycle["data"] for cycle in writes]
+
+
+def test_inverse_and_walking_words():
+    checkerboard = [cycle["data"] for cycle in operations(build_plan("checkerboard"), "write")]
+    inverse = [cycle["data"] for cycle in operations(build_plan("inverse"), "write")]
+    walking = [cycle["data"] for cycle in operations(build_plan("walking"), "write")]
+    assert [word ^ 0xFFFF for word in checkerboard] == inverse
+    assert walking == [1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1024, 2048, 4096, 8192, 16384, 32768]
+
+
+def test_calibration_inputs():
+    quiet, busy = build_plan("checkerboard"), build_plan("calce")
+    calibration = operations(busy, "cal")
+    assert len(calibration) == 17
+    assert all(cycle["ce"] == 1 for cycle in calibration)
+    assert [cycle["we"] for cycle in calibration] == [1, 0] * 8 + [1]
+    assert all(cycle["ce"] == cycle["we"] == 0 for cycle in operations(quiet, "cal"))
+    first = [cycle for cycle in quiet["cycles"] if cycle["op"] in ("write", "read")][0]
+    assert all(cycle["ce"] == cycle["we"] == cycle["addr"] == cycle["data"] == 0
+               for cycle in quiet["cycles"] if cycle["index"] < first["index"])
+
+
+def test_access_moves_every_bit():
+    reads = operations(build_plan("access"), "read")
+    writes = operations(build_plan("access"), "write")
+    assert [(cycle["addr"], cycle["data"]) for cycle in writes] == [(5, 0xA5C3), (10, 0x5A3C)]
+    assert [(cycle["addr"], cycle["expect"]) for cycle in reads] == [(5, 0xA5C3), (10, 0x5A3C)] * 2
+    for previous, cycle in zip(reads, reads[1:]):
+        assert previous["expect"] ^ cycle["expect"] == 0xFFFF
+
+
+# ---------------------------------------------------------------------------
+# Timing
+# ---------------------------------------------------------------------------
+def test_reset_and_first_operation():
+    plan = build_plan("checkerboard")
+    assert plan["reset_release_ns"] == 20.0
+    first = next(cycle for cycle in plan["cycles"] if cycle["op"] != "idle" and cycle["op"] != "cal")
+    after_release = [cycle for cycle in plan["cycles"] if plan["reset_release_ns"] < cycle["rise_ns"]]
+    assert after_release.index(first) + 1 == 22
+    assert first["rise_ns"] == 235.0
+
+
+def test_setup_and_hold_alternate():
+    for bench in BENCHES:
+        plan = build_plan(bench)
+        for previous, cycle in zip(plan["cycles"], plan["cycles"][1:]):
+            if cycle["index"] % 2 == 0:
+                assert cycle["limit"] == "hold"
+                assert cycle["input_change_ns"] == pytest.approx(previous["rise_ns"] + 0.3)
+            else:
+                assert cycle["limit"] == "setup"
+                assert cycle["input_change_ns"] == pytest.approx(cycle["rise_ns"] - 1.0)
+        limits = [cycle["limit"] for cycle in plan["cycles"] if cycle["op"] in ("write", "read")]
+        assert "setup" in limits and "hold" in limits
+
+
+def test_sources_match_plan():
+    plan = build_plan("walking")
+    text = deck(plan)
+    points = sources(text)
+    assert sorted(points) == sorted(INPUT_NETS)
+    assert re.search(r"^Rclk_src clk_src clk 50$", text, re.M)
+    assert re.search(r"^Rd7_src d7_src d7 200$", text, re.M)
+    assert f".param tstop={plan['tstop_ns']:g}e-9" in text
+
+    clock = edges(points["clk"])
+    assert [time for time, value, _ in clock if value == 1] == [cycle["rise_ns"] for cycle in plan["cycles"]]
+    assert all(ramp * 0.8 == pytest.approx(0.1) for _, _, ramp in clock)
+    assert edges(points["rst_n"]) == [(20.0, 1, RAMP_NS)]
+
+    changes = {cycle["input_change_ns"]: n for n, cycle in enumerate(plan["cycles"])}
+    for net in INPUT_NETS[2:]:
+        wanted = levels(plan, net)
+        assert points[net][0][1] == wanted[0]
+        for time, value, _ in edges(points[net]):
+            assert time in changes
+            assert value == wanted[changes[time]] != wanted[changes[time] - 1]
+        assert len(edges(points[net])) == sum(a != b for a, b in zip(wanted, wanted[1:]))
+
+
+def test_power_window():
+    plan = build_plan("power")
+    text = deck(plan)
+    start, stop = plan["power_start_ns"], plan["power_stop_ns"]
+    assert f".param tpow_start={start:g}e-9 tpow_stop={stop:g}e-9" in text
+    inside = [cycle for cycle in plan["cycles"] if start <= cycle["rise_ns"] < stop]
+    assert stop - start == 16 * plan["period_ns"]
+    assert [cycle["op"] for cycle in inside] == ["write", "read"] * 8
+    addresses = [cycle["addr"] for cycle in inside]
+    assert addresses[0::2] == addresses[1::2]
+    assert len(set(addresses)) == 8
+    assert [cycle["expect"] for cycle in inside if cycle["op"] == "read"] == [0xA5C3, 0x5A3C] * 4
+    assert [cycle["data"] for cycle in inside if cycle["op"] == "write"] == [0xA5C3, 0x5A3C] * 4
+    assert stop in [cycle["rise_ns"] for cycle in plan["cycles"]]
+
+
+# ---------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------
+def test_committed_output_is_current(tmp_path):
+    write(tmp_path)
+    for bench in BENCHES:
+        for suffix in (".sp", ".json"):
+            fresh = (tmp_path / f"{bench}{suffix}").read_text()
+            committed = ROOT / "benches" / "stim" / f"{bench}{suffix}"
+            assert committed.read_text() == fresh, f"{committed} differs from the generator's output"
+            assert "generated by src/ratcol/stimulus.py, do not edit" in fresh.splitlines()[1]
+
+
+def test_plan_round_trip(tmp_path):
+    plan = build_plan("access")
+    path = tmp_path / "access.json"
+    path.write_text(plan_text(plan))
+    assert read_plan(path) == plan
+
+
+def test_broken_plans_fail(tmp_path):
+    path = tmp_path / "plan.json"
+    with pytest.raises(MeasureError, match="plan missing"):
+        read_plan(path)
+    path.write_text(plan_text(build_plan("access"))[:500])
+    with pytest.raises(MeasureError, match="unreadable"):
+        read_plan(path)
+    path.write_text('{"bench": "access"}')
+    with pytest.raises(MeasureError, match="lacks"):
+        read_plan(path)
+
+
+def test_sources_follow_supply(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is needed to parse the generated sources"
+    write(tmp_path / "stim", ["access"])
+    shutil.copy(CASES / "stimulus_supply.sp", tmp_path)
+    run = subprocess.run([ngspice, "-b", "stimulus_supply.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    waves = Waves(tmp_path / "supply.raw")
+    time, clock, reset = waves.time * 1e9, waves["clk"], waves["rst_n"]
+    assert clock[(time > 7) & (time < 9)].min() == pytest.approx(1.62, abs=0.01)
+    assert clock[(time > 11) & (time < 14)].max() == pytest.approx(0.0, abs=0.01)
+    assert reset[time < 19].max() == pytest.approx(0.0, abs=0.01)
+    assert reset[(time > 21) & (time < 40)].min() == pytest.approx(1.62, abs=0.01)
