@@ -57,3 +57,14 @@ demo: all
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Runs outside the sign-off run, results recorded in doc/design_review.rst
+# ---------------------------------------------------------------------------
+.PHONY: calce late
+calce: all
+	signoff sim signoff/ratcol.toml calce --corner tt
+
+late: all
+	signoff sim signoff/ratcol.toml late --corner fs_cold
+	signoff sim signoff/ratcol.toml late --corner sf_hot

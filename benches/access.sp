@@ -2,8 +2,9 @@
 .include benches/stim/access.sp
 .include benches/macro.sp
 
-.tran 20p {tstop}
+.tran 100p {tstop}
 .control
+set xtrtol=7
 run
 write access.raw
 quit

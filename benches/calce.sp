@@ -2,8 +2,9 @@
 .include benches/stim/calce.sp
 .include benches/macro.sp
 
-.tran 20p {tstop}
+.tran 100p {tstop}
 .control
+set xtrtol=7
 run
 write pattern.raw
 quit

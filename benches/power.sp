@@ -5,5 +5,10 @@
 .save i(vdd)
 .meas tran idd_avg avg i(vdd) from={tpow_start} to={tpow_stop}
 .meas tran avg_mw param='-1e3*vdd*idd_avg'
-.tran 20p {tstop}
+.tran 100p {tstop}
+.control
+set xtrtol=7
+run
+quit
+.endc
 .end

@@ -20,8 +20,8 @@ VSS   vss 0 0
 * ---------------------------------------------------------------------------
 * Data lines
 * ---------------------------------------------------------------------------
-* The low line drops from the precharge level, as in a read. The source
-* resistance stands for the column mux.
+* The low line drops from the precharge level, as in a read. The 2 kohm
+* source resistance stands for the column mux.
 VDL   dl_src  0 {vdd - max(-split, 0)}
 VDLB  dlb_src 0 {vdd - max(split, 0)}
 RDL   dl_src  dl  2k
@@ -30,35 +30,37 @@ CDL   dl  0 20f
 CDLB  dlb 0 20f
 
 * ---------------------------------------------------------------------------
-* Sense enable and trim lines
+* Sense enable
 * ---------------------------------------------------------------------------
 VSAE  sae_src 0 pulse(0 {vdd} 1n 100p 100p 3n 10n)
 RSAE  sae_src sae_in 100
 XSAE  sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_8
 CSAE  sae 0 10f
 
-VT4   t4_src  0 {vdd*bit4}
-VT3   t3_src  0 {vdd*bit3}
-VT2   t2_src  0 {vdd*bit2}
-VT1   t1_src  0 {vdd*bit1}
-VT0   t0_src  0 {vdd*bit0}
-VTB4  tb4_src 0 {vdd*(1 - bit4)}
-VTB3  tb3_src 0 {vdd*(1 - bit3)}
-VTB2  tb2_src 0 {vdd*(1 - bit2)}
-VTB1  tb1_src 0 {vdd*(1 - bit1)}
-VTB0  tb0_src 0 {vdd*(1 - bit0)}
+* ---------------------------------------------------------------------------
+* Trim and calibration lines
+* ---------------------------------------------------------------------------
+* T comes from a kit buffer and TB from a kit inverter on T, each sized with
+* the finger group it drives. The tail's swing couples into the lines of the
+* conducting groups, and a driver that cannot hold its line shrinks that
+* group's weight.
+VT4   t4_src 0 {vdd*bit4}
+VT3   t3_src 0 {vdd*bit3}
+VT2   t2_src 0 {vdd*bit2}
+VT1   t1_src 0 {vdd*bit1}
+VT0   t0_src 0 {vdd*bit0}
+XBT4  t4_src vss vss vdd vdd t4  sky130_fd_sc_hd__buf_8
+XBT3  t3_src vss vss vdd vdd t3  sky130_fd_sc_hd__buf_4
+XBT2  t2_src vss vss vdd vdd t2  sky130_fd_sc_hd__buf_2
+XBT1  t1_src vss vss vdd vdd t1  sky130_fd_sc_hd__buf_1
+XBT0  t0_src vss vss vdd vdd t0  sky130_fd_sc_hd__buf_1
+XBTB4 t4     vss vss vdd vdd tb4 sky130_fd_sc_hd__inv_8
+XBTB3 t3     vss vss vdd vdd tb3 sky130_fd_sc_hd__inv_4
+XBTB2 t2     vss vss vdd vdd tb2 sky130_fd_sc_hd__inv_2
+XBTB1 t1     vss vss vdd vdd tb1 sky130_fd_sc_hd__inv_1
+XBTB0 t0     vss vss vdd vdd tb0 sky130_fd_sc_hd__inv_1
 VCAL  cal_src 0 0
-XBT4  t4_src  vss vss vdd vdd t4  sky130_fd_sc_hd__buf_2
-XBT3  t3_src  vss vss vdd vdd t3  sky130_fd_sc_hd__buf_2
-XBT2  t2_src  vss vss vdd vdd t2  sky130_fd_sc_hd__buf_2
-XBT1  t1_src  vss vss vdd vdd t1  sky130_fd_sc_hd__buf_2
-XBT0  t0_src  vss vss vdd vdd t0  sky130_fd_sc_hd__buf_2
-XBTB4 tb4_src vss vss vdd vdd tb4 sky130_fd_sc_hd__buf_2
-XBTB3 tb3_src vss vss vdd vdd tb3 sky130_fd_sc_hd__buf_2
-XBTB2 tb2_src vss vss vdd vdd tb2 sky130_fd_sc_hd__buf_2
-XBTB1 tb1_src vss vss vdd vdd tb1 sky130_fd_sc_hd__buf_2
-XBTB0 tb0_src vss vss vdd vdd tb0 sky130_fd_sc_hd__buf_2
-XBCAL cal_src vss vss vdd vdd cal sky130_fd_sc_hd__buf_2
+XBCAL cal_src vss vss vdd vdd cal sky130_fd_sc_hd__buf_1
 
 * ---------------------------------------------------------------------------
 * Amplifier, output latch and its load
@@ -71,46 +73,101 @@ CQ    q 0 10f
 .control
 set num_threads=1
 save v(vdd) v(sae) v(dl) v(dlb) v(q)
+let offsets = vector(3)
+set home = $curplot
+set complete = 1
 
-foreach code 0 16 31
+foreach index 0 1 2
+  if $index = 0
+    set code = 0
+  end
+  if $index = 1
+    set code = 16
+  end
+  if $index = 2
+    set code = 31
+  end
   alterparam code = $code
 
-  * data-line kick at equal inputs
+  * data-line kick at equal inputs, 50 ps after SAE
   alterparam split = 0
   reset
-  tran 2p 2.5n
+  tran 2p 3n
   let vhalf = v(vdd)[0]/2
   meas tran tsae when v(sae)=$&vhalf rise=1
-  let tk = tsae + 50p
-  meas tran dl_at find v(dl) at=$&tk
-  meas tran dlb_at find v(dlb) at=$&tk
-  let kick = (dl_at - dlb_at)*1e3
+  let tkick = tsae + 50p
+  meas tran dl_kick find v(dl) at=$&tkick
+  meas tran dlb_kick find v(dlb) at=$&tkick
+  let kick = (dl_kick - dlb_kick)*1e3
   echo "dl_kick_c{$code}_mv = $&kick"
-  destroy all
+  destroy $curplot
 
-  * offset by bisection of the split
-  set lo = -0.08
-  set hi = 0.08
-  let step = 0
-  while step < 11
-    let mid = ($lo + $hi)/2
-    set mid = "$&mid"
-    alterparam split = $mid
-    reset
-    tran 2p 2.5n
-    let qend = v(q)[length(v(q)) - 1]
-    let qhigh = qend gt v(vdd)[0]/2
-    if qhigh
-      set hi = $mid
-    else
-      set lo = $mid
-    end
-    destroy all
-    let step = step + 1
+  * Q must be 0 at the low end of the bracket and 1 at the high end
+  set low = -0.2
+  set high = 0.2
+  alterparam split = $low
+  reset
+  tran 2p 3n
+  let qend = v(q)[length(v(q)) - 1]
+  if qend gt 0.3*v(vdd)[0]
+    echo "sa_trim: Q is not 0 at $low V split, code $code"
+    set complete = 0
   end
-  let offset = ($lo + $hi)/2*1e3
+  destroy $curplot
+  alterparam split = $high
+  reset
+  tran 2p 3n
+  let qend = v(q)[length(v(q)) - 1]
+  if qend lt 0.7*v(vdd)[0]
+    echo "sa_trim: Q is not 1 at $high V split, code $code"
+    set complete = 0
+  end
+  destroy $curplot
+
+  * offset by bisection, 400 mV / 2^13 = 0.05 mV
+  repeat 13
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    alterparam split = $middle
+    reset
+    tran 2p 3n
+    let qend = v(q)[length(v(q)) - 1]
+    let qhigh = qend gt 0.7*v(vdd)[0]
+    let qlow = qend lt 0.3*v(vdd)[0]
+    if qhigh
+      set high = $middle
+    else
+      if qlow
+        set low = $middle
+      else
+        echo "sa_trim: Q undecided at $middle V split, code $code"
+        set complete = 0
+      end
+    end
+    destroy $curplot
+  end
+  setplot $home
+  let offsets[$index] = ($low + $high)/2*1e3
+  let offset = offsets[$index]
   echo "offset_c{$code}_mv = $&offset"
-  destroy all
+end
+
+* range ends, code 16 to 0 and code 16 to 31
+setplot $home
+if $complete = 1
+  let range_lo = offsets[0] - offsets[1]
+  let range_hi = offsets[1] - offsets[2]
+  let range = range_lo
+  if range_hi lt range_lo
+    let range = range_hi
+  end
+  let step_mean = (offsets[0] - offsets[2])/31
+  echo "range_lo_mv = $&range_lo"
+  echo "range_hi_mv = $&range_hi"
+  echo "range_mv = $&range"
+  echo "step_mv = $&step_mean"
+else
+  echo "sa_trim: trim range not measured"
 end
 .endc
 

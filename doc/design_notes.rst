@@ -44,3 +44,13 @@ Without mismatch a 6T cell starts at its metastable point, and a write from ther
 The bitcell bench times only the two writes that flip a state set by an earlier write. The same metastable cells
 draw about 1 mA from VDD at the operating point of the whole macro, which the transients settle within the first
 cycle.
+
+1.6 Macro transients too slow for the sign-off run
+--------------------------------------------------
+
+The first checkerboard deck set a 20 ps step and let ngspice cut trtol to 1 for the XSPICE bridges of the
+calibration logic. At the typical corner it had not finished 556 ns after 40 CPU minutes. Three changes brought a
+whole checkerboard to about 18 CPU minutes and then lower: a 100 ps step ceiling, which leaves the step to the
+truncation-error control at every edge, `set xtrtol=7`, which keeps the default trtol with the bridges present,
+and device bypass, which skips transistors whose terminals did not move. The run with the first two changes gave
+the same words, codes and calibration length as expected. The cost per cycle is recorded in the README.

@@ -117,6 +117,8 @@ def test_reset_and_first_operation():
 
 def test_setup_and_hold_alternate():
     for bench in BENCHES:
+        if bench == "late":
+            continue
         plan = build_plan(bench)
         for previous, cycle in zip(plan["cycles"], plan["cycles"][1:]):
             if cycle["index"] % 2 == 0:
@@ -127,6 +129,14 @@ def test_setup_and_hold_alternate():
                 assert cycle["input_change_ns"] == pytest.approx(cycle["rise_ns"] - 1.0)
         limits = [cycle["limit"] for cycle in plan["cycles"] if cycle["op"] in ("write", "read")]
         assert "setup" in limits and "hold" in limits
+
+
+def test_late_inputs_precede_the_falling_edge():
+    plan = build_plan("late")
+    for previous, cycle in zip(plan["cycles"], plan["cycles"][1:]):
+        assert cycle["limit"] == "late"
+        assert cycle["input_change_ns"] == pytest.approx(previous["rise_ns"] + 4.9)
+    assert [c["expect"] for c in plan["cycles"]] == [c["expect"] for c in build_plan("checkerboard")["cycles"]]
 
 
 def test_sources_match_plan():

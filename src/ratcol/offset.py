@@ -155,19 +155,20 @@ def decision(text):
 # ---------------------------------------------------------------------------
 
 class Session:
-    """One ngspice process in pipe mode."""
+    """One simulator process answering commands on a pipe."""
 
-    def __init__(self, deck_path, folder):
+    def __init__(self, command, folder):
         self.log = open(Path(folder) / "offset.log", "w")
         self.process = subprocess.Popen(
-            ["stdbuf", "-oL", "-eL", "ngspice", "-p", str(deck_path)], cwd=folder,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-            text=True, bufsize=1)
-        check_errors(self.run(["set num_threads=1"]))
+            command, cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1)
 
     def run(self, commands):
-        self.process.stdin.write("\n".join(commands) + f"\necho {MARK}\n")
-        self.process.stdin.flush()
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {MARK}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise MeasureError(f"simulator closed its input ({error})") from error
         lines = []
         for line in self.process.stdout:
             self.log.write(line)
@@ -182,8 +183,9 @@ class Session:
             self.process.stdin.close()
         except OSError:
             pass
-        self.process.wait()
+        status = self.process.wait()
         self.log.close()
+        return status
 
 
 class Bench:
@@ -312,12 +314,15 @@ def main():
 
     deck_path = folder / "offset.sp"
     deck_path.write_text(deck(header, netlist))
-    session = Session(deck_path, folder)
+    session = Session(["stdbuf", "-oL", "-eL", "ngspice", "-p", str(deck_path)], folder)
     try:
+        check_errors(session.run(["set num_threads=1"]))
         bench = Bench(session)
         figures = measure(bench)
     finally:
-        session.close()
+        status = session.close()
+    if status != 0:
+        raise MeasureError(f"ngspice exited with status {status}")
 
     for name, number in figures.items():
         print(f"{name} = {number:d}" if isinstance(number, int) else f"{name} = {number:.4g}")

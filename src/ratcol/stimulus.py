@@ -20,6 +20,7 @@ CALIBRATION_CYCLES = 17
 OPERATIONS_START   = 22                # rising edges after reset release
 T_SETUP            = 1.0
 T_HOLD             = 0.3
+T_LATE             = 0.1               # before the falling edge, late variant
 TAIL_NS            = 1.0
 
 # ---------------------------------------------------------------------------
@@ -92,21 +93,24 @@ def power():
     return operations
 
 
-# name: (sequence, CE and WE busy during calibration)
+# name: (sequence, CE and WE busy during calibration, inputs just before the falling edge)
 BENCHES = {
-    "checkerboard": (checkerboard, False),
-    "inverse":      (inverse,      False),
-    "walking":      (walking,      False),
-    "calce":        (checkerboard, True),
-    "access":       (access,       False),
-    "power":        (power,        False),
+    "checkerboard": (checkerboard, False, False),
+    "inverse":      (inverse,      False, False),
+    "walking":      (walking,      False, False),
+    "calce":        (checkerboard, True,  False),
+    "late":         (checkerboard, False, True),
+    "access":       (access,       False, False),
+    "power":        (power,        False, False),
 }
 
 
 # ---------------------------------------------------------------------------
 # Plan
 # ---------------------------------------------------------------------------
-def input_change(index):
+def input_change(index, late=False):
+    if late:
+        return rise_ns(index - 1) + PERIOD_NS / 2 - T_LATE, "late"
     if index % 2 == 0:
         return rise_ns(index - 1) + T_HOLD, "hold"
     return rise_ns(index) - T_SETUP, "setup"
@@ -124,13 +128,15 @@ def build_plan(bench):
     must return (expect, null where nothing was written) and the time at
     which its inputs change (input_change_ns, all times at 50 %), which sits
     at the hold limit after the previous edge for even edges and at the setup
-    limit before its own edge for odd ones (limit). The power plan adds
+    limit before its own edge for odd ones (limit). In the late plan every
+    input changes T_LATE before the falling edge ahead of its own rising edge,
+    while the previous cycle's wordline may still be up. The power plan adds
     power_start_ns and power_stop_ns, the rising edges that bound its
     operations.
     """
     if bench not in BENCHES:
         raise MeasureError(f"unknown bench {bench}")
-    sequence, busy_calibration = BENCHES[bench]
+    sequence, busy_calibration, late = BENCHES[bench]
     operations = sequence()
     last = FIRST_OPERATION + len(operations)
 
@@ -153,7 +159,7 @@ def build_plan(bench):
                 we, data = 1, word
             else:
                 expect = word
-        change, limit = input_change(index)
+        change, limit = input_change(index, late)
         cycles.append({"index": index, "rise_ns": rise_ns(index), "op": op, "ce": ce, "we": we,
                        "addr": address, "data": data, "expect": expect,
                        "input_change_ns": round(change, 6), "limit": limit})
