@@ -5,7 +5,7 @@ CELLS   := bitcell wldrv precharge colmux wrdrv sa outlatch timer ctrl
 PYTHON  ?= python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM   = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cells schematics netlists rtl stimuli test signoff demo clean
 
@@ -49,8 +49,17 @@ stimuli:
 test:
 	$(PYTHON) -m pytest -q
 
+# signoff runs as many simulations at once as it has CPUs, and one macro
+# transient holds about 3.4 GB. It gets only as many CPUs as the memory
+# holds at SIM_GB a simulation, leaving 2 GB for the rest.
+SIM_GB ?= 4
+
 signoff: all
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mem=$$(awk '/^MemAvailable:/ {print int($$2 / 1048576)}' /proc/meminfo); \
+	cpus=$$($(PYTHON) -c "import os, sys; n = max(1, min(len(os.sched_getaffinity(0)), ($$mem - 2) // $(SIM_GB))); \
+	print(','.join(map(str, sorted(os.sched_getaffinity(0))[:n])))"); \
+	echo "signoff on CPUs $$cpus ($$mem GB available, $(SIM_GB) GB a simulation)"; \
+	for config in $(CONFIGS); do taskset -c $$cpus signoff run $$config || exit 1; done
 
 demo: all
 	signoff sim signoff/ratcol.toml checkerboard --corner tt
@@ -61,10 +70,14 @@ clean:
 # ---------------------------------------------------------------------------
 # Runs outside the sign-off run, results recorded in doc/design_review.rst
 # ---------------------------------------------------------------------------
-.PHONY: calce late
+.PHONY: calce late flop
 calce: all
 	signoff sim signoff/ratcol.toml calce --corner tt
 
 late: all
 	signoff sim signoff/ratcol.toml late --corner fs_cold
 	signoff sim signoff/ratcol.toml late --corner sf_hot
+
+flop: all
+	signoff sim signoff/ratcol.toml flop --corner ss_cold
+	signoff sim signoff/ratcol.toml flop --corner sf_hot

@@ -40,23 +40,20 @@ CSAE  sae 0 10f
 * ---------------------------------------------------------------------------
 * Trim and calibration lines
 * ---------------------------------------------------------------------------
-* T comes from a kit buffer and TB from a kit inverter on T, each sized with
-* the finger group it drives. The tail's swing couples into the lines of the
-* conducting groups, and a driver that cannot hold its line shrinks that
-* group's weight.
+* As in the slice: T from a kit buffer, TB from a kit inverter on T.
 VT4   t4_src 0 {vdd*bit4}
 VT3   t3_src 0 {vdd*bit3}
 VT2   t2_src 0 {vdd*bit2}
 VT1   t1_src 0 {vdd*bit1}
 VT0   t0_src 0 {vdd*bit0}
-XBT4  t4_src vss vss vdd vdd t4  sky130_fd_sc_hd__buf_8
-XBT3  t3_src vss vss vdd vdd t3  sky130_fd_sc_hd__buf_4
-XBT2  t2_src vss vss vdd vdd t2  sky130_fd_sc_hd__buf_2
+XBT4  t4_src vss vss vdd vdd t4  sky130_fd_sc_hd__buf_1
+XBT3  t3_src vss vss vdd vdd t3  sky130_fd_sc_hd__buf_1
+XBT2  t2_src vss vss vdd vdd t2  sky130_fd_sc_hd__buf_1
 XBT1  t1_src vss vss vdd vdd t1  sky130_fd_sc_hd__buf_1
 XBT0  t0_src vss vss vdd vdd t0  sky130_fd_sc_hd__buf_1
-XBTB4 t4     vss vss vdd vdd tb4 sky130_fd_sc_hd__inv_8
-XBTB3 t3     vss vss vdd vdd tb3 sky130_fd_sc_hd__inv_4
-XBTB2 t2     vss vss vdd vdd tb2 sky130_fd_sc_hd__inv_2
+XBTB4 t4     vss vss vdd vdd tb4 sky130_fd_sc_hd__inv_1
+XBTB3 t3     vss vss vdd vdd tb3 sky130_fd_sc_hd__inv_1
+XBTB2 t2     vss vss vdd vdd tb2 sky130_fd_sc_hd__inv_1
 XBTB1 t1     vss vss vdd vdd tb1 sky130_fd_sc_hd__inv_1
 XBTB0 t0     vss vss vdd vdd tb0 sky130_fd_sc_hd__inv_1
 VCAL  cal_src 0 0
@@ -92,13 +89,13 @@ foreach index 0 1 2
   * data-line kick at equal inputs, 50 ps after SAE
   alterparam split = 0
   reset
-  tran 2p 3n
+  tran 2p 2.5n
   let vhalf = v(vdd)[0]/2
-  meas tran tsae when v(sae)=$&vhalf rise=1
-  let tkick = tsae + 50p
-  meas tran dl_kick find v(dl) at=$&tkick
-  meas tran dlb_kick find v(dlb) at=$&tkick
-  let kick = (dl_kick - dlb_kick)*1e3
+  meas tran t_sae_s when v(sae)=$&vhalf rise=1
+  let tkick = t_sae_s + 50p
+  meas tran dl_kick_v find v(dl) at=$&tkick
+  meas tran dlb_kick_v find v(dlb) at=$&tkick
+  let kick = (dl_kick_v - dlb_kick_v)*1e3
   echo "dl_kick_c{$code}_mv = $&kick"
   destroy $curplot
 
@@ -107,7 +104,7 @@ foreach index 0 1 2
   set high = 0.2
   alterparam split = $low
   reset
-  tran 2p 3n
+  tran 10p 2.5n
   let qend = v(q)[length(v(q)) - 1]
   if qend gt 0.3*v(vdd)[0]
     echo "sa_trim: Q is not 0 at $low V split, code $code"
@@ -116,7 +113,7 @@ foreach index 0 1 2
   destroy $curplot
   alterparam split = $high
   reset
-  tran 2p 3n
+  tran 10p 2.5n
   let qend = v(q)[length(v(q)) - 1]
   if qend lt 0.7*v(vdd)[0]
     echo "sa_trim: Q is not 1 at $high V split, code $code"
@@ -130,7 +127,7 @@ foreach index 0 1 2
     set middle = "$&middle"
     alterparam split = $middle
     reset
-    tran 2p 3n
+    tran 10p 2.5n
     let qend = v(q)[length(v(q)) - 1]
     let qhigh = qend gt 0.7*v(vdd)[0]
     let qlow = qend lt 0.3*v(vdd)[0]

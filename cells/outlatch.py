@@ -1,12 +1,15 @@
 # ---------------------------------------------------------------------------
-# outlatch.py  NAND SR latch and Q driver behind the sense amplifier
+# outlatch.py  SR latch and Q driver behind the sense amplifier
 # ---------------------------------------------------------------------------
 from schgen import main
 
 # sizes (um)
 L_MIN = 0.15
-W_NAND_P = 1.0
-W_NAND_N = 1.0
+W_INPUT_P = 1.0
+W_INPUT_N = 0.42
+W_SET = 1.0
+W_HOLD_P = 0.42
+W_HOLD_N = 0.42
 W_DRIVE_P = 2.0
 W_DRIVE_N = 1.0
 
@@ -16,17 +19,23 @@ def build(sch):
     sch.port("Q", "out")
     sch.ports_from("VDD VSS")
 
-    # set side, OUTN low raises QL
-    sch.pmos("M_SP", "QL", "OUTN", "VDD", W_NAND_P, L_MIN, "set pull-up, first stage of Q rising")
-    sch.pmos("M_SPH", "QL", "QBL", "VDD", W_NAND_P, L_MIN, "hold pull-up")
-    sch.nmos("M_SN", "QL", "QBL", "SN", W_NAND_N, L_MIN, "NAND stack, QBL gate on top for a fast reset")
-    sch.nmos("M_SNH", "SN", "OUTN", "VSS", W_NAND_N, L_MIN, "NAND stack, clears QL on reset")
+    # Input inverters. The amplifier sees two identical gates whose outputs are
+    # both low before SAE, so its load does not depend on the stored Q. A NAND
+    # latch on OUTP and OUTN shifted the offset by about 1.3 mV with Q.
+    sch.pmos("M_IPN", "SET", "OUTN", "VDD", W_INPUT_P, L_MIN, "isolates OUTN, fast rise of SET")
+    sch.nmos("M_INN", "SET", "OUTN", "VSS", W_INPUT_N, L_MIN, "isolates OUTN, minimum load")
+    sch.pmos("M_IPP", "RESET", "OUTP", "VDD", W_INPUT_P, L_MIN, "isolates OUTP, fast rise of RESET")
+    sch.nmos("M_INP", "RESET", "OUTP", "VSS", W_INPUT_N, L_MIN, "isolates OUTP, minimum load")
 
-    # reset side, OUTP low raises QBL
-    sch.pmos("M_RP", "QBL", "OUTP", "VDD", W_NAND_P, L_MIN, "reset pull-up, first stage of Q falling")
-    sch.pmos("M_RPH", "QBL", "QL", "VDD", W_NAND_P, L_MIN, "hold pull-up")
-    sch.nmos("M_RN", "QBL", "QL", "RN", W_NAND_N, L_MIN, "NAND stack, QL gate on top for a fast set")
-    sch.nmos("M_RNH", "RN", "OUTP", "VSS", W_NAND_N, L_MIN, "NAND stack, clears QBL on set")
+    # set and reset pull-downs
+    sch.nmos("M_SET", "QBL", "SET", "VSS", W_SET, L_MIN, "overrides the hold PMOS, Q rises")
+    sch.nmos("M_RESET", "QL", "RESET", "VSS", W_SET, L_MIN, "overrides the hold PMOS, Q falls")
+
+    # holding pair
+    sch.pmos("M_HPL", "QL", "QBL", "VDD", W_HOLD_P, L_MIN, "weak hold, loses to the pull-down")
+    sch.nmos("M_HNL", "QL", "QBL", "VSS", W_HOLD_N, L_MIN, "weak hold")
+    sch.pmos("M_HPB", "QBL", "QL", "VDD", W_HOLD_P, L_MIN, "weak hold, loses to the pull-down")
+    sch.nmos("M_HNB", "QBL", "QL", "VSS", W_HOLD_N, L_MIN, "weak hold")
 
     # Q driver
     sch.pmos("M_QP", "Q", "QBL", "VDD", W_DRIVE_P, L_MIN, "drives a flip-flop input and 10 fF of wire")

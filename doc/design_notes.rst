@@ -54,3 +54,67 @@ whole checkerboard to about 18 CPU minutes and then lower: a 100 ps step ceiling
 truncation-error control at every edge, `set xtrtol=7`, which keeps the default trtol with the bridges present,
 and device bypass, which skips transistors whose terminals did not move. The run with the first two changes gave
 the same words, codes and calibration length as expected. The cost per cycle is recorded in the README.
+
+1.7 Calibration ran to code 0 at the slow corners
+-------------------------------------------------
+
+In the first whole-macro checkerboard runs at fs_cold and ss_cold every column's search ended at code 0 with no
+Q toggle during calibration, although reads were correct. The trim fingers of that first amplifier were 4 um long
+and their gates hung directly on the trim lines, up to 230 fF on one kit buffer. The tail's fall coupled through
+the conducting fingers and pulled the trim line of code 16 from 1.62 V down to about 1.0 V at every sense
+enable. An amplifier simulated alone with ideal trim sources decided both ways at fs_cold, so the fault lay in the
+drive of the fingers, not in the search. The amplifier now has shorter fingers (0.6 um) with a local inverter
+driving each group's gate. A column with that amplifier, its trim lines on kit buffers, run at fs_cold in
+calibration conditions at code 0, now decides Q = 0 as it should.
+
+1.8 Trim set at one end of the range misses the offset limit at the other
+-------------------------------------------------------------------------
+
+Calibration runs once after reset, so a trim found at 1.62 V and -40 C must still hold the 4 mV offset limit at
+1.98 V and 85 C, and the reverse. The sa_crossing bench (20 fixed-seed mismatch samples at the tt process, two
+ngspice processes per sample on the same seed) trims at one end and reads at the other. In its first run on the
+schematic the worst sample read 6.5 mV, and 5 of the 20 samples were above 4 mV, while the offset read where the
+trim was set stayed within 2.5 mV. The trim step is about 5 mV at tt, set by the range row at the slow corners,
+so rounding alone can leave 2.5 mV. The code that one end finds differs by one from the other end's in the worst
+samples: the fingers (0.6 um long) and the input pair (0.15 um) do not scale alike with supply and temperature,
+and the offset they cancel is mostly fixed in millivolts. Not fixed yet; the row stands in the pending list with
+its figure. The ways open are a smaller step within the 40 mV range at sf_hot (61.8 mV now), fingers whose
+current tracks the input pair's, or a stated rule for recalibration after a change of supply or temperature,
+which needs runs between the ends.
+
+1.9 Calibration codes followed the simulator's steps
+----------------------------------------------------
+
+With the amplifier of 1.7 the whole-macro checkerboard at tt (CE low through calibration) ended at code 28 in
+every column, while the same calibration with CE high and WE toggling (calce) ended at code 21, with Q changing
+at almost every decision, and the amplifier alone predicts about 15. The raw files showed the transient stepping
+about every 100 ps straight through the sense decision, against a regeneration time of some tens of
+picoseconds, so a decision on a few millivolts followed the step pattern: the WE edges of calce, which fall in
+every other cycle, set breakpoints and flipped the decisions in step with them. The macro benches now carry a
+step guard, a dummy source with a corner every 10 ps from 0.6 ns to 2.2 ns after each calibration edge (and
+every 25 ps in the reads of the access bench). With the guard both runs at tt ended at the same code in every
+column with the same 32 Q toggles: code 16 with device bypass, code 15 without it. Bypass is off in the macro
+benches since. The guard makes a macro bench about twice as slow; the README has the times.
+
+While this was traced, the write driver was changed so that its enable device, not its data device, sits on the
+data line. The data device's inner node then no longer hangs on one data line or the other as D changes, and
+each data line sees the same off drain in reads and calibration whatever D is. This was not the cause of the
+codes above, which the runs with the guard showed.
+
+1.10 The sign-off run ran out of memory
+---------------------------------------
+
+The first whole sign-off run started eight macro transients at once, one for each CPU, and each holds about
+3.4 GB from the start: the kit's transistor models are set up for each of the macro's several thousand devices.
+The kernel ended several of them for lack of memory, and their benches gave no figures. The make target of the
+sign-off run now gives signoff only as many CPUs as the free memory holds at 4 GB a simulation (five on a
+machine with 24 GB), and signoff runs that many simulations at once.
+
+1.11 The output latch loaded the amplifier by its stored state
+--------------------------------------------------------------
+
+The first output latch was a NAND set-reset pair with OUTP and OUTN on its gates. The gate load each output saw
+depended on the state held in the latch, so the amplifier's offset moved with the previous Q, by about 1.3 mV in
+the offset bench of the first amplifier. The latch now takes OUTP and OUTN through two identical inverters, both
+low before SAE, which drive set and reset pull-downs against a weak holding pair, so the amplifier's load no longer
+depends on Q.

@@ -106,13 +106,17 @@ The findings of both reviews are given in the following table.
      - The trim step scales with VDD - Vt while the offset does not, so a trim set at one supply end leaves a
        larger residual at the other.
      - medium
-     - Not built yet. The offset bench that trims at one supply and temperature end and reads at the other is on
-       the pending list.
-     - Listed in the pending list.
+     - The sa_crossing bench trims at 1.62 V and -40 C and reads at 1.98 V and 85 C, and the reverse, on 20
+       fixed-seed mismatch samples. The case held: see the design notes (trim set at one end of the range).
+       The fix and the recalibration rule are open.
+     - The project's own row sa_offset_crossing (4 mV, the trimmed-offset limit), listed as unmet in the
+       pending list with its figure.
    * - C3
      - Input setup and hold were undefined although the input latches close after their own clock buffer.
      - medium
      - The datasheet sets a setup time of 1.0 ns and a hold time of 0.3 ns for A, D, WE and CE. The pattern
        benches change the inputs alternately at the hold limit after one edge and at the setup limit before the
-       next.
-     - checkerboard, inverse and walking at every corner.
+       next. A 0.3 ns hold does not suit flip-flops on the same clock; the flop bench changes every input
+       0.2 ns after the rising edge, as such flip-flops would, and runs outside the sign-off run at ss_cold
+       and sf_hot (make flop). Setup and hold measured at every corner are on the pending list.
+     - checkerboard, inverse and walking at every corner; make flop.

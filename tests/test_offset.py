@@ -18,11 +18,11 @@ SUPPLY = 1.8
 class FakeSession:
     """Answers the bench's commands as ngspice would, from a linear model."""
 
-    def __init__(self, amplifier, tau=30e-12, noise=400e-6, balance=0.001):
+    def __init__(self, amplifier, tau=30e-12, noise=400e-6, held=0.9):
         self.amplifier = amplifier
         self.tau = tau
         self.noise = noise
-        self.balance = balance
+        self.held = held
         self.state = {"code": 16, "split": 0.0, "cal": 1, "hold": 0}
 
     def run(self, commands):
@@ -37,7 +37,7 @@ class FakeSession:
         if "print grow_start grow_end" in commands:
             return f"grow_start = {1.2e-9:e}\ngrow_end = {1.2e-9 + self.tau * 2.302585:e}\n"
         if "print inoise_total" in commands:
-            return f"balance = {self.balance:e}\ninoise_total = {self.noise:e}\n"
+            return f"sae_level = 7.1e-01\nheld = {self.held:e}\ninoise_total = {self.noise:e}\n"
         raise AssertionError(f"unexpected commands {commands}")
 
 
@@ -50,9 +50,23 @@ def offset_of(offset_mv, code=16):
 
 def test_value_from_recorded_reply():
     text = (CASES / "offset_reply.txt").read_text()
-    assert value(text, "qend") == pytest.approx(1.799998)
+    assert value(text, "qend") == pytest.approx(1.8, abs=1e-6)
     assert value(text, "vsup") == pytest.approx(1.8)
     assert decision(text) == 1
+
+
+def test_recorded_reply_halved_is_undecided():
+    text = (CASES / "offset_reply.txt").read_text()
+    text = text.replace("qend = 1.7999999956e+00", "qend = 8.999999978e-01")
+    with pytest.raises(MeasureError, match="undecided"):
+        decision(text)
+
+
+def test_recorded_reply_truncated_fails():
+    text = (CASES / "offset_reply.txt").read_text()
+    text = text[:text.index("print qend vsup")]
+    with pytest.raises(MeasureError, match="no value of qend"):
+        decision(text)
 
 
 def test_decision_low():
@@ -116,9 +130,9 @@ def test_measure_swapped_polarity():
     assert figures["trimmed_mv"] <= 1.3
 
 
-def test_noise_off_the_metastable_point_fails():
-    with pytest.raises(MeasureError, match="metastable"):
-        measure(Bench(FakeSession(LinearAmplifier(-20.0, 1.3), balance=0.4)))
+def test_noise_off_the_integration_bias_fails():
+    with pytest.raises(MeasureError, match="held at"):
+        measure(Bench(FakeSession(LinearAmplifier(-20.0, 1.3), held=0.5)))
 
 
 def test_regeneration_without_growth_fails():

@@ -10,7 +10,7 @@ import pytest
 
 from ratcol import MeasureError
 from ratcol.rawfile import Waves
-from ratcol.stimulus import (BENCHES, INPUT_NETS, RAMP_NS, build_plan, deck, levels, plan_text,
+from ratcol.stimulus import (BENCHES, INPUT_NETS, RAMP_NS, build_plan, deck, guard_times, input_change, levels, plan_text,
                              read_plan, write)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -117,7 +117,7 @@ def test_reset_and_first_operation():
 
 def test_setup_and_hold_alternate():
     for bench in BENCHES:
-        if bench == "late":
+        if bench in ("late", "flop"):
             continue
         plan = build_plan(bench)
         for previous, cycle in zip(plan["cycles"], plan["cycles"][1:]):
@@ -137,6 +137,19 @@ def test_late_inputs_precede_the_falling_edge():
         assert cycle["limit"] == "late"
         assert cycle["input_change_ns"] == pytest.approx(previous["rise_ns"] + 4.9)
     assert [c["expect"] for c in plan["cycles"]] == [c["expect"] for c in build_plan("checkerboard")["cycles"]]
+
+
+def test_flop_inputs_follow_the_rising_edge():
+    plan = build_plan("flop")
+    for previous, cycle in zip(plan["cycles"], plan["cycles"][1:]):
+        assert cycle["limit"] == "flop"
+        assert cycle["input_change_ns"] == pytest.approx(previous["rise_ns"] + 0.2)
+    assert [c["expect"] for c in plan["cycles"]] == [c["expect"] for c in build_plan("checkerboard")["cycles"]]
+
+
+def test_unknown_input_timing_fails():
+    with pytest.raises(MeasureError, match="unknown input timing"):
+        input_change(5, "early")
 
 
 def test_sources_match_plan():
@@ -225,3 +238,16 @@ def test_sources_follow_supply(tmp_path):
     assert clock[(time > 11) & (time < 14)].max() == pytest.approx(0.0, abs=0.01)
     assert reset[time < 19].max() == pytest.approx(0.0, abs=0.01)
     assert reset[(time > 21) & (time < 40)].min() == pytest.approx(1.62, abs=0.01)
+
+
+def test_step_guard_covers_the_decisions():
+    plan = build_plan("checkerboard")
+    times = guard_times(plan)
+    calibration = [cycle for cycle in plan["cycles"] if cycle["op"] == "cal"]
+    assert len(times) == len(calibration) * 161
+    first = calibration[0]["rise_ns"]
+    assert times[0] == pytest.approx(first + 0.6)
+    assert times[160] == pytest.approx(first + 2.2)
+    reads = [cycle for cycle in build_plan("access")["cycles"] if cycle["op"] == "read"]
+    assert len(guard_times(build_plan("access"))) == len(calibration) * 161 + len(reads) * 65
+    assert "Vstep_guard step_guard 0 PWL(" in deck(plan)

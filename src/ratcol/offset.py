@@ -17,12 +17,15 @@ Q flips, found by bisection to 0.05 mV. It is taken at the final code
 per code around the final code.
 
 Noise: ngspice has no periodic noise analysis, so noise_uv is an estimate.
-The amplifier is biased at its decision point (SAE held high, the split set
-to the trimmed offset, both outputs at the metastable point) and .noise
-gives the input-referred density from DL to OUTP - OUTN. It is integrated
+The amplifier is held in its integration state. SAE is driven from a bench
+source instead of its buffer, at the level (found by a DC sweep) where the
+internal nodes sit at 0.9 VDD, with the trimmed code and split applied.
+.noise then gives the input-referred density from DL to XA - XB, integrated
 from 1 MHz up to 1/(4 tau), the noise bandwidth of one pole at the
 regeneration time constant tau. tau is taken from a transient as the time
-for OUTP - OUTN to grow from 20 mV to 200 mV, divided by ln 10. The source
+for OUTP - OUTN to grow from 20 mV to 200 mV, divided by ln 10. At this bias
+the reset devices still conduct and the tail carries less than its
+integration current, so the estimate errs high. The bench's source
 resistors are noiseless because they stand for the bench, not the block.
 """
 
@@ -42,6 +45,7 @@ RESOLUTION_MV = 0.05
 BRACKET_MV = 10.0
 WIDEST_MV = 160.0
 NOISE_START_HZ = 1e6
+HELD_LEVEL = 0.9
 MARK = "@@ratcol-offset-done@@"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -50,9 +54,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # Bench
 # ---------------------------------------------------------------------------
 # Trim lines are driven as in the slice: T from a kit buffer, TB from a kit
-# inverter on T, sized with the finger group they drive.
-
-DRIVE = {4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
+# inverter on T.
 
 BENCH = """\
 .param split = 0
@@ -71,17 +73,20 @@ VDD   vdd 0 {{vdd}}
 VSS   vss 0 0
 
 * data lines, low line drops from the precharge level
-VDL   dl_src  0 {{vdd - max(-split, 0)}}
+VDL   dl_src  0 dc {{vdd - max(-split, 0)}} ac 1
 VDLB  dlb_src 0 {{vdd - max(split, 0)}}
 RDL   dl_src  dl  2k noisy=0
 RDLB  dlb_src dlb 2k noisy=0
 CDL   dl  0 20f
 CDLB  dlb 0 20f
 
-* sense enable, held high for the noise analysis
-VSAE  sae_src 0 dc {{vdd*hold}} pulse({{vdd*hold}} {{vdd}} 1n 100p 100p 3n 10n)
+* sense enable, or a bench level for the noise analysis
+VSAE  sae_src 0 pulse(0 {{vdd}} 1n 100p 100p 3n 10n)
 RSAE  sae_src sae_in 100 noisy=0
-XSAE  sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_8
+XSAE  sae_in vss vss vdd vdd sae_buf sky130_fd_sc_hd__buf_8
+RSAEW sae_buf sae {{10 + 1e12*hold}} noisy=0
+VSAEB sae_bias 0 0
+RSAEB sae_bias sae {{10 + 1e12*(1 - hold)}} noisy=0
 CSAE  sae 0 10f
 
 * trim and calibration lines
@@ -100,10 +105,9 @@ CQ    q 0 10f
 def trim_lines():
     lines = []
     for bit in reversed(range(BITS)):
-        size = DRIVE[bit]
         lines.append(f"VT{bit}   t{bit}_src 0 {{vdd*bit{bit}}}")
-        lines.append(f"XBT{bit}  t{bit}_src vss vss vdd vdd t{bit}  sky130_fd_sc_hd__buf_{size}")
-        lines.append(f"XBTB{bit} t{bit} vss vss vdd vdd tb{bit} sky130_fd_sc_hd__inv_{size}")
+        lines.append(f"XBT{bit}  t{bit}_src vss vss vdd vdd t{bit}  sky130_fd_sc_hd__buf_1")
+        lines.append(f"XBTB{bit} t{bit} vss vss vdd vdd tb{bit} sky130_fd_sc_hd__inv_1")
     return "\n".join(lines)
 
 
@@ -157,8 +161,8 @@ def decision(text):
 class Session:
     """One simulator process answering commands on a pipe."""
 
-    def __init__(self, command, folder):
-        self.log = open(Path(folder) / "offset.log", "w")
+    def __init__(self, command, folder, log="offset.log"):
+        self.log = open(Path(folder) / log, "w")
         self.process = subprocess.Popen(
             command, cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT, text=True, bufsize=1)
@@ -191,19 +195,18 @@ class Session:
 class Bench:
     """Decisions and figures of one amplifier through a session."""
 
-    def __init__(self, session):
+    def __init__(self, session, supply=1.8):
         self.session = session
-        self.runs = 0
+        self.supply = supply
 
     def decide(self, code, split_mv, cal):
-        self.runs += 1
         text = self.session.run([
             f"alterparam code = {code}",
             f"alterparam split = {split_mv * 1e-3:.6e}",
             f"alterparam cal = {cal}",
             "alterparam hold = 0",
             "reset",
-            "tran 2p 3n",
+            "tran 10p 2.5n",
             "let qend = v(q)[length(v(q)) - 1]",
             "let vsup = v(vdd)[length(v(vdd)) - 1]",
             "print qend vsup",
@@ -239,7 +242,7 @@ class Bench:
             "alterparam cal = 0",
             "alterparam hold = 0",
             "reset",
-            "tran 2p 3n",
+            "tran 2p 2.5n",
             "let spread = v(outp) - v(outn)",
             "meas tran grow_start when spread=0.02 rise=1",
             "meas tran grow_end when spread=0.2 rise=1",
@@ -260,18 +263,21 @@ class Bench:
             "alterparam cal = 0",
             "alterparam hold = 1",
             "reset",
+            f"dc vsaeb 0 {self.supply:.4f} 0.002",
+            f"let level = {HELD_LEVEL}*v(vdd)[0]",
+            "meas dc sae_level when v(xsa.xa)=$&level fall=1",
+            "alter vsaeb dc = $&sae_level",
             "op",
-            "let balance = v(outp) - v(outn)",
-            "print balance",
-            f"noise v(outp,outn) VDL dec 20 {NOISE_START_HZ:.3e} {stop:.3e}",
-            "setplot noise2",
+            "let held = v(xsa.xa)/v(vdd)",
+            "print held",
+            f"noise v(xsa.xa,xsa.xb) vdl dec 20 {NOISE_START_HZ:.3e} {stop:.3e}",
             "print inoise_total",
             "destroy all",
         ])
         check_errors(text)
-        balance = value(text, "balance")
-        if abs(balance) > 0.05:
-            raise MeasureError(f"outputs {balance:.3f} V apart, not at the metastable point")
+        held = value(text, "held")
+        if abs(held - HELD_LEVEL) > 0.02:
+            raise MeasureError(f"internal node held at {held:.3f} VDD, not {HELD_LEVEL} VDD")
         return value(text, "inoise_total") * 1e6
 
 
@@ -306,6 +312,11 @@ def measure(bench):
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
+    supply = environment("SIGNOFF_VDD")
+    try:
+        supply = float(supply)
+    except ValueError as error:
+        raise MeasureError(f"SIGNOFF_VDD = {supply} is not a number") from error
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
     for path in (header, netlist):
@@ -317,7 +328,7 @@ def main():
     session = Session(["stdbuf", "-oL", "-eL", "ngspice", "-p", str(deck_path)], folder)
     try:
         check_errors(session.run(["set num_threads=1"]))
-        bench = Bench(session)
+        bench = Bench(session, supply)
         figures = measure(bench)
     finally:
         status = session.close()

@@ -21,7 +21,19 @@ OPERATIONS_START   = 22                # rising edges after reset release
 T_SETUP            = 1.0
 T_HOLD             = 0.3
 T_LATE             = 0.1               # before the falling edge, late variant
+T_FLOP             = 0.2               # after the rising edge, flop variant
 TAIL_NS            = 1.0
+
+# Step guard. The sense amplifiers regenerate with a time constant of some
+# tens of picoseconds, while the macro's transient otherwise steps up to
+# 100 ps. A decision on a few millivolts (every calibration decision) then
+# follows the step pattern rather than the circuit. A dummy source with a
+# corner every step in the window after each rising edge forces the
+# simulator's steps to stay that short while the amplifiers decide: in the
+# calibration cycles of every bench, and in the reads of the access bench,
+# whose Q edges are timed. Reads elsewhere decide on a full data-line swing.
+GUARD_WINDOW_NS    = (0.6, 2.2)        # after the rising edge
+GUARD_STEP_NS      = {"cal": 0.01, "read": 0.025}
 
 # ---------------------------------------------------------------------------
 # Words and sources
@@ -93,24 +105,33 @@ def power():
     return operations
 
 
-# name: (sequence, CE and WE busy during calibration, inputs just before the falling edge)
+# name: (sequence, CE and WE busy during calibration, timing of the input changes)
+# The access bench alone guards the steps of its reads (see GUARD_STEP_NS).
+# Timing "limits" alternates the hold and setup limits, "late" changes every
+# input just before the falling edge, and "flop" changes every input just
+# after the rising edge, as flip-flops on the same clock would.
 BENCHES = {
-    "checkerboard": (checkerboard, False, False),
-    "inverse":      (inverse,      False, False),
-    "walking":      (walking,      False, False),
-    "calce":        (checkerboard, True,  False),
-    "late":         (checkerboard, False, True),
-    "access":       (access,       False, False),
-    "power":        (power,        False, False),
+    "checkerboard": (checkerboard, False, "limits"),
+    "inverse":      (inverse,      False, "limits"),
+    "walking":      (walking,      False, "limits"),
+    "calce":        (checkerboard, True,  "limits"),
+    "late":         (checkerboard, False, "late"),
+    "flop":         (checkerboard, False, "flop"),
+    "access":       (access,       False, "limits"),
+    "power":        (power,        False, "limits"),
 }
 
 
 # ---------------------------------------------------------------------------
 # Plan
 # ---------------------------------------------------------------------------
-def input_change(index, late=False):
-    if late:
+def input_change(index, timing="limits"):
+    if timing == "late":
         return rise_ns(index - 1) + PERIOD_NS / 2 - T_LATE, "late"
+    if timing == "flop":
+        return rise_ns(index - 1) + T_FLOP, "flop"
+    if timing != "limits":
+        raise MeasureError(f"unknown input timing {timing}")
     if index % 2 == 0:
         return rise_ns(index - 1) + T_HOLD, "hold"
     return rise_ns(index) - T_SETUP, "setup"
@@ -130,13 +151,15 @@ def build_plan(bench):
     at the hold limit after the previous edge for even edges and at the setup
     limit before its own edge for odd ones (limit). In the late plan every
     input changes T_LATE before the falling edge ahead of its own rising edge,
-    while the previous cycle's wordline may still be up. The power plan adds
+    while the previous cycle's wordline may still be up. In the flop plan
+    every input changes T_FLOP after the rising edge ahead of its own, as
+    flip-flops clocked by CLK would change them. The power plan adds
     power_start_ns and power_stop_ns, the rising edges that bound its
     operations.
     """
     if bench not in BENCHES:
         raise MeasureError(f"unknown bench {bench}")
-    sequence, busy_calibration, late = BENCHES[bench]
+    sequence, busy_calibration, timing = BENCHES[bench]
     operations = sequence()
     last = FIRST_OPERATION + len(operations)
 
@@ -159,7 +182,7 @@ def build_plan(bench):
                 we, data = 1, word
             else:
                 expect = word
-        change, limit = input_change(index, late)
+        change, limit = input_change(index, timing)
         cycles.append({"index": index, "rise_ns": rise_ns(index), "op": op, "ce": ce, "we": we,
                        "addr": address, "data": data, "expect": expect,
                        "input_change_ns": round(change, 6), "limit": limit})
@@ -254,7 +277,31 @@ def deck(plan):
         lines += ["", f"V{net}_src {net}_src 0 PWL("]
         lines += pwl(start, changes, plan["tstop_ns"])
         lines += ["+ )", f"R{net}_src {net}_src {net} {ohms}"]
+    lines += guard(plan)
     return "\n".join(lines) + "\n"
+
+
+def guard_times(plan):
+    """Corner times of the step guard, in ns."""
+    times = []
+    start, stop = GUARD_WINDOW_NS
+    guarded = ("cal", "read") if plan["bench"] == "access" else ("cal",)
+    for cycle in plan["cycles"]:
+        if cycle["op"] not in guarded:
+            continue
+        step = GUARD_STEP_NS[cycle["op"]]
+        count = round((stop - start) / step)
+        times += [cycle["rise_ns"] + start + k * step for k in range(count + 1)]
+    return [time for time in times if time < plan["tstop_ns"]]
+
+
+def guard(plan):
+    points = ["0 0"] + [f"{number(time)}n {k % 2}m" for k, time in enumerate(guard_times(plan), start=1)]
+    lines = ["", "* step guard (see GUARD_WINDOW_NS in the generator), 1 mV into 1 Gohm",
+             "Vstep_guard step_guard 0 PWL("]
+    for first in range(0, len(points), 8):
+        lines.append("+ " + "  ".join(points[first:first + 8]))
+    return lines + ["+ )", "Rstep_guard step_guard 0 1G"]
 
 
 def plan_text(plan):

@@ -5,6 +5,9 @@ the line buffer of a column-parallel image-sensor readout. Every data bit has it
 amplifier, whose offset is trimmed after reset by a successive-approximation search over 5-bit switched fingers,
 so the sense-enable timer can fire on a small bitline split and the read access stays short at the slow corner.
 
+This is the first cut: every block is in transistors with hand-chosen sizes, nothing is drawn yet, and every figure
+below comes from schematic simulation.
+
 ## Block diagram
 
 ```
@@ -32,7 +35,7 @@ RESULTS_TABLE
 ## Use
 
 The main job writes a physical checkerboard into the macro at 100 MHz, reads it back at the typical corner and
-prints its figures:
+prints its figures (errors = 0 is the main function; about ten minutes of one CPU):
 
 ```
 make demo
@@ -45,7 +48,8 @@ make test
 ```
 
 `.ci/run` builds everything from source, runs `make test`, then `signoff run` on every configuration in signoff/ and
-prints signoff/pending.
+prints signoff/pending. Runs outside the sign-off run, whose results are recorded in the design review: `make
+calce`, `make late`, `make flop`.
 
 ## Tools
 
@@ -53,3 +57,13 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, xschem, th
 3.10 or newer with the packages in pyproject.toml, and `signoff`, the project's sign-off tool. Only a run of
 `signoff run` whose last line is SIGNOFF PASS is signed off. Items not met yet are listed in signoff/pending, and
 while one stands the verdict is SIGNOFF OPEN.
+
+## Simulation cost
+
+CPU_SECTION
+
+## Documents
+
+- doc/design_review.rst: the review findings of the plan, their fixes and the benches that cover them, with the
+  results of the runs outside the sign-off run.
+- doc/design_notes.rst: each design failure met on the way, with its cause and fix.
