@@ -75,9 +75,10 @@ Calibration runs once after reset, so a trim found at 1.62 V and -40 C must stil
 ngspice processes per sample on the same seed) trims at one end and reads at the other. In its first run on the
 schematic the worst sample read 6.5 mV, and 5 of the 20 samples were above 4 mV, while the offset read where the
 trim was set stayed within 2.5 mV. The trim step is about 5 mV at tt, set by the range row at the slow corners,
-so rounding alone can leave 2.5 mV. The code that one end finds differs by one from the other end's in the worst
-samples: the fingers (0.6 um long) and the input pair (0.15 um) do not scale alike with supply and temperature,
-and the offset they cancel is mostly fixed in millivolts. Not fixed yet; the row stands in the pending list with
+so rounding alone can leave 2.5 mV. The codes found at the two ends differ by one in the worst
+samples. The likely cause, not yet isolated by a run, is that the fingers (0.6 um long) and the input pair
+(0.15 um) do not scale alike with supply and temperature, while the offset they cancel is mostly fixed in
+millivolts. Not fixed yet; the row stands in the pending list with
 its figure. The ways open are a smaller step within the 40 mV range at sf_hot (61.8 mV now), fingers whose
 current tracks the input pair's, or a stated rule for recalibration after a change of supply or temperature,
 which needs runs between the ends.

@@ -5,9 +5,9 @@ ratcol design review
 1. Scope
 ========
 
-The plan of the macro was reviewed before design work by reviewers who had no part in it and who worked only
-from the specification and the plan. They worked concrete cases through the plan by calculation; nothing was
-simulated in the review itself. A second review of the plan added the cases C1 to C3. The table below lists each
+The plan of the macro was reviewed before design work. The review worked concrete cases through the plan by
+calculation; nothing was simulated in it. A second review of the plan, also by reading, added the cases C1 to C3,
+each of which was then checked by the shortest simulation that shows it. The table below lists each
 failing case, its severity, the fix taken and the bench or test that covers it. A bench named here runs in the
 sign-off configuration unless the row says otherwise.
 
@@ -29,8 +29,9 @@ The findings of both reviews are given in the following table.
      - With a 2.6 mV step the trim reaches only about 31 mV at ss_cold, so the 40 mV range fails at the slow
        corners.
      - high
-     - The unit finger is sized for a step of 2.8 mV or more at ss_cold, about 3.5 mV at tt. Half the tt step
-       is budgeted for rounding, so the 2 mV stretch row is not expected.
+     - The unit finger (0.42/0.6 um) gives a step of 5.3 mV at ss_cold and 5.0 mV at tt in the sa_trim bench,
+       and the range is 61.8 mV or more at every corner in the CI run. Half a step is left by rounding, so the
+       2 mV stretch row is not expected (2.36 mV worst of 20 samples).
      - sa_trim at all five corners (range_mv, both ends, step_mv), sa_offset (step_mv beside trimmed_mv).
    * - R2
      - A half-step finger that stays on during reads is zeroed by the search, so the residual is truncated.
@@ -42,7 +43,8 @@ The findings of both reviews are given in the following table.
      - high
      - Finger gates are driven by the trim bits (complement on side B), drains on the internal nodes, sources on
        the tail. The data lines carry only the input pair.
-     - sa_trim prints the data-line difference 50 ps after SAE at codes 0, 16 and 31.
+     - sa_trim prints the data-line difference 50 ps after SAE at codes 0, 16 and 31: -3.4, 0.2 and 3.4 mV at
+       tt in the CI run, against a trim of +76 to -80 mV, so the step keeps its sign.
    * - R4
      - NMOS stacks with D alone cannot write a 0.
      - high
@@ -120,3 +122,38 @@ The findings of both reviews are given in the following table.
        0.2 ns after the rising edge, as such flip-flops would, and runs outside the sign-off run at ss_cold
        and sf_hot (make flop). Setup and hold measured at every corner are on the pending list.
      - checkerboard, inverse and walking at every corner; make flop.
+
+3. Runs outside the sign-off run
+================================
+
+These runs are make targets, each a `signoff sim` of one bench at one corner on the schematic. They are not part
+of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 12 60
+
+   * - Case
+     - Run
+     - Corner
+     - Result
+   * - R5
+     - make calce (CE high, WE toggling through calibration)
+     - tt
+     - Code 15 in all 16 columns, 32 Q toggles during the search, errors 0. The checkerboard bench at tt (CE low
+       through calibration), in the whole sign-off run of a clean clone: code 15 in all 16 columns, 32 Q
+       toggles. The codes and toggles match.
+       Before the step guard (design notes, calibration codes followed the simulator's steps) the two runs
+       ended at codes 21 and 28.
+   * - R8
+     - make late (every input 0.1 ns before the falling edge)
+     - fs_cold, sf_hot
+     - errors 0 at both corners: no word error, missed or weak read, overlap or Q toggle in a write.
+       Calibration codes 15 (fs_cold) and 16 (sf_hot) in every column. An earlier pair of runs with device
+       bypass on and no step guard also gave errors 0.
+   * - C3
+     - make flop (every input 0.2 ns after the rising edge)
+     - ss_cold, sf_hot
+     - ss_cold: errors 0, calibration code 15 in every column. sf_hot: errors 0, code 16 in every column.
+       Inputs driven by flip-flops on CLK are captured at both corners; the setup and hold limits themselves
+       are not measured yet.

@@ -30,12 +30,47 @@ below comes from schematic simulation.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from schematic simulation (no layout is drawn yet) in one run: the whole `signoff run`
+of `.ci/run` on a clean clone of commit 8f1b23e, on 2026-12-25 (signoff 1.6c, ngspice 45), called "the CI run"
+below. Rows marked "project" are the project's own rows in signoff/ratcol.toml; the rest are the specification's.
+
+| Row | Limit | Figure (worst case) | Where | Status |
+|---|---|---|---|---|
+| access (clock edge to valid Q) | at most 4.0 ns | 2.03 ns (ss_cold), 1.96 ns (ss_hot); 32 bit edges found in each | ss_cold, ss_hot | met on the schematic |
+| access_stretch | at most 3.0 ns | 2.03 ns | ss_cold, ss_hot | met on the schematic |
+| function_typical (checkerboard at 100 MHz) | 0 errors | 0 | tt | met |
+| readback_checkerboard | 0 errors | 0 at every corner | 5 corners | met |
+| readback_inverse | 0 errors | 0 at every corner | 5 corners | met |
+| readback_walking | 0 errors | 0 at every corner | 5 corners | met |
+| bitcell_read_disturb | no flip | 0 in 100 mismatch samples (20 a corner); largest read bump 232 mV (sf_hot) | 5 corners | met |
+| bitcell_write | no failed write | 0 in 100 mismatch samples; slowest write 0.22 ns (ss_hot) | 5 corners | met |
+| sa_offset_trimmed | at most 4 mV | 2.36 mV, worst of 20 mismatch samples (codes 11 to 21, step 3.7 to 4.8 mV) | tt | met |
+| sa_offset_trimmed_stretch | at most 2 mV | 2.36 mV, 3 of 20 samples above | tt | missed (stretch, gates nothing) |
+| sa_offset_untrimmed | printed | 21.2 mV, worst of 20 samples | tt | printed |
+| sa_noise | printed | 2.1 to 4.1 mV rms over 20 samples: an estimate from .noise, which errs high (see below) | tt | printed |
+| sa_trim_range | at least 40 mV | 61.8 mV (sf_hot); 65.3 to 86.8 mV at the other corners | 5 corners | met |
+| calibration_transistors | at most 48 cycles | 17 cycles | tt | met |
+| power (100 MHz, alternating reads and writes) | at most 1.6 mW | 0.877 mW | tt | met |
+| sa_offset_crossing (project) | at most 4 mV | 6.52 mV, 5 of 20 samples above | tt process, 1.62 V/-40 C and 1.98 V/85 C | not met, in signoff/pending |
+| calibration_logic, logic_bench, logic_reset | as specified | not built yet | | in signoff/pending |
+| model_agreement | within 15 % | not built yet | | in signoff/pending |
+| flow rows | as specified | not built yet | | in signoff/pending |
+
+Beside the rows, the pattern benches printed, in the same run: no wordline and precharge overlap, no Q toggle in a
+write cycle and no read with less than 25 mV at sense enable, at any corner (each would count as an error); the
+smallest data-line split at sense enable was 1402 mV (ss_hot), so the timer still waits for nearly a full swing;
+every column's calibration ended at code 15 (code 16 at sf_hot). The access bench printed CLK to WLEN 0.43 ns and
+WLEN to SAE 0.89 ns at ss_cold.
+
+The latch noise figure is an estimate: ngspice has no periodic noise analysis, so the bench holds the amplifier at
+a DC point of its integration phase and integrates the .noise density up to the bandwidth of its regeneration time
+constant. At that point the reset devices still conduct and the tail carries less than its integration current,
+so the figure errs high; it is printed and judged by no row.
 
 ## Use
 
 The main job writes a physical checkerboard into the macro at 100 MHz, reads it back at the typical corner and
-prints its figures (errors = 0 is the main function; about ten minutes of one CPU):
+prints its figures (errors = 0 is the main function; about 18 minutes of one CPU):
 
 ```
 make demo
@@ -60,7 +95,29 @@ while one stands the verdict is SIGNOFF OPEN.
 
 ## Simulation cost
 
-CPU_SECTION
+Measured before the benches were frozen: a five-cycle macro transient at tt (50 ns) took 601 time points and 2599
+Newton iterations, 57 CPU s with the default solver (22 ms an iteration, 11.4 s a cycle) and 37.7 s with KLU
+(7.5 s a cycle), after about 19 s of set-up. Since then the macro benches gained the step guard (design notes,
+calibration codes followed the simulator's steps) and lost device bypass.
+
+In the CI run each simulation is single-threaded; the times below are the wall time of each run, with four runs
+at a time on an 8-CPU machine, so they are close to CPU time:
+
+| Bench | Runs | Time a run | Sum |
+|---|---|---|---|
+| checkerboard, inverse, walking | 5 corners each | 18 to 19.6 min | 278 min |
+| access | ss_cold, ss_hot | 15.3 min | 30 min |
+| power | tt | 14.2 min | 14 min |
+| bitcell | 20 samples at each of 5 corners | 0.2 min | 20 min |
+| sa_offset | 20 samples | 0.4 min at most | 7 min |
+| sa_crossing | 20 samples | 0.3 min at most | 6 min |
+| sa_trim | 5 corners | 0.2 min | 1 min |
+
+A macro pattern bench costs about 20 s a cycle over its 55 cycles. The whole of `.ci/run` took 97 minutes, of which
+the sign-off run took 5794 s. Each macro transient holds about 3.4 GB, so `make signoff` gives signoff only as many
+CPUs as the free memory holds at 4 GB a simulation; in the CI run that was four CPUs, as a run outside CI held memory
+when it started (five on an idle machine with 24 GB). CI stays inside 120 minutes but not well inside,
+and it misses its 30-minute aim by about a factor of three.
 
 ## Documents
 
