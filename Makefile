@@ -56,7 +56,7 @@ SIM_GB ?= 4
 
 signoff: all
 	@mem=$$(awk '/^MemAvailable:/ {print int($$2 / 1048576)}' /proc/meminfo); \
-	cpus=$$($(PYTHON) -c "import os, sys; n = max(1, min(len(os.sched_getaffinity(0)), ($$mem - 2) // $(SIM_GB))); \
+	cpus=$$($(PYTHON) -c "import os; n = max(1, min(len(os.sched_getaffinity(0)), ($$mem - 2) // $(SIM_GB))); \
 	print(','.join(map(str, sorted(os.sched_getaffinity(0))[:n])))"); \
 	echo "signoff on CPUs $$cpus ($$mem GB available, $(SIM_GB) GB a simulation)"; \
 	for config in $(CONFIGS); do taskset -c $$cpus signoff run $$config || exit 1; done

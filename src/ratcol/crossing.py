@@ -28,11 +28,9 @@ Figures:
 """
 
 import re
-import sys
-from pathlib import Path
 
 from ratcol import MeasureError
-from ratcol.offset import Bench, Session, check_errors, deck, environment
+from ratcol.offset import Bench, bench_files, open_session, report, run, sessions_closed
 
 ENDS = {"low": (1.62, -40.0), "high": (1.98, 85.0)}
 
@@ -51,11 +49,7 @@ def open_end(name, folder, header_text, netlist):
     supply, temp = ENDS[name]
     header = folder / f"header_{name}.spice"
     header.write_text(end_header(header_text, supply, temp))
-    deck_path = folder / f"crossing_{name}.sp"
-    deck_path.write_text(deck(header, netlist))
-    session = Session(["stdbuf", "-oL", "-eL", "ngspice", "-p", str(deck_path)], folder, f"crossing_{name}.log")
-    check_errors(session.run(["set num_threads=1"]))
-    return session, Bench(session, supply)
+    return Bench(open_session(folder, header, netlist, f"crossing_{name}"), supply)
 
 
 def measure(low, high):
@@ -77,34 +71,17 @@ def measure(low, high):
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    header = Path(environment("SIGNOFF_HEADER"))
-    netlist = Path(environment("SIGNOFF_NETLIST"))
-    for path in (header, netlist):
-        if not path.is_file():
-            raise MeasureError(f"{path} is missing")
+    folder, header, netlist = bench_files()
     header_text = header.read_text()
 
-    sessions = []
-    try:
-        low_session, low = open_end("low", folder, header_text, netlist)
-        sessions.append(low_session)
-        high_session, high = open_end("high", folder, header_text, netlist)
-        sessions.append(high_session)
+    with sessions_closed() as sessions:
+        low = open_end("low", folder, header_text, netlist)
+        sessions.append(low.session)
+        high = open_end("high", folder, header_text, netlist)
+        sessions.append(high.session)
         figures = measure(low, high)
-    finally:
-        statuses = [session.close() for session in sessions]
-    for status in statuses:
-        if status != 0:
-            raise MeasureError(f"ngspice exited with status {status}")
-
-    for name, number in figures.items():
-        print(f"{name} = {number:d}" if isinstance(number, int) else f"{name} = {number:.4g}")
+    report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"sa_crossing failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "sa_crossing")

@@ -34,6 +34,7 @@ import os
 import re
 import subprocess
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 from ratcol import MeasureError
@@ -310,38 +311,78 @@ def measure(bench):
     }
 
 
-def main():
+def bench_files():
+    """The run folder, header and netlist that signoff gives a command bench."""
     folder = Path(environment("SIGNOFF_DIR"))
-    supply = environment("SIGNOFF_VDD")
-    try:
-        supply = float(supply)
-    except ValueError as error:
-        raise MeasureError(f"SIGNOFF_VDD = {supply} is not a number") from error
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
     for path in (header, netlist):
         if not path.is_file():
             raise MeasureError(f"{path} is missing")
+    return folder, header, netlist
 
-    deck_path = folder / "offset.sp"
+
+def open_session(folder, header, netlist, name):
+    """ngspice in pipe mode on the bench deck NAME.sp, logging to NAME.log."""
+    deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck(header, netlist))
-    session = Session(["stdbuf", "-oL", "-eL", "ngspice", "-p", str(deck_path)], folder)
+    session = Session(["stdbuf", "-oL", "-eL", "ngspice", "-p", str(deck_path)], folder, f"{name}.log")
     try:
         check_errors(session.run(["set num_threads=1"]))
-        bench = Bench(session, supply)
-        figures = measure(bench)
-    finally:
-        status = session.close()
-    if status != 0:
-        raise MeasureError(f"ngspice exited with status {status}")
+    except MeasureError:
+        session.close()
+        raise
+    return session
 
+
+@contextmanager
+def sessions_closed():
+    """A list for the bench's sessions, every one closed on the way out.
+
+    An error inside stands as it is; after a clean run a simulator that
+    ended badly fails the bench.
+    """
+    sessions = []
+    try:
+        yield sessions
+    except BaseException:
+        for session in sessions:
+            session.close()
+        raise
+    statuses = [session.close() for session in sessions]
+    for status in statuses:
+        if status != 0:
+            raise MeasureError(f"ngspice exited with status {status}")
+
+
+def report(figures):
+    """Figures as 'name = number' lines for signoff."""
     for name, number in figures.items():
         print(f"{name} = {number:d}" if isinstance(number, int) else f"{name} = {number:.4g}")
 
 
-if __name__ == "__main__":
+def run(main_function, bench):
+    """Run a command bench; a measurement error ends it with status 1."""
     try:
-        main()
+        main_function()
     except MeasureError as error:
-        print(f"sa_offset failed: {error}", file=sys.stderr)
+        print(f"{bench} failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def main():
+    folder, header, netlist = bench_files()
+    supply = environment("SIGNOFF_VDD")
+    try:
+        supply = float(supply)
+    except ValueError as error:
+        raise MeasureError(f"SIGNOFF_VDD = {supply} is not a number") from error
+
+    with sessions_closed() as sessions:
+        sessions.append(open_session(folder, header, netlist, "offset"))
+        figures = measure(Bench(sessions[0], supply))
+    report(figures)
+
+
+if __name__ == "__main__":
+    run(main, "sa_offset")

@@ -5,6 +5,7 @@ import argparse
 import json
 import sys
 from pathlib import Path
+from typing import Callable, NamedTuple
 
 from ratcol import MeasureError
 
@@ -105,20 +106,26 @@ def power():
     return operations
 
 
-# name: (sequence, CE and WE busy during calibration, timing of the input changes)
-# The access bench alone guards the steps of its reads (see GUARD_STEP_NS).
-# Timing "limits" alternates the hold and setup limits, "late" changes every
+class Kind(NamedTuple):
+    sequence: Callable          # operations after calibration
+    busy_calibration: bool      # CE and WE toggle through calibration
+    timing: str                 # when the inputs change, see input_change
+    guarded: tuple              # operations whose decisions the step guard covers
+
+
+# The benches and what sets each apart. Timing "limits" alternates the hold and setup limits, "late" changes every
 # input just before the falling edge, and "flop" changes every input just
-# after the rising edge, as flip-flops on the same clock would.
+# after the rising edge, as flip-flops on the same clock would. The access
+# bench alone guards the steps of its reads (see GUARD_STEP_NS).
 BENCHES = {
-    "checkerboard": (checkerboard, False, "limits"),
-    "inverse":      (inverse,      False, "limits"),
-    "walking":      (walking,      False, "limits"),
-    "calce":        (checkerboard, True,  "limits"),
-    "late":         (checkerboard, False, "late"),
-    "flop":         (checkerboard, False, "flop"),
-    "access":       (access,       False, "limits"),
-    "power":        (power,        False, "limits"),
+    "checkerboard": Kind(checkerboard, False, "limits", ("cal",)),
+    "inverse":      Kind(inverse,      False, "limits", ("cal",)),
+    "walking":      Kind(walking,      False, "limits", ("cal",)),
+    "calce":        Kind(checkerboard, True,  "limits", ("cal",)),
+    "late":         Kind(checkerboard, False, "late",   ("cal",)),
+    "flop":         Kind(checkerboard, False, "flop",   ("cal",)),
+    "access":       Kind(access,       False, "limits", ("cal", "read")),
+    "power":        Kind(power,        False, "limits", ("cal",)),
 }
 
 
@@ -159,8 +166,8 @@ def build_plan(bench):
     """
     if bench not in BENCHES:
         raise MeasureError(f"unknown bench {bench}")
-    sequence, busy_calibration, timing = BENCHES[bench]
-    operations = sequence()
+    kind = BENCHES[bench]
+    operations = kind.sequence()
     last = FIRST_OPERATION + len(operations)
 
     cycles = []
@@ -171,7 +178,7 @@ def build_plan(bench):
             op = "idle"
         elif index <= RESET_EDGES + CALIBRATION_CYCLES:
             op = "cal"
-            if busy_calibration:
+            if kind.busy_calibration:
                 ce, we = 1, (index - RESET_EDGES) % 2
         elif index < FIRST_OPERATION or index == last:
             op = "idle"
@@ -182,7 +189,7 @@ def build_plan(bench):
                 we, data = 1, word
             else:
                 expect = word
-        change, limit = input_change(index, timing)
+        change, limit = input_change(index, kind.timing)
         cycles.append({"index": index, "rise_ns": rise_ns(index), "op": op, "ce": ce, "we": we,
                        "addr": address, "data": data, "expect": expect,
                        "input_change_ns": round(change, 6), "limit": limit})
@@ -258,10 +265,12 @@ def pwl(start, changes, tstop):
         points.append((number(time + RAMP_NS / 2) + "n", level[value]))
         current = value
     points.append((number(tstop) + "n", level[current]))
-    lines = []
-    for first in range(0, len(points), 4):
-        lines.append("+ " + "  ".join(f"{time} {value}" for time, value in points[first:first + 4]))
-    return lines
+    return continued([f"{time} {value}" for time, value in points], 4)
+
+
+def continued(items, per_line):
+    """SPICE continuation lines holding per_line items each."""
+    return ["+ " + "  ".join(items[first:first + per_line]) for first in range(0, len(items), per_line)]
 
 
 def deck(plan):
@@ -285,7 +294,7 @@ def guard_times(plan):
     """Corner times of the step guard, in ns."""
     times = []
     start, stop = GUARD_WINDOW_NS
-    guarded = ("cal", "read") if plan["bench"] == "access" else ("cal",)
+    guarded = BENCHES[plan["bench"]].guarded
     for cycle in plan["cycles"]:
         if cycle["op"] not in guarded:
             continue
@@ -299,9 +308,7 @@ def guard(plan):
     points = ["0 0"] + [f"{number(time)}n {k % 2}m" for k, time in enumerate(guard_times(plan), start=1)]
     lines = ["", "* step guard (see GUARD_WINDOW_NS in the generator), 1 mV into 1 Gohm",
              "Vstep_guard step_guard 0 PWL("]
-    for first in range(0, len(points), 8):
-        lines.append("+ " + "  ".join(points[first:first + 8]))
-    return lines + ["+ )", "Rstep_guard step_guard 0 1G"]
+    return lines + continued(points, 8) + ["+ )", "Rstep_guard step_guard 0 1G"]
 
 
 def plan_text(plan):
