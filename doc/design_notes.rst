@@ -109,7 +109,8 @@ The first whole sign-off run started eight macro transients at once, one for eac
 3.4 GB from the start: the kit's transistor models are set up for each of the macro's several thousand devices.
 The kernel ended several of them for lack of memory, and their benches gave no figures. The make target of the
 sign-off run now gives signoff only as many CPUs as the free memory holds at 4 GB a simulation (five on a
-machine with 24 GB), and signoff runs that many simulations at once.
+machine with 24 GB), and signoff runs that many simulations at once. The same target also handed the included
+limits file to signoff as a configuration of its own; it now runs the configurations only.
 
 1.11 The output latch loaded the amplifier by its stored state
 --------------------------------------------------------------
