@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM   = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells schematics netlists rtl stimuli test signoff demo clean
+.PHONY: all cells schematics netlists rtl packages test signoff demo clean
 
 all: cells rtl
 
@@ -41,12 +41,18 @@ build/rtl/ratcol_cal.vvp: rtl/ratcol_cal.sv rtl/ratcol_cal_cosim.sv
 	iverilog -g2012 -o $@ -s ratcol_cal_cosim $^
 
 # ---------------------------------------------------------------------------
-# Stimuli, tests, sign-off
+# Python packages, tests, sign-off
 # ---------------------------------------------------------------------------
-stimuli:
-	$(PYTHON) -m ratcol.stimulus benches/stim
+# The measurement code and its test runner install themselves on first use,
+# so both commands work on a fresh machine.
+packages: build/packages.stamp
 
-test:
+build/packages.stamp: pyproject.toml
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	@touch $@
+
+test: all packages
 	$(PYTHON) -m pytest -q
 
 # signoff runs as many simulations at once as it has CPUs, and one macro
@@ -54,15 +60,22 @@ test:
 # holds at SIM_GB a simulation, leaving 2 GB for the rest.
 SIM_GB ?= 4
 
-signoff: all
+signoff: all packages
 	@mem=$$(awk '/^MemAvailable:/ {print int($$2 / 1048576)}' /proc/meminfo); \
 	cpus=$$($(PYTHON) -c "import os; n = max(1, min(len(os.sched_getaffinity(0)), ($$mem - 2) // $(SIM_GB))); \
 	print(','.join(map(str, sorted(os.sched_getaffinity(0))[:n])))"); \
 	echo "signoff on CPUs $$cpus ($$mem GB available, $(SIM_GB) GB a simulation)"; \
 	for config in $(CONFIGS); do taskset -c $$cpus signoff run $$config || exit 1; done
 
-demo: all
-	signoff sim signoff/ratcol.toml checkerboard --corner tt
+# The macro run takes many minutes; its progress (phase and simulated time)
+# is followed while it runs.
+DEMO_DIR = build/signoff/ratcol.sim.macro/spec/macro/tt
+
+demo: all packages
+	@rm -f $(DEMO_DIR)/progress.log
+	@signoff sim signoff/ratcol.toml macro --corner tt > build/demo.out 2>&1 & pid=$$!; \
+	tail -F --pid=$$pid -n +1 $(DEMO_DIR)/progress.log 2>/dev/null; \
+	wait $$pid; status=$$?; cat build/demo.out; exit $$status
 
 clean:
 	rm -rf build
@@ -71,13 +84,13 @@ clean:
 # Runs outside the sign-off run, results recorded in doc/design_review.rst
 # ---------------------------------------------------------------------------
 .PHONY: calce late flop
-calce: all
+calce: all packages
 	signoff sim signoff/ratcol.toml calce --corner tt
 
-late: all
+late: all packages
 	signoff sim signoff/ratcol.toml late --corner fs_cold
 	signoff sim signoff/ratcol.toml late --corner sf_hot
 
-flop: all
+flop: all packages
 	signoff sim signoff/ratcol.toml flop --corner ss_cold
 	signoff sim signoff/ratcol.toml flop --corner sf_hot

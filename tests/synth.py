@@ -34,7 +34,7 @@ RESTORE     = 5.8
 # ---------------------------------------------------------------------------
 def write_raw(path, time_ns, traces):
     """ngspice binary transient raw file: time and node voltages, all doubles."""
-    names = ["time"] + [f"v({name})" for name in traces]
+    names = ["time"] + [name if name.startswith("i(") else f"v({name})" for name in traces]
     header = ["Title: synthetic ratcol record",
               "Command: ngspice-45 raw format, written by tests/synth.py",
               "Plotname: Transient Analysis",
@@ -42,7 +42,8 @@ def write_raw(path, time_ns, traces):
               f"No. Variables: {len(names)}",
               f"No. Points: {len(time_ns)}",
               "Variables:"]
-    header += [f"\t{n}\t{name}\t{'time' if n == 0 else 'voltage'}" for n, name in enumerate(names)]
+    kinds = ["time"] + ["current" if name.startswith("i(") else "voltage" for name in names[1:]]
+    header += [f"\t{n}\t{name}\t{kind}" for n, (name, kind) in enumerate(zip(names, kinds))]
     header.append("Binary:")
     data = np.column_stack([np.asarray(time_ns) * 1e-9] + [np.asarray(trace) for trace in traces.values()])
     with open(path, "wb") as handle:
@@ -91,7 +92,7 @@ def default_codes():
 
 def macro(plan, vdd=1.8, access=None, split=None, missed=(), stuck=(), write_toggles=(),
           overlap=None, wlen_at=None, sae_at=None, codes=None, cal_extra=0, cal_done=True,
-          swap_clock=False, invert_q=False, no_sae=(), no_wlen=(), glitches=None):
+          swap_clock=False, invert_q=False, no_sae=(), no_wlen=(), glitches=None, supply=None):
     """Waves of one record.
 
     access(edge, bit, rising) is the CLK to Q delay, split(edge, bit) the signed
@@ -101,7 +102,8 @@ def macro(plan, vdd=1.8, access=None, split=None, missed=(), stuck=(), write_tog
     overlap a map from edge to how long the wordline stays up after the
     precharge returns, wlen_at and sae_at functions of the edge, glitches a
     map from (edge, bit) to the time at which a Q bit that fell back after its
-    first edge settles.
+    first edge settles, supply a list of (time, amperes) steps of the current
+    drawn from VDD, saved as i(vdd) with the source's sign.
     """
     access = access or (lambda edge, bit, rising: 2.0 + 0.01 * bit)
     split = split or (lambda edge, bit: SPLIT_V)
@@ -203,6 +205,11 @@ def macro(plan, vdd=1.8, access=None, split=None, missed=(), stuck=(), write_tog
                 wave.step(done_at - plan["period_ns"], value)
     if cal_done:
         waves["cal_done"].step(done_at, high)
+
+    if supply is not None:
+        waves["i(vdd)"] = Wave(0.0)
+        for time, amperes in supply:
+            waves["i(vdd)"].step(time, -amperes)
 
     if invert_q:
         for bit in range(BITS):

@@ -10,8 +10,8 @@ import pytest
 
 from ratcol import MeasureError
 from ratcol.rawfile import Waves
-from ratcol.stimulus import (BENCHES, INPUT_NETS, RAMP_NS, build_plan, deck, guard_times, input_change, levels, plan_text,
-                             read_plan, write)
+from ratcol.stimulus import (BENCHES, GUARD_STEP_NS, GUARD_WINDOW_NS, INPUT_NETS, RAMP_NS, build_plan, deck,
+                             guard_times, input_change, levels, plan_text, read_plan)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -48,12 +48,15 @@ def edges(points):
     return found
 
 
+def section(plan, name, op=None):
+    return [cycle for cycle in plan["cycles"] if cycle["section"] == name and op in (None, cycle["op"])]
+
+
 # ---------------------------------------------------------------------------
 # Sequences
 # ---------------------------------------------------------------------------
 def test_checkerboard_is_physical():
-    plan = build_plan("checkerboard")
-    writes = operations(plan, "write")
+    writes = section(build_plan("macro"), "checkerboard", "write")
     assert [cycle["addr"] for cycle in writes] == list(range(16))
     assert [cycle["data"] for cycle in writes[:4]] == [0x0000, 0xFFFF, 0xFFFF, 0x0000]
     for cycle in writes:
@@ -65,25 +68,46 @@ def test_checkerboard_is_physical():
 
 
 def test_reads_follow_writes():
-    for bench in ("checkerboard", "inverse", "walking", "calce"):
-        plan = build_plan(bench)
-        writes, reads = operations(plan, "write"), operations(plan, "read")
+    plans = [(build_plan("macro", "ss_cold"), name) for name in ("checkerboard", "inverse", "walking")]
+    plans += [(build_plan(bench), "checkerboard") for bench in ("calce", "late", "flop")]
+    for plan, name in plans:
+        writes, reads = section(plan, name, "write"), section(plan, name, "read")
         assert len(writes) == len(reads) == 16
         assert writes[-1]["index"] < reads[0]["index"]
         assert [cycle["addr"] for cycle in reads] == list(range(16))
         assert [cycle["expect"] for cycle in reads] == [cycle["data"] for cycle in writes]
 
 
+def test_sections_in_order():
+    for corner, names in (("tt", ["checkerboard", "inverse", "walking", "power"]),
+                          ("sf_hot", ["checkerboard", "inverse", "walking"])):
+        plan = build_plan("macro", corner)
+        found = [cycle["section"] for cycle in plan["cycles"] if cycle["section"]]
+        assert list(dict.fromkeys(found)) == names
+        indices = [cycle["index"] for cycle in plan["cycles"] if cycle["section"]]
+        assert indices == list(range(indices[0], indices[0] + len(indices)))
+        assert all(cycle["op"] in ("read", "write") for cycle in plan["cycles"] if cycle["section"])
+        assert plan["cycles"][-1]["op"] == "idle"
+
+
+def test_unknown_corner_or_bench_fails():
+    with pytest.raises(MeasureError, match="unknown corner"):
+        build_plan("macro", "nokit_corner")
+    with pytest.raises(MeasureError, match="unknown bench"):
+        build_plan("checkerboard")
+
+
 def test_inverse_and_walking_words():
-    checkerboard = [cycle["data"] for cycle in operations(build_plan("checkerboard"), "write")]
-    inverse = [cycle["data"] for cycle in operations(build_plan("inverse"), "write")]
-    walking = [cycle["data"] for cycle in operations(build_plan("walking"), "write")]
+    plan = build_plan("macro")
+    checkerboard = [cycle["data"] for cycle in section(plan, "checkerboard", "write")]
+    inverse = [cycle["data"] for cycle in section(plan, "inverse", "write")]
+    walking = [cycle["data"] for cycle in section(plan, "walking", "write")]
     assert [word ^ 0xFFFF for word in checkerboard] == inverse
     assert walking == [1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1024, 2048, 4096, 8192, 16384, 32768]
 
 
 def test_calibration_inputs():
-    quiet, busy = build_plan("checkerboard"), build_plan("calce")
+    quiet, busy = build_plan("macro"), build_plan("calce")
     calibration = operations(busy, "cal")
     assert len(calibration) == 17
     assert all(cycle["ce"] == 1 for cycle in calibration)
@@ -94,20 +118,20 @@ def test_calibration_inputs():
                for cycle in quiet["cycles"] if cycle["index"] < first["index"])
 
 
-def test_access_moves_every_bit():
-    reads = operations(build_plan("access"), "read")
-    writes = operations(build_plan("access"), "write")
-    assert [(cycle["addr"], cycle["data"]) for cycle in writes] == [(5, 0xA5C3), (10, 0x5A3C)]
-    assert [(cycle["addr"], cycle["expect"]) for cycle in reads] == [(5, 0xA5C3), (10, 0x5A3C)] * 2
-    for previous, cycle in zip(reads, reads[1:]):
-        assert previous["expect"] ^ cycle["expect"] == 0xFFFF
+def test_reads_that_move_every_bit():
+    plan = build_plan("macro")
+    reads = operations(plan, "read")
+    moving = [cycle for previous, cycle in zip(reads, reads[1:]) if previous["expect"] ^ cycle["expect"] == 0xFFFF]
+    checkerboard = [cycle for cycle in moving if cycle["section"] == "checkerboard"]
+    assert len(checkerboard) == 8
+    assert {cycle["expect"] for cycle in checkerboard} == {0x0000, 0xFFFF}
 
 
 # ---------------------------------------------------------------------------
 # Timing
 # ---------------------------------------------------------------------------
 def test_reset_and_first_operation():
-    plan = build_plan("checkerboard")
+    plan = build_plan("macro")
     assert plan["reset_release_ns"] == 20.0
     first = next(cycle for cycle in plan["cycles"] if cycle["op"] != "idle" and cycle["op"] != "cal")
     after_release = [cycle for cycle in plan["cycles"] if plan["reset_release_ns"] < cycle["rise_ns"]]
@@ -136,7 +160,7 @@ def test_late_inputs_precede_the_falling_edge():
     for previous, cycle in zip(plan["cycles"], plan["cycles"][1:]):
         assert cycle["limit"] == "late"
         assert cycle["input_change_ns"] == pytest.approx(previous["rise_ns"] + 4.9)
-    assert [c["expect"] for c in plan["cycles"]] == [c["expect"] for c in build_plan("checkerboard")["cycles"]]
+    assert [c["expect"] for c in plan["cycles"]] == [c["expect"] for c in build_plan("calce")["cycles"]]
 
 
 def test_flop_inputs_follow_the_rising_edge():
@@ -144,7 +168,7 @@ def test_flop_inputs_follow_the_rising_edge():
     for previous, cycle in zip(plan["cycles"], plan["cycles"][1:]):
         assert cycle["limit"] == "flop"
         assert cycle["input_change_ns"] == pytest.approx(previous["rise_ns"] + 0.2)
-    assert [c["expect"] for c in plan["cycles"]] == [c["expect"] for c in build_plan("checkerboard")["cycles"]]
+    assert [c["expect"] for c in plan["cycles"]] == [c["expect"] for c in build_plan("calce")["cycles"]]
 
 
 def test_unknown_input_timing_fails():
@@ -153,7 +177,7 @@ def test_unknown_input_timing_fails():
 
 
 def test_sources_match_plan():
-    plan = build_plan("walking")
+    plan = build_plan("macro", "fs_cold")
     text = deck(plan)
     points = sources(text)
     assert sorted(points) == sorted(INPUT_NETS)
@@ -177,12 +201,11 @@ def test_sources_match_plan():
 
 
 def test_power_window():
-    plan = build_plan("power")
-    text = deck(plan)
+    plan = build_plan("macro", "tt")
     start, stop = plan["power_start_ns"], plan["power_stop_ns"]
-    assert f".param tpow_start={start:g}e-9 tpow_stop={stop:g}e-9" in text
     inside = [cycle for cycle in plan["cycles"] if start <= cycle["rise_ns"] < stop]
     assert stop - start == 16 * plan["period_ns"]
+    assert all(cycle["section"] == "power" for cycle in inside)
     assert [cycle["op"] for cycle in inside] == ["write", "read"] * 8
     addresses = [cycle["addr"] for cycle in inside]
     assert addresses[0::2] == addresses[1::2]
@@ -190,24 +213,16 @@ def test_power_window():
     assert [cycle["expect"] for cycle in inside if cycle["op"] == "read"] == [0xA5C3, 0x5A3C] * 4
     assert [cycle["data"] for cycle in inside if cycle["op"] == "write"] == [0xA5C3, 0x5A3C] * 4
     assert stop in [cycle["rise_ns"] for cycle in plan["cycles"]]
+    for corner in GUARD_WINDOW_NS:
+        assert ("power_start_ns" in build_plan("macro", corner)) == (corner == "tt")
 
 
 # ---------------------------------------------------------------------------
 # Files
 # ---------------------------------------------------------------------------
-def test_committed_output_is_current(tmp_path):
-    write(tmp_path)
-    for bench in BENCHES:
-        for suffix in (".sp", ".json"):
-            fresh = (tmp_path / f"{bench}{suffix}").read_text()
-            committed = ROOT / "benches" / "stim" / f"{bench}{suffix}"
-            assert committed.read_text() == fresh, f"{committed} differs from the generator's output"
-            assert "generated by src/ratcol/stimulus.py, do not edit" in fresh.splitlines()[1]
-
-
 def test_plan_round_trip(tmp_path):
-    plan = build_plan("access")
-    path = tmp_path / "access.json"
+    plan = build_plan("macro", "ss_hot")
+    path = tmp_path / "macro.json"
     path.write_text(plan_text(plan))
     assert read_plan(path) == plan
 
@@ -216,10 +231,10 @@ def test_broken_plans_fail(tmp_path):
     path = tmp_path / "plan.json"
     with pytest.raises(MeasureError, match="plan missing"):
         read_plan(path)
-    path.write_text(plan_text(build_plan("access"))[:500])
+    path.write_text(plan_text(build_plan("macro"))[:500])
     with pytest.raises(MeasureError, match="unreadable"):
         read_plan(path)
-    path.write_text('{"bench": "access"}')
+    path.write_text('{"bench": "macro"}')
     with pytest.raises(MeasureError, match="lacks"):
         read_plan(path)
 
@@ -227,7 +242,8 @@ def test_broken_plans_fail(tmp_path):
 def test_sources_follow_supply(tmp_path):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is needed to parse the generated sources"
-    write(tmp_path / "stim", ["access"])
+    (tmp_path / "stim").mkdir()
+    (tmp_path / "stim" / "macro.sp").write_text(deck(build_plan("macro")))
     shutil.copy(CASES / "stimulus_supply.sp", tmp_path)
     run = subprocess.run([ngspice, "-b", "stimulus_supply.sp"], cwd=tmp_path, capture_output=True,
                          text=True, timeout=120)
@@ -240,14 +256,15 @@ def test_sources_follow_supply(tmp_path):
     assert reset[(time > 21) & (time < 40)].min() == pytest.approx(1.62, abs=0.01)
 
 
-def test_step_guard_covers_the_decisions():
-    plan = build_plan("checkerboard")
-    times = guard_times(plan)
-    calibration = [cycle for cycle in plan["cycles"] if cycle["op"] == "cal"]
-    assert len(times) == len(calibration) * 161
-    first = calibration[0]["rise_ns"]
-    assert times[0] == pytest.approx(first + 0.6)
-    assert times[160] == pytest.approx(first + 2.2)
-    reads = [cycle for cycle in build_plan("access")["cycles"] if cycle["op"] == "read"]
-    assert len(guard_times(build_plan("access"))) == len(calibration) * 161 + len(reads) * 65
-    assert "Vstep_guard step_guard 0 PWL(" in deck(plan)
+def test_step_guard_covers_calibration_alone():
+    for corner, (start, stop) in GUARD_WINDOW_NS.items():
+        plan = build_plan("macro", corner)
+        times = guard_times(plan)
+        calibration = operations(plan, "cal")
+        per_cycle = round((stop - start) / GUARD_STEP_NS) + 1
+        assert len(times) == len(calibration) * per_cycle
+        first, last = calibration[0]["rise_ns"], calibration[-1]["rise_ns"]
+        assert times[0] == pytest.approx(first + start)
+        assert times[per_cycle - 1] == pytest.approx(first + stop)
+        assert times[-1] == pytest.approx(last + stop)
+        assert "Vstep_guard step_guard 0 PWL(" in deck(plan)

@@ -1,15 +1,11 @@
 # ---------------------------------------------------------------------------
 # pattern.py  read-back check of the pattern benches
 # ---------------------------------------------------------------------------
-import argparse
-import os
-import sys
-
 import numpy as np
 
 from ratcol import MeasureError
 from ratcol.rawfile import Waves
-from ratcol.stimulus import BITS, read_plan
+from ratcol.stimulus import BITS
 
 CLOCK_TOLERANCE_NS = 1.0
 Q_SAMPLE_NS        = 0.2     # before the next rising edge
@@ -75,36 +71,6 @@ def clock_rises(time, clock, level, plan):
 def check_span(time, plan):
     if time[-1] < plan["tstop_ns"] * (1 - 1e-6):
         raise MeasureError(f"record ends at {time[-1]:.3f} ns, the plan runs to {plan['tstop_ns']} ns")
-
-
-def common_arguments(parser, raw_name):
-    parser.add_argument("--raw", help=f"raw file (default $SIGNOFF_DIR/{raw_name})")
-    parser.add_argument("--plan", help="plan written by ratcol.stimulus")
-    parser.add_argument("--vdd", help="supply in volts (default $SIGNOFF_VDD)")
-
-
-def resolve(arguments, raw_name, plan_name):
-    raw = arguments.raw
-    if raw is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            raise MeasureError("no --raw and no SIGNOFF_DIR")
-        raw = os.path.join(os.environ["SIGNOFF_DIR"], raw_name)
-    vdd = arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDD")
-    if vdd is None:
-        raise MeasureError("no --vdd and no SIGNOFF_VDD")
-    try:
-        vdd = float(vdd)
-    except ValueError:
-        raise MeasureError(f"supply {vdd!r} is not a number") from None
-    if not vdd > 0:
-        raise MeasureError(f"supply {vdd} V is not positive")
-    plan = read_plan(arguments.plan or os.path.join("benches", "stim", plan_name))
-    return raw, plan, vdd
-
-
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value}")
 
 
 # ---------------------------------------------------------------------------
@@ -209,25 +175,31 @@ def calibration_figures(time, waves, level, q_crossings):
     return figures
 
 
-def measure(raw, plan, vdd):
-    level = vdd / 2
-    time, waves = load(raw, pattern_nodes())
+def record(raw, plan, vdd, nodes):
+    """Time, waves, measured rising edges and cycle ends of a macro record."""
+    time, waves = load(raw, nodes)
     check_span(time, plan)
-    cycles = plan["cycles"]
-    rises = clock_rises(time, waves["clk"], level, plan)
-    ends = np.append(rises[1:], time[-1])
-    reads = [n for n, cycle in enumerate(cycles) if cycle["op"] == "read"]
-    writes = [n for n, cycle in enumerate(cycles) if cycle["op"] == "write"]
+    rises = clock_rises(time, waves["clk"], vdd / 2, plan)
+    return time, waves, rises, np.append(rises[1:], time[-1])
+
+
+def section_figures(time, waves, level, cycles, rises, ends, indices, q_crossings):
+    """Error figures of the cycles in indices, one pattern of the run.
+
+    An error is a word not read back equal, a read in which an amplifier did
+    not fire, a read with a split under WEAK_SPLIT_MV at SAE, a Q toggle in a
+    write cycle, or a cycle in which a wordline overlaps the precharge.
+    """
+    reads = [n for n in indices if cycles[n]["op"] == "read"]
+    writes = [n for n in indices if cycles[n]["op"] == "write"]
     if not reads:
-        raise MeasureError(f"plan {plan['bench']} holds no read")
+        raise MeasureError(f"pattern {cycles[indices[0]]['section'] if indices else '?'} holds no read")
     if reads[-1] == len(cycles) - 1:
-        raise MeasureError(f"plan {plan['bench']} ends on a read, which then has no end")
-    q_crossings = [crossings(time, waves[f"q{bit}"], level) for bit in range(BITS)]
+        raise MeasureError("the record ends on a read, which then has no end")
 
     read = read_figures(time, waves, level, cycles, rises, ends, reads)
     toggles = sum(count_between(times, rises[n], ends[n]) for n in writes for times in q_crossings)
-    overlap = overlap_figures(time, waves, level, rises, ends)
-    calibration = calibration_figures(time, waves, level, q_crossings)
+    overlap = overlap_figures(time, waves, level, rises[indices], ends[indices])
 
     figures = {name: read[name] for name in ("word_errors", "missed_reads", "weak_reads")}
     figures["write_q_toggles"] = toggles
@@ -235,29 +207,10 @@ def measure(raw, plan, vdd):
     figures["errors"] = sum(figures[name] for name in ("word_errors", "missed_reads", "weak_reads",
                                                        "write_q_toggles", "overlap_cycles"))
     figures["split_min_mv"] = read["split_min_mv"]
-    figures.update(calibration)
     figures["reads"] = len(reads)
     figures["writes"] = len(writes)
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ratcol.pattern",
-                                     description="Read-back figures of a pattern bench.")
-    parser.add_argument("bench")
-    common_arguments(parser, "pattern.raw")
-    arguments = parser.parse_args(argv)
-    try:
-        raw, plan, vdd = resolve(arguments, "pattern.raw", f"{arguments.bench}.json")
-        if plan["bench"] != arguments.bench:
-            raise MeasureError(f"plan is for {plan['bench']}, not {arguments.bench}")
-        figures = measure(raw, plan, vdd)
-    except MeasureError as error:
-        print(f"pattern: {error}", file=sys.stderr)
-        return 1
-    report(figures)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def q_edges(time, waves, level):
+    return [crossings(time, waves[f"q{bit}"], level) for bit in range(BITS)]

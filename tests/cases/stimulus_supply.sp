@@ -3,7 +3,7 @@ stimulus supply check
 * stimulus_supply.sp  generated sources against the supply parameter
 * ---------------------------------------------------------------------------
 .param vdd=1.62
-.include stim/access.sp
+.include stim/macro.sp
 
 Cclk   clk   0 10f
 Crst_n rst_n 0 10f

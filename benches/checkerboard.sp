@@ -1,12 +1,0 @@
-* checkerboard write and read-back at 100 MHz
-.include benches/stim/checkerboard.sp
-.include benches/macro.sp
-
-.tran 100p {tstop}
-.control
-set xtrtol=7
-run
-write pattern.raw
-quit
-.endc
-.end

@@ -1,0 +1,287 @@
+# ---------------------------------------------------------------------------
+# macro.py  whole-macro run and its figures
+# ---------------------------------------------------------------------------
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ratcol import MeasureError
+from ratcol.access import access_figures
+from ratcol.pattern import (calibration_figures, column, count_between, crossings, first_between,
+                            pattern_nodes, q_edges, record, section_figures)
+from ratcol.stimulus import BENCHES, BITS, PERIOD_NS, build_plan, deck, plan_text, read_plan
+
+ROOT = Path(__file__).resolve().parents[2]
+LEVELS = ("slice", "column", "rowdec", "ratcol")
+TOP = ROOT / "benches" / "macro.sp"
+RAW = "macro.raw"
+PATTERNS = ("checkerboard", "inverse", "walking")
+PROGRESS_NS = 100.0
+TOTALS = ("word_errors", "missed_reads", "weak_reads", "write_q_toggles", "overlap_cycles")
+
+# Settings signoff gives its own decks. Without ngbehavior=hsa the macro's
+# netlist takes minutes to expand.
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", "set ngbehavior=hsa"]
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|simulation interrupted", re.IGNORECASE)
+PROGRESS = re.compile(r"Reference value\s*:\s*(\S+)")
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+def defined_subcircuits(netlist):
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE))
+
+
+def write_deck(folder, plan, header, netlist):
+    """The run's deck and sources in folder; levels that signoff already gives are not included again.
+
+    A level drawn and extracted (the slice) comes in signoff's netlist, so its
+    schematic here would hide the extraction.
+    """
+    given = {name.lower() for name in defined_subcircuits(netlist)}
+    includes = [header, netlist]
+    for level in LEVELS:
+        if level in given:
+            continue
+        text = (ROOT / "netlist" / f"{level}.sp").read_text()
+        copy = folder / f"{level}.sp"
+        copy.write_text(text.replace("$ROOT", str(ROOT)))
+        includes.append(copy)
+    (folder / "stimulus.sp").write_text(deck(plan))
+    (folder / "plan.json").write_text(plan_text(plan))
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+
+    lines = [f"* macro  {plan['bench']} run at {plan['corner']}"]
+    lines += [f".include {path}" for path in includes]
+    lines += [f".include {folder / 'stimulus.sp'}", f".include {TOP}"]
+    if "power_start_ns" in plan:
+        lines.append(".save i(vdd)")
+    # Steps may grow to 1 ns between events; the step guard holds them short
+    # in calibration.
+    lines += [".tran 100p {tstop} 0 1n", ".control", "run", f"write {RAW}", "quit", ".endc", ".end"]
+    path = folder / "macro.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Simulation
+# ---------------------------------------------------------------------------
+def phase(plan, time_ns):
+    if time_ns < plan["reset_release_ns"]:
+        return "reset"
+    for cycle in plan["cycles"]:
+        if cycle["rise_ns"] <= time_ns < cycle["rise_ns"] + PERIOD_NS:
+            return cycle["section"] or ("calibration" if cycle["op"] == "cal" else "idle")
+    return "tail"
+
+
+def simulate(folder, deck_path, plan, say):
+    """ngspice on the deck, its log kept, progress told by phase and simulated time."""
+    log = open(folder / "ngspice.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT)
+    failures, told, told_phase, pending = [], -PROGRESS_NS, None, ""
+    for chunk in iter(lambda: process.stdout.read1(4096), b""):
+        text = chunk.decode(errors="replace")
+        log.write(text)
+        pending += text
+        *pieces, pending = re.split(r"[\r\n]", pending)
+        for piece in pieces:
+            if FAILURE.search(piece):
+                failures.append(piece.strip())
+            match = PROGRESS.search(piece)
+            if not match:
+                continue
+            try:
+                time_ns = float(match.group(1)) * 1e9
+            except ValueError:
+                continue
+            now = phase(plan, time_ns)
+            if now != told_phase or time_ns - told >= PROGRESS_NS:
+                say(f"{now:<13} {time_ns:8.1f} ns of {plan['tstop_ns']:.1f} ns")
+                told, told_phase = time_ns, now
+    status = process.wait()
+    log.close()
+    if status != 0:
+        raise MeasureError(f"ngspice exited with status {status} (see {folder / 'ngspice.log'})")
+    if failures:
+        raise MeasureError(f"ngspice reported: {failures[0]}")
+    return folder / RAW
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+def guard_figures(time, waves, level, plan, rises):
+    """Margins of the step guard around every calibration cycle's sense enable and decisions.
+
+    lead is the time from the window's start to SAE, tail the time from the
+    last column's decision (OUTP or OUTN past mid-supply) to the window's end.
+    """
+    start, stop = plan["guard_window_ns"]
+    sae_rises = crossings(time, waves["xmac.sae"], level, 1)
+    falls = [np.concatenate([crossings(time, waves[column(bit, "outp")], level, -1),
+                             crossings(time, waves[column(bit, "outn")], level, -1)]) for bit in range(BITS)]
+    leads, tails, undecided = [], [], 0
+    for n, cycle in enumerate(plan["cycles"]):
+        if cycle["op"] != "cal":
+            continue
+        rise = rises[n]
+        sae = first_between(sae_rises, rise, rise + PERIOD_NS)
+        if sae is None:
+            raise MeasureError(f"no SAE rise in the calibration cycle at edge {cycle['index']}")
+        decisions = [first_between(times, sae, rise + PERIOD_NS) for times in falls]
+        undecided += sum(decision is None for decision in decisions)
+        decided = [decision for decision in decisions if decision is not None]
+        leads.append(sae - (rise + start))
+        if decided:
+            tails.append(rise + stop - max(decided))
+    if not leads:
+        raise MeasureError("the plan holds no calibration cycle")
+    figures = {"guard_lead_ns": round(float(min(leads)), 4),
+               "guard_tail_ns": round(float(min(tails)), 4) if tails else None,
+               "cal_undecided": undecided}
+    if figures["guard_tail_ns"] is None:
+        raise MeasureError("no amplifier decided in any calibration cycle")
+    return figures
+
+
+def power_figures(time, waves, vdd, plan):
+    start, stop = plan["power_start_ns"], plan["power_stop_ns"]
+    inside = (time >= start) & (time <= stop)
+    if time[0] > start or time[-1] < stop or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the record does not cover the power window {start} to {stop} ns")
+    grid = np.concatenate([[start], time[inside], [stop]])
+    current = np.interp(grid, time, waves["i(vdd)"])
+    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(grid))
+    # The supply source's current is negative while it delivers power.
+    return {"avg_mw": round(float(-1e3 * vdd * charge / (stop - start)), 4)}
+
+
+def measure(raw, plan, vdd):
+    level = vdd / 2
+    power = "power_start_ns" in plan
+    nodes = pattern_nodes() + ["xmac.wlen"] + (["i(vdd)"] if power else [])
+    time, waves, rises, ends = record(raw, plan, vdd, nodes)
+    cycles = plan["cycles"]
+    q_crossings = q_edges(time, waves, level)
+
+    figures, totals, splits = {}, dict.fromkeys(TOTALS, 0), []
+    sections = [name for name in dict.fromkeys(cycle["section"] for cycle in cycles) if name]
+    if not sections:
+        raise MeasureError(f"plan {plan['bench']} holds no pattern")
+    for name in sections:
+        indices = [n for n, cycle in enumerate(cycles) if cycle["section"] == name]
+        section = section_figures(time, waves, level, cycles, rises, ends, indices, q_crossings)
+        figures[f"{name}_errors"] = section["errors"]
+        for key in TOTALS:
+            totals[key] += section[key]
+        splits.append(section["split_min_mv"])
+    figures.update(totals)
+    figures["split_min_mv"] = min(splits)
+    operations = [n for n, cycle in enumerate(cycles) if cycle["op"] in ("read", "write")]
+    figures["overlap_ns"] = section_figures(time, waves, level, cycles, rises, ends, operations,
+                                            q_crossings)["overlap_ns"]
+
+    figures.update(access_figures(time, waves, level, cycles, rises))
+    figures.update(calibration_figures(time, waves, level, q_crossings))
+    figures.update(guard_figures(time, waves, level, plan, rises))
+    if power:
+        figures.update(power_figures(time, waves, vdd, plan))
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+def environment(name):
+    text = os.environ.get(name)
+    if not text:
+        raise MeasureError(f"{name} is not set")
+    return text
+
+
+def supply_volts(text):
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasureError(f"supply {text!r} is not a number") from None
+    if not vdd > 0:
+        raise MeasureError(f"supply {vdd} V is not positive")
+    return vdd
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+def check_guard(figures):
+    if figures["guard_lead_ns"] < 0 or figures["guard_tail_ns"] < 0:
+        error = MeasureError(f"calibration decisions fall outside the step guard (lead {figures['guard_lead_ns']} ns, "
+                             f"tail {figures['guard_tail_ns']} ns)")
+        error.figures = figures
+        raise error
+
+
+def run_bench(bench):
+    folder = Path(environment("SIGNOFF_DIR"))
+    header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing")
+    vdd = supply_volts(environment("SIGNOFF_VDD"))
+    plan = build_plan(bench, environment("SIGNOFF_CORNER"))
+
+    progress = open(folder / "progress.log", "w")
+
+    def say(text):
+        line = f"{bench} {plan['corner']}: {text}"
+        print(line, file=sys.stderr, flush=True)
+        progress.write(line + "\n")
+        progress.flush()
+
+    say(f"{len(plan['cycles'])} cycles, {', '.join(dict.fromkeys(c['section'] for c in plan['cycles'] if c['section']))}")
+    raw = simulate(folder, write_deck(folder, plan, header, netlist), plan, say)
+    say("measuring")
+    figures = measure(raw, plan, vdd)
+    say("done")
+    progress.close()
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ratcol.macro",
+                                     description="Simulate the whole macro at signoff's corner and print its figures, "
+                                                 "or measure a record already made.")
+    parser.add_argument("bench", nargs="?", default="macro", choices=sorted(BENCHES))
+    parser.add_argument("--raw", help="measure this raw file instead of simulating")
+    parser.add_argument("--plan", help="the record's plan (with --raw)")
+    parser.add_argument("--vdd", help="the record's supply in volts (with --raw)")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.raw:
+            if not arguments.plan or not arguments.vdd:
+                raise MeasureError("--raw needs --plan and --vdd")
+            figures = measure(arguments.raw, read_plan(arguments.plan), supply_volts(arguments.vdd))
+        else:
+            figures = run_bench(arguments.bench)
+        check_guard(figures)
+    except MeasureError as error:
+        report(getattr(error, "figures", {}))
+        print(f"macro: {error}", file=sys.stderr)
+        return 1
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
