@@ -64,8 +64,10 @@ def write_deck(folder, plan, header, netlist):
     if "power_start_ns" in plan:
         lines.append(".save i(vdd)")
     # Steps may grow to 1 ns between events; the step guard holds them short
-    # in calibration.
-    lines += [".tran 100p {tstop} 0 1n", ".control", "run", f"write {RAW}", "quit", ".endc", ".end"]
+    # in calibration. XSPICE models cut the truncation-error tolerance to 1
+    # unless xtrtol says otherwise, and the default 7 was kept.
+    lines += [".tran 100p {tstop} 0 1n", ".control", "set xtrtol=7", "run", f"write {RAW}", "quit", ".endc",
+              ".end"]
     path = folder / "macro.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
