@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM   = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells schematics netlists rtl stimuli test signoff demo clean
+.PHONY: all cells schematics netlists rtl layout stimuli test signoff demo clean
 
 all: cells rtl
 
@@ -41,6 +41,18 @@ build/rtl/ratcol_cal.vvp: rtl/ratcol_cal.sv rtl/ratcol_cal_cosim.sv
 	iverilog -g2012 -o $@ -s ratcol_cal_cosim $^
 
 # ---------------------------------------------------------------------------
+# Drawn column slice
+# ---------------------------------------------------------------------------
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/slice.gds
+
+build/layout/slice.gds: layout/slice.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl </dev/null
+	@test -s $@ || (echo "Magic wrote no $@" >&2; exit 1)
+
+# ---------------------------------------------------------------------------
 # Stimuli, tests, sign-off
 # ---------------------------------------------------------------------------
 stimuli:
@@ -54,7 +66,7 @@ test:
 # holds at SIM_GB a simulation, leaving 2 GB for the rest.
 SIM_GB ?= 4
 
-signoff: all
+signoff: all layout
 	@mem=$$(awk '/^MemAvailable:/ {print int($$2 / 1048576)}' /proc/meminfo); \
 	cpus=$$($(PYTHON) -c "import os; n = max(1, min(len(os.sched_getaffinity(0)), ($$mem - 2) // $(SIM_GB))); \
 	print(','.join(map(str, sorted(os.sched_getaffinity(0))[:n])))"); \
