@@ -71,6 +71,10 @@ XSL   bl0 blb0 bl1 blb1 pch_b sel sel_b d db wren sae t4 t3 t2 t1 t0 cal q vdd v
 XFF   vss q vss vss vdd vdd qff sky130_fd_sc_hd__dfxtp_1
 CQ    q 0 10f
 
+* Q is read 2.9 ns after SAE, not 1.4 ns as for the amplifier alone: the
+* drawn slice's wiring makes the latch and the output latch up to twice as
+* slow as with the schematic's wire loads. The bracket is 300 mV because the
+* ends of the trim range come near 200 mV at ss_cold.
 .control
 set num_threads=1
 save v(vdd) v(q)
@@ -91,11 +95,11 @@ foreach index 0 1 2
   alterparam code = $code
 
   * Q must be 0 at the low end of the bracket and 1 at the high end
-  set low = -0.2
-  set high = 0.2
+  set low = -0.3
+  set high = 0.3
   alterparam split = $low
   reset
-  tran 10p 2.5n
+  tran 10p 4n
   let qend = v(q)[length(v(q)) - 1]
   if qend gt 0.3*v(vdd)[0]
     echo "slice_trim: Q is not 0 at $low V split, code $code"
@@ -104,7 +108,7 @@ foreach index 0 1 2
   destroy $curplot
   alterparam split = $high
   reset
-  tran 10p 2.5n
+  tran 10p 4n
   let qend = v(q)[length(v(q)) - 1]
   if qend lt 0.7*v(vdd)[0]
     echo "slice_trim: Q is not 1 at $high V split, code $code"
@@ -112,13 +116,13 @@ foreach index 0 1 2
   end
   destroy $curplot
 
-  * offset by bisection, 400 mV / 2^13 = 0.05 mV
+  * offset by bisection, 600 mV / 2^13 = 0.07 mV
   repeat 13
     let middle = ($low + $high)/2
     set middle = "$&middle"
     alterparam split = $middle
     reset
-    tran 10p 2.5n
+    tran 10p 4n
     let qend = v(q)[length(v(q)) - 1]
     let qhigh = qend gt 0.7*v(vdd)[0]
     let qlow = qend lt 0.3*v(vdd)[0]

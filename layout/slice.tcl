@@ -25,17 +25,17 @@ set outdir   build/layout
 # or two mirrored about the centre.
 
 set rows {
-    {{n 1.0  0.15 1 Q     QBL   VSS}}
     {{n 0.42 0.15 1 QL    QBL   VSS}}
     {{n 0.42 0.15 1 QBL   QL    VSS}}
-    {{n 1.0  0.15 1 QBL   SET   VSS}}
     {{n 1.0  0.15 1 QL    RESET VSS}}
+    {{n 1.0  0.15 1 QBL   SET   VSS}}
     {{n 0.42 0.15 1 SET   OUTN  VSS}  {n 0.42 0.15 1 RESET OUTP VSS}}
+    {{n 1.0  0.15 1 Q     QBL   VSS}}
 
-    {{p 1.0  0.15 1 SET   OUTN  VDD}  {p 1.0  0.15 1 RESET OUTP VDD}}
-    {{p 0.42 0.15 1 QL    QBL   VDD}}
-    {{p 0.42 0.15 1 QBL   QL    VDD}}
     {{p 2.0  0.15 1 Q     QBL   VDD}}
+    {{p 1.0  0.15 1 SET   OUTN  VDD}  {p 1.0  0.15 1 RESET OUTP VDD}}
+    {{p 0.42 0.15 1 QBL   QL    VDD}}
+    {{p 0.42 0.15 1 QL    QBL   VDD}}
     {{p 1.0  0.15 1 OUTN  OUTP  VDD}}
     {{p 1.0  0.15 1 OUTP  OUTN  VDD}}
     {{p 0.5  0.15 1 OUTN  SAE   VDD}  {p 0.5  0.15 1 OUTP SAE  VDD}}
