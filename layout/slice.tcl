@@ -174,25 +174,25 @@ proc device {spec y} {
     pin $gate 0.125 0.125 [expr {$top + 0.325}]
 
     # source and drain columns
-    set first(s) {}
-    set first(d) {}
+    set columns(s) {}
+    set columns(d) {}
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {0.04 + $i * $pitch}]
         put $cont $x [expr {$y + 0.06}] [expr {$x + 0.17}] [expr {$top - 0.06}]
         if {$i % 2 == 0} {
             put li $x [expr {$y - 0.36}] [expr {$x + 0.17}] [expr {$top + 0.02}]
-            lappend first(s) [expr {$x + 0.085}]
+            lappend columns(s) [expr {$x + 0.085}]
         } else {
             put li $x [expr {$y - 0.02}] [expr {$x + 0.17}] [expr {$top + 0.81}]
-            lappend first(d) [expr {$x + 0.085}]
+            lappend columns(d) [expr {$x + 0.085}]
         }
     }
-    set a [lindex $first(s) 0]
-    set b [lindex $first(s) end]
+    set a [lindex $columns(s) 0]
+    set b [lindex $columns(s) end]
     put li [expr {$a - 0.085}] [expr {$y - 0.36}] [expr {$b + 0.085}] [expr {$y - 0.19}]
     pin $source $a $b [expr {$y - 0.275}]
-    set a [lindex $first(d) 0]
-    set b [lindex $first(d) end]
+    set a [lindex $columns(d) 0]
+    set b [lindex $columns(d) end]
     put li [expr {$a - 0.085}] [expr {$top + 0.64}] [expr {$b + 0.085}] [expr {$top + 0.81}]
     pin $drain $a $b [expr {$top + 0.725}]
 }
