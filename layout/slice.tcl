@@ -253,6 +253,11 @@ proc place {row} {
                 }
             }
             foreach a [lrange $left 4 6] b [lrange $right 4 6] {
+                set role [lsearch [lrange $right 4 6] $a]
+                if {$role >= 0 && [lindex $left [expr {4 + $role}]] ne $a} {
+                    puts stderr "slice: $a has different roles in the two halves of a row"
+                    exit 1
+                }
                 if {$a ne $b} {
                     dict lappend partner $a $b
                     dict lappend partner $b $a
@@ -297,8 +302,10 @@ foreach run $runs {
 # ---------------------------------------------------------------------------
 # Nets are taken in order of their lowest pin, each on the first free track
 # of its side. A net met on both sides of one row takes any track, because
-# its two pins there join. The nets of the two mirrored devices of a row take
-# mirrored tracks over the same length, so that the sides' wiring matches.
+# its two pins there are at one height and join. Nets on no side take the
+# middle tracks first, every other one, to keep the output latch's nodes
+# apart. The nets of the two mirrored devices of a row take mirrored tracks
+# over the same length, so that the sides' wiring matches.
 
 set low [dict create]
 set high [dict create]
@@ -337,7 +344,7 @@ foreach item $order {
     } elseif {$sides eq "right"} {
         set choice {9 8 7 6}
     } else {
-        set choice {4 5 3 6 2 7 1 8 0 9}
+        set choice {4 6 2 8 0 5 3 7 1 9}
     }
     set start [expr {[dict get $low $net] - 0.6}]
     set found -1
