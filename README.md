@@ -82,14 +82,17 @@ The tests of the measurement code, the stimuli and the calibration logic run wit
 make test
 ```
 
+`make layout` draws the column slice with Magic (layout/slice.tcl) into build/layout, with its schematic for LVS;
+signoff/slice.toml signs it off. `klayout -zz -r doc/img/slice_png.py` renews its picture, doc/img/slice.png.
+
 `.ci/run` builds everything from source, runs `make test`, then `signoff run` on every configuration in signoff/ and
 prints signoff/pending. Runs outside the sign-off run, whose results are recorded in the design review: `make
 calce`, `make late`, `make flop`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, xschem, the SKY130 kit under $PDK_ROOT, Python
-3.10 or newer with the packages in pyproject.toml, and `signoff`, the project's sign-off tool. Only a run of
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, xschem, Magic, KLayout, the SKY130 kit under
+$PDK_ROOT, Python 3.10 or newer with the packages in pyproject.toml, and `signoff`, the project's sign-off tool. Only a run of
 `signoff run` whose last line is SIGNOFF PASS is signed off. Items not met yet are listed in signoff/pending, and
 while one stands the verdict is SIGNOFF OPEN.
 
