@@ -25,10 +25,9 @@ set outdir   build/layout
 # or two mirrored about the centre.
 
 set rows {
+    {{n 1.0  0.15 1 QBL   SET   VSS}  {n 1.0  0.15 1 QL    RESET VSS}}
     {{n 0.42 0.15 1 QL    QBL   VSS}}
     {{n 0.42 0.15 1 QBL   QL    VSS}}
-    {{n 1.0  0.15 1 QL    RESET VSS}}
-    {{n 1.0  0.15 1 QBL   SET   VSS}}
     {{n 0.42 0.15 1 SET   OUTN  VSS}  {n 0.42 0.15 1 RESET OUTP VSS}}
     {{n 1.0  0.15 1 Q     QBL   VSS}}
 
