@@ -45,13 +45,7 @@ build/rtl/ratcol_cal.vvp: rtl/ratcol_cal.sv rtl/ratcol_cal_cosim.sv
 # ---------------------------------------------------------------------------
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/slice.gds build/slice_drawn.spice
-
-# The drawn slice carries its own wiring, so its schematic for LVS and
-# extraction leaves out the estimated wire loads, which are ideal capacitors.
-build/slice_drawn.spice: netlist/slice.sp
-	@mkdir -p build
-	grep -v '^C' $< > $@
+layout: build/layout/slice.gds
 
 build/layout/slice.gds: layout/slice.tcl
 	@mkdir -p build/layout

@@ -9,7 +9,6 @@
 * Every cycle is 10 ns: precharge off at 0.2 ns, WL3 from 0.5 to 2.5 ns,
 * SAE from 1.2 ns, precharge back at 5.5 ns.
 * ---------------------------------------------------------------------------
-.include netlist/slice.sp
 .include netlist/column.sp
 
 .param tcyc=10n tedge=100p

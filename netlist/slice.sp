@@ -1,13 +1,6 @@
 * ---------------------------------------------------------------------------
 * slice.sp  one data bit's periphery
 * ---------------------------------------------------------------------------
-* Ports
-*   BL0 BLB0 BL1 BLB1  bitline pairs 0 and 1
-*   PCH_B SEL SEL_B    precharge and column select
-*   D DB WREN          write data and enable
-*   SAE T4..T0 CAL     sense enable, trim code, calibration
-*   Q                  read data
-
 .subckt slice BL0 BLB0 BL1 BLB1 PCH_B SEL SEL_B D DB WREN SAE T4 T3 T2 T1 T0 CAL Q VDD VSS
 
 * precharge and mux
@@ -27,12 +20,4 @@ Xtb0 T0 VSS VSS VDD VDD TB0 sky130_fd_sc_hd__inv_1
 Xsa DL DLB SAE OUTP OUTN T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 CAL VDD VSS sa
 Xol OUTP OUTN Q VDD VSS outlatch
 
-* wire loads
-* Data lines run 12 um from the mux over the write driver to the input pair,
-* metal 1 at about 0.15 fF/um with fringe: 2 fF each.
-Cdl DL VSS 2f
-Cdlb DLB VSS 2f
-* Latch outputs run 5 um to the output latch: 1 fF each.
-Coutp OUTP VSS 1f
-Coutn OUTN VSS 1f
 .ends slice
