@@ -83,7 +83,7 @@ signoff: all layout packages
 # is followed while it runs.
 DEMO_DIR = build/signoff/ratcol.sim.macro/spec/macro/tt
 
-demo: all packages
+demo: all layout packages
 	@rm -f $(DEMO_DIR)/progress.log
 	@signoff sim signoff/ratcol.toml macro --corner tt > build/demo.out 2>&1 & pid=$$!; \
 	tail -F --pid=$$pid -n +1 $(DEMO_DIR)/progress.log 2>/dev/null; \
@@ -95,14 +95,30 @@ clean:
 # ---------------------------------------------------------------------------
 # Runs outside the sign-off run, results recorded in doc/design_review.rst
 # ---------------------------------------------------------------------------
-.PHONY: calce late flop
-calce: all packages
+.PHONY: calce late flop mismatch drift crossings
+calce: all layout packages
 	signoff sim signoff/ratcol.toml calce --corner tt
 
-late: all packages
+late: all layout packages
 	signoff sim signoff/ratcol.toml late --corner fs_cold
 	signoff sim signoff/ratcol.toml late --corner sf_hot
 
-flop: all packages
+flop: all layout packages
 	signoff sim signoff/ratcol.toml flop --corner ss_cold
 	signoff sim signoff/ratcol.toml flop --corner sf_hot
+
+# one mismatch draw at tt, calibrated with and without the step guard
+mismatch: all layout packages
+	signoff sim signoff/ratcol.toml mismatch --corner tt --samples 1 --out build/mismatch
+	signoff sim signoff/ratcol.toml mismatch_unguarded --corner tt --samples 1 --out build/mismatch_unguarded
+
+# trim at 1.8 V and 27 C, read across the range: the recalibration rule
+drift: all packages
+	signoff sim signoff/ratcol.toml sa_drift --corner tt --samples 20 --out build/drift
+	$(PYTHON) -m ratcol.drift --summary build/drift/spec/sa_drift > doc/drift_record.txt
+
+# each block's shortest bench at slow and cold, and at fast and hot at 1.62 V
+crossings: all packages
+	for bench in bitcell sa_trim sa_offset; do \
+	  signoff sim benches/crossings.toml $$bench --corner ss_cold,ff_hot_low --out build/crossings_$$bench || exit 1; \
+	done

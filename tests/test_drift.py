@@ -5,7 +5,8 @@ from contextlib import contextmanager
 
 import pytest
 
-from ratcol.drift import SUPPLIES, TEMPERATURES, TRIM_POINT, measure, point_name
+from ratcol import MeasureError
+from ratcol.drift import SUPPLIES, TEMPERATURES, TRIM_POINT, measure, point_name, read_samples, record, rule
 from ratcol.offset import Bench
 from ratcol.search import LinearAmplifier
 from test_offset import FakeSession
@@ -57,3 +58,40 @@ def test_no_offset_leaves_only_rounding():
     point, _ = scaled(0.0, 1.5, (1.98, 85.0))
     figures = measure(bench(0.0, 1.5), point)
     assert figures["drift_max_mv"] <= 3.0
+
+
+# ---------------------------------------------------------------------------
+# Recalibration rule
+# ---------------------------------------------------------------------------
+def sample_figures(offset):
+    return {f"offset_{point_name(supply, temp)}_mv": offset(supply, temp)
+            for supply in SUPPLIES for temp in TEMPERATURES}
+
+
+def test_rule_holds_the_moves_within_the_limit():
+    # 0.1 mV per degree from 27 C, supply irrelevant: 4 mV at -13 C and 67 C
+    samples = [sample_figures(lambda supply, temp: 0.1 * (temp - 27.0)),
+               sample_figures(lambda supply, temp: -0.05 * (temp - 27.0))]
+    worst, holds = rule(samples)
+    assert worst[1.8, 85.0] == pytest.approx(5.8)
+    assert {temp for supply, temp in holds if supply == 1.62} == {10.0, 27.0, 45.0, 65.0}
+    assert record(samples).count("temperature 10 C to 65 C") == len(SUPPLIES)
+
+
+def test_rule_in_either_order_of_samples():
+    first = sample_figures(lambda supply, temp: 3.0 if (supply, temp) == (1.98, -40.0) else 1.0)
+    second = sample_figures(lambda supply, temp: 6.0 if (supply, temp) == (1.98, -15.0) else 1.0)
+    for samples in ([first, second], [second, first]):
+        worst, holds = rule(samples)
+        assert worst[1.98, -15.0] == 6.0 and worst[1.98, -40.0] == 3.0
+        # -40 C lies beyond the failing -15 C, so it does not hold either
+        assert (1.98, -40.0) not in holds and (1.98, -15.0) not in holds and (1.98, 10.0) in holds
+
+
+def test_missing_or_garbled_samples_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no sample folder"):
+        read_samples(tmp_path)
+    (tmp_path / "tt_sample_1").mkdir()
+    (tmp_path / "tt_sample_1" / "command.log").write_text("code = 12\noffset_162v_m40c_mv = 1.0\n")
+    with pytest.raises(MeasureError, match="no offset_"):
+        read_samples(tmp_path)

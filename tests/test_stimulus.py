@@ -268,3 +268,10 @@ def test_step_guard_covers_calibration_alone():
         assert times[per_cycle - 1] == pytest.approx(first + stop)
         assert times[-1] == pytest.approx(last + stop)
         assert "Vstep_guard step_guard 0 PWL(" in deck(plan)
+
+
+def test_unguarded_plan_has_no_guard():
+    plan = build_plan("mismatch_unguarded")
+    assert plan["guard_window_ns"] == [] and guard_times(plan) == []
+    assert "Vstep_guard step_guard 0 PWL(\n+ 0 0\n+ )" in deck(plan)
+    assert guard_times(build_plan("mismatch"))

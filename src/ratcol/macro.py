@@ -127,7 +127,10 @@ def guard_figures(time, waves, level, plan, rises):
 
     lead is the time from the window's start to SAE, tail the time from the
     last column's decision (OUTP or OUTN past mid-supply) to the window's end.
+    An unguarded plan has no window and gives no margins.
     """
+    if not plan["guard_window_ns"]:
+        return {}
     start, stop = plan["guard_window_ns"]
     sae_rises = crossings(time, waves["xmac.sae"], level, 1)
     falls = [np.concatenate([crossings(time, waves[column(bit, "outp")], level, -1),
@@ -227,6 +230,8 @@ def report(figures):
 
 
 def check_guard(figures):
+    if "guard_lead_ns" not in figures:
+        return
     if figures["guard_lead_ns"] < 0 or figures["guard_tail_ns"] < 0:
         error = MeasureError(f"calibration decisions fall outside the step guard (lead {figures['guard_lead_ns']} ns, "
                              f"tail {figures['guard_tail_ns']} ns)")

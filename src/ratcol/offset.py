@@ -207,7 +207,7 @@ class Bench:
             f"alterparam cal = {cal}",
             "alterparam hold = 0",
             "reset",
-            "tran 10p 2.5n",
+            "tran 10p 3n",
             "let qend = v(q)[length(v(q)) - 1]",
             "let vsup = v(vdd)[length(v(vdd)) - 1]",
             "print qend vsup",

@@ -119,17 +119,21 @@ class Kind(NamedTuple):
     sections: Callable          # (name, operations) after calibration, given the power flag
     busy_calibration: bool      # CE and WE toggle through calibration
     timing: str                 # when the inputs change, see input_change
+    guarded: bool = True        # step guard in the calibration cycles
 
 
 # The macro run carries every whole-macro figure. The variants run outside
 # the sign-off run: calce toggles CE and WE through calibration, late changes
-# every input just before the falling edge, and flop changes every input just
-# after the rising edge, as flip-flops on the same clock would.
+# every input just before the falling edge, flop changes every input just
+# after the rising edge, as flip-flops on the same clock would, and the two
+# mismatch runs calibrate one mismatch sample with and without the step guard.
 BENCHES = {
-    "macro": Kind(macro_sections,       False, "limits"),
-    "calce": Kind(checkerboard_section, True,  "limits"),
-    "late":  Kind(checkerboard_section, False, "late"),
-    "flop":  Kind(checkerboard_section, False, "flop"),
+    "macro":              Kind(macro_sections,       False, "limits"),
+    "calce":              Kind(checkerboard_section, True,  "limits"),
+    "late":               Kind(checkerboard_section, False, "late"),
+    "flop":               Kind(checkerboard_section, False, "flop"),
+    "mismatch":           Kind(checkerboard_section, False, "limits"),
+    "mismatch_unguarded": Kind(checkerboard_section, False, "limits", guarded=False),
 }
 
 
@@ -205,7 +209,8 @@ def build_plan(bench, corner="tt"):
     plan = {"notice": NOTICE, "bench": bench, "corner": corner, "period_ns": PERIOD_NS,
             "first_rise_ns": FIRST_RISE_NS, "reset_release_ns": RESET_RELEASE_NS,
             "t_setup_ns": T_SETUP, "t_hold_ns": T_HOLD,
-            "guard_window_ns": list(GUARD_WINDOW_NS[corner]), "tstop_ns": rise_ns(last) + TAIL_NS}
+            "guard_window_ns": list(GUARD_WINDOW_NS[corner]) if kind.guarded else [],
+            "tstop_ns": rise_ns(last) + TAIL_NS}
     window = [cycle["rise_ns"] for cycle in cycles if cycle["section"] == "power"]
     if window:
         plan["power_start_ns"] = window[0]
@@ -297,7 +302,9 @@ def deck(plan):
 
 
 def guard_times(plan):
-    """Corner times of the step guard, in ns."""
+    """Corner times of the step guard, in ns; none in an unguarded plan."""
+    if not plan["guard_window_ns"]:
+        return []
     start, stop = plan["guard_window_ns"]
     count = round((stop - start) / GUARD_STEP_NS)
     times = []
