@@ -120,3 +120,49 @@ depended on the state held in the latch, so the amplifier's offset moved with th
 the offset bench of the first amplifier. The latch now takes OUTP and OUTN through two identical inverters, both
 low before SAE, which drive set and reset pull-downs against a weak holding pair, so the amplifier's load no longer
 depends on Q.
+
+2. Measurement methods
+======================
+
+2.1 Offset, trim search and latch noise
+---------------------------------------
+
+The sa_offset bench holds one mismatch sample in one ngspice process for the whole run. The process is driven
+through a pipe, with alterparam and reset between transients, so every decision sees the same mismatch draw.
+Each decision is a 3 ns transient with SAE rising at 1 ns, and Q is read at its end. The slow crossing corner
+(ss, 1.62 V, -40 C) needs the 2 ns after SAE: with a 1.5 ns window the latch and output latch had not settled there
+on a split near the offset.
+
+In calibration both data lines sit at the precharge level and CAL is high, so the half-step finger is on, and the
+search sets the code with three decisions per trial bit. The transient is noiseless, so the votes agree. To read,
+CAL is low. The offset at a code is the DL - DLB split at which Q flips, found by bisection to 0.05 mV. It is taken
+at the final code (trimmed_mv) and at mid-scale (untrimmed_mv), and step_mv is the offset shift per code around the
+final code.
+
+ngspice has no periodic noise analysis, so noise_uv is an estimate from .noise. The amplifier is held in its
+integration state: SAE is driven from a bench source instead of its buffer, at the level (found by a DC sweep)
+where the internal nodes sit at 0.9 VDD, with the trimmed code and split applied. The input-referred density from
+DL to XA - XB is integrated from 1 MHz up to 1/(4 tau), the noise bandwidth of one pole at the regeneration time
+constant tau. tau is taken from a transient as the time for OUTP - OUTN to grow from 20 mV to 200 mV, divided by
+ln 10. At this bias the reset devices still conduct and the tail carries less than its integration current, so the
+estimate errs high. The bench's source resistors are noiseless because they stand for the bench, not the block.
+
+2.2 Macro run
+-------------
+
+The macro bench is one transient per corner of the whole macro, with the extracted slice in every column. Its
+plan is built from the corner: reset, 17 calibration cycles, then the checkerboard, its inverse and the walking one
+(16 writes and 16 reads each), and at tt alone a window of eight write-read pairs for the supply power. Every input
+changes at the setup or the hold limit, alternately. The bench writes its deck, sources and plan into its run
+folder and reports its phase and the simulated time while ngspice runs, on standard error and in progress.log.
+
+Each pattern's error count holds every word not read back equal, every read in which some column's OUTP or OUTN
+did not fall, every read with less than 25 mV between the data lines at SAE, every Q toggle in a write cycle and
+every cycle with a wordline up while the precharge is on. Access is taken over the reads whose word is the inverse
+of the previous read's, so every Q bit moves; all 32 bit edges must be found, and each Q must have settled 0.2 ns
+before the next edge. Supply power is the mean of VDD's current over the window, times VDD.
+
+The transient steps up to 1 ns, except in the step guard: in every calibration cycle a dummy source places a corner
+every 10 ps over a window after the rising edge, set per corner. The run measures, in every calibration cycle, the
+margin from the window's start to SAE and from the last column's decision to the window's end, prints the
+smallest of each (guard_lead_ns, guard_tail_ns), and fails when either is negative.

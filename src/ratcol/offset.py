@@ -1,34 +1,6 @@
 # ---------------------------------------------------------------------------
 # offset.py  trim search and offset of one sense amplifier
 # ---------------------------------------------------------------------------
-"""Offset of one mismatch sample before and after the trim search.
-
-One ngspice process holds the sample for the whole run. It is driven
-through a pipe, with alterparam and reset between transients, so every
-decision sees the same mismatch draw.
-
-Calibration: both data lines sit at the precharge level, CAL is high (the
-half-step finger is on), and ratcol.search sets the code with three
-decisions per trial bit. The transient is noiseless, so the votes agree.
-
-Reading: CAL is low. The offset at a code is the DL - DLB split at which
-Q flips, found by bisection to 0.05 mV. It is taken at the final code
-(trimmed_mv) and at mid-scale (untrimmed_mv). step_mv is the offset shift
-per code around the final code.
-
-Noise: ngspice has no periodic noise analysis, so noise_uv is an estimate.
-The amplifier is held in its integration state. SAE is driven from a bench
-source instead of its buffer, at the level (found by a DC sweep) where the
-internal nodes sit at 0.9 VDD, with the trimmed code and split applied.
-.noise then gives the input-referred density from DL to XA - XB, integrated
-from 1 MHz up to 1/(4 tau), the noise bandwidth of one pole at the
-regeneration time constant tau. tau is taken from a transient as the time
-for OUTP - OUTN to grow from 20 mV to 200 mV, divided by ln 10. At this bias
-the reset devices still conduct and the tail carries less than its
-integration current, so the estimate errs high. The bench's source
-resistors are noiseless because they stand for the bench, not the block.
-"""
-
 import math
 import os
 import re
