@@ -121,6 +121,60 @@ the offset bench of the first amplifier. The latch now takes OUTP and OUTN throu
 low before SAE, which drive set and reset pull-downs against a weak holding pair, so the amplifier's load no longer
 depends on Q.
 
+1.12 The macro run lost its truncation-error setting
+----------------------------------------------------
+
+The first deck of the one-run macro bench left out `set xtrtol=7`, which the pattern decks had carried since 1.6,
+so ngspice cut trtol to 1 for the XSPICE bridges again. The run was stopped and the setting restored in the deck
+that the bench writes.
+
+1.13 The offset bench was too short for the slow crossing
+---------------------------------------------------------
+
+At ss, 1.62 V and -40 C, a crossing the operating range allows but no locked corner holds, the sa_offset bench
+failed with Q undecided (1.06 V of 1.62 V) 1.5 ns after SAE on a split near the offset. The amplifier and the output
+latch were still resolving; nothing was stuck. Each decision of the bench now runs 2 ns after SAE, and the same
+crossing then gave a trimmed offset of 1.74 mV.
+
+1.14 The trim complement drawn with the wrong PMOS
+--------------------------------------------------
+
+The kit's inverter, which the slice uses for the trim complement, has a high-threshold PMOS. The first layout drew
+a plain PMOS there and LVS refused the five inverters. layout/slice.tcl now draws that device in the kit's
+high-threshold type.
+
+1.15 Unbalanced wiring gave the drawn amplifier a 31 mV offset
+--------------------------------------------------------------
+
+The first extraction of the slice read 31 mV of offset at code 16 in slice_trim, against -5 mV on the schematic,
+and code 0 ran past the bench's bracket. XA and XB differed by 3 fF: the metal 2 track grid sat 0.1 um off the
+slice's centre line, and the two sides' nets had tracks of different lengths and neighbours. The grid is centred,
+the two nets of every mirrored row take mirrored tracks of equal length, and the calibration drivers moved away from
+OUTP and OUTN. The offset at code 16 is now between -4 and +1 mV over the five corners.
+
+1.16 The drawn output path is about twice as slow as the schematic's
+--------------------------------------------------------------------
+
+In the extracted slice, OUTP to Q took 0.80 ns at ss_hot against 0.36 ns on the schematic with its estimated wire
+loads. XA and XB carry about 31 fF of wiring each and the output latch's inner node about 8 fF, because the slice is
+202 um tall with one device to a row in most rows, so its data lines run about 32 um instead of the 12 um the
+schematic's loads assumed. Reordering the output latch and spreading its tracks brought it to 0.73 ns. slice_trim
+reads Q 2.9 ns after SAE. The slowdown is not fixed; the macro's access with the extracted slice carries it.
+
+1.17 Two trim benches disagree on the trim's reach
+--------------------------------------------------
+
+At tt, sa_trim (the amplifier alone, its data lines driven through 2 kohm with 20 fF) reads +76 and -80 mV at codes
+0 and 31, while slice_trim (the whole slice, its bitlines driven through 1 kohm with 20 fF and the column mux
+between) reads +166 and -157 mV on the slice's schematic and about the same on its extraction. Both use the same
+amplifier, trim complement and split definition, so the difference lies in how the data lines are held while the
+amplifier decides. The likely cause, not isolated by a run, is the input pair's kick: behind the mux the data lines
+carry little capacitance of their own, so the tail's fall pulls the input gates down further and the pair's
+transconductance during integration falls, while the fingers, driven by their own inverters, keep their current.
+The same finger imbalance is then worth more input voltage. It matters because calibration holds the data lines on the
+precharge and a read leaves them floating on the bitlines, so the residual after calibration can differ in a read;
+the sa_offset bench searches and reads with the same 2 kohm source.
+
 2. Measurement methods
 ======================
 
