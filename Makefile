@@ -95,7 +95,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Runs outside the sign-off run, results recorded in doc/design_review.rst
 # ---------------------------------------------------------------------------
-.PHONY: calce late flop mismatch drift crossings
+.PHONY: calce late flop mismatch recal drift crossings
 calce: all layout packages
 	signoff sim signoff/ratcol.toml calce --corner tt
 
@@ -111,6 +111,10 @@ flop: all layout packages
 mismatch: all layout packages
 	signoff sim signoff/ratcol.toml mismatch --corner tt --samples 1 --out build/mismatch
 	signoff sim signoff/ratcol.toml mismatch_unguarded --corner tt --samples 1 --out build/mismatch_unguarded
+
+# reset in the middle of a write, supply moved, recalibration, read-back
+recal: all layout packages
+	signoff sim signoff/ratcol.toml recal --corner tt --out build/recal
 
 # trim at 1.8 V and 27 C, read across the range: the recalibration rule
 drift: all packages

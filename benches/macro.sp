@@ -8,8 +8,8 @@
 * stays off: it moved the calibration code by one step at tt.
 .option klu
 
-* supply
-Vdd vdd 0 {vdd}
+* supply, moved only by the recalibration run
+Vdd vdd 0 PWL(0 {vdd} {supply_at} {vdd} {supply_at + supply_ramp} {supply_to})
 
 * macro
 Xmac clk rst_n ce we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 cal_done vdd 0 ratcol

@@ -275,3 +275,25 @@ def test_unguarded_plan_has_no_guard():
     assert plan["guard_window_ns"] == [] and guard_times(plan) == []
     assert "Vstep_guard step_guard 0 PWL(\n+ 0 0\n+ )" in deck(plan)
     assert guard_times(build_plan("mismatch"))
+
+
+def test_recalibration_plan():
+    plan = build_plan("recal", "tt")
+    ops = [cycle["op"] for cycle in plan["cycles"]]
+    cut = ops.index("write_reset")
+    cycle = plan["cycles"][cut]
+    assert (cycle["addr"], cycle["data"]) == (15, 0x0000)
+    assert [c["data"] for c in plan["cycles"] if c["op"] == "write" and c["addr"] == 15] == [0xFFFF]
+    assert ops[cut + 1:cut + 3] == ["reset", "reset"] and ops[cut + 3:cut + 20] == ["cal"] * 17
+    assert plan["reset_edges_ns"] == [[20.0, 1], [cycle["rise_ns"] + 1.0, 0], [cycle["rise_ns"] + 25.0, 1]]
+    assert plan["supply_step"] == [cycle["rise_ns"] + 10.0, 10.0, 1.62]
+    assert build_plan("recal", "ss_hot")["supply_step"][2] == 1.98
+    reads = operations(plan, "read")
+    assert [(c["addr"], c["expect"]) for c in reads] == [(a, 0xFFFF if ((a >> 1) + (a & 1)) % 2 else 0)
+                                                          for a in range(16)]
+    assert all(c["section"] == "recal" for c in plan["cycles"] if c["op"] in ("read", "write", "write_reset"))
+    points = sources(deck(plan))
+    assert [(time, value) for time, value, _ in edges(points["rst_n"])] == [(20.0, 1), (cycle["rise_ns"] + 1.0, 0),
+                                                                          (cycle["rise_ns"] + 25.0, 1)]
+    assert f".param supply_at={cycle['rise_ns'] + 10:g}e-9 supply_ramp=10e-9 supply_to=1.62" in deck(plan)
+    assert "supply_to={vdd}" in deck(build_plan("macro", "tt"))

@@ -159,10 +159,11 @@ def overlap_figures(time, waves, level, rises, ends):
 
 
 def calibration_figures(time, waves, level, q_crossings):
+    # the last reset counts, so a recalibration run reports its second search
     release = crossings(time, waves["rst_n"], level, 1)
     if not release.size:
         raise MeasureError("RST_N never rises")
-    release = release[0]
+    release = release[-1]
     done = first_between(crossings(time, waves["cal_done"], level, 1), release, np.inf)
     if done is None:
         raise MeasureError("CAL_DONE never rises after reset release")
