@@ -70,7 +70,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Runs outside the sign-off run, results recorded in doc/design_review.rst
 # ---------------------------------------------------------------------------
-.PHONY: calce late flop
+.PHONY: calce late flop size
 calce: all
 	signoff sim signoff/ratcol.toml calce --corner tt
 
@@ -81,3 +81,9 @@ late: all
 flop: all
 	signoff sim signoff/ratcol.toml flop --corner ss_cold
 	signoff sim signoff/ratcol.toml flop --corner sf_hot
+
+# Gaussian-process sizing of the sense amplifier, about 40 CPU minutes on two
+# cores. It writes doc/sizing_record.txt, which is committed.
+size: cells
+	OMP_NUM_THREADS=1 PYTHONPATH=$(CURDIR)/src $(PYTHON) -m ratcol.sizing --initial 12 --budget 44 --seed 1 \
+		--record doc/sizing_record.txt --work build/sizing

@@ -274,7 +274,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m ratcol.sizing",
                                      description="Size the sense amplifier and write the record.")
     parser.add_argument("--initial", type=int, default=12)
-    parser.add_argument("--budget", type=int, default=40)
+    parser.add_argument("--budget", type=int, default=44)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--record", default="doc/sizing_record.txt")
     parser.add_argument("--work", default="build/sizing")
@@ -287,12 +287,11 @@ def main(arguments=None):
     problem = amplifier.Problem(Path(options.work))
     try:
         result = minimize(problem.evaluate, amplifier.VARIABLES, options.initial, options.budget,
-                          options.seed, start=amplifier.PRESENT, log=problem.log)
-        check = problem.confirm(result.best)
+                          options.seed, start=problem.present, log=problem.log)
     finally:
         problem.close()
     cpu = time.process_time() - started + problem.child_cpu()
-    Path(options.record).write_text(amplifier.record(result, check, command.strip(), cpu))
+    Path(options.record).write_text(amplifier.record(result, problem.present, command.strip(), cpu))
     print(f"record written to {options.record}, {cpu / 60:.1f} CPU minutes")
     if result.best is None:
         print("no feasible point found", file=sys.stderr)
