@@ -82,8 +82,8 @@ flop: all
 	signoff sim signoff/ratcol.toml flop --corner ss_cold
 	signoff sim signoff/ratcol.toml flop --corner sf_hot
 
-# Gaussian-process sizing of the sense amplifier, about 40 CPU minutes on two
+# Gaussian-process sizing of the sense amplifier, about 45 CPU minutes on two
 # cores. It writes doc/sizing_record.txt, which is committed.
 size: cells
-	OMP_NUM_THREADS=1 PYTHONPATH=$(CURDIR)/src $(PYTHON) -m ratcol.sizing --initial 12 --budget 44 --seed 1 \
+	OMP_NUM_THREADS=1 PYTHONPATH=$(CURDIR)/src $(PYTHON) -m ratcol.sizing --initial 10 --budget 36 --seed 1 \
 		--record doc/sizing_record.txt --work build/sizing

@@ -71,7 +71,8 @@ KIT_CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_h
 # each finger at 0.42 um or more. Below 3 um of input pair the 31 trim
 # units overpower it at ss_cold (no flip of Q at code 0 within 0.5 V).
 # Units much longer than 0.6 um draw more channel charge from the internal
-# node than they add current, and at 1.2 um the step changed sign at tt. Trim units keep their 0.42 um width, the
+# node than they add current: the step at sf_hot fell to a quarter at
+# 0.75 um and changed sign at 0.9 um in a first run of this loop. Trim units keep their 0.42 um width, the
 # kit's minimum, and only their length moves.
 
 VARIABLES = [
@@ -80,7 +81,7 @@ VARIABLES = [
     Variable("w_latch_p", 0.42, 2.0, "um", ("M_LPA", "M_LPB")),
     Variable("w_reset", 0.42, 1.0, "um", ("M_RON", "M_ROP", "M_RXA", "M_RXB")),
     Variable("w_tail", 1.5, 6.0, "um", ("M_TAIL",)),
-    Variable("l_unit", 0.45, 1.0, "um", tuple(f"M_T{side}{k}" for side in "AB" for k in range(5)) + ("M_CAL",)),
+    Variable("l_unit", 0.45, 0.85, "um", tuple(f"M_T{side}{k}" for side in "AB" for k in range(5)) + ("M_CAL",)),
 ]
 LENGTHS = {"l_unit"}
 
@@ -98,6 +99,7 @@ KICK_REFERENCE_MV = 450.0
 
 SAMPLES = 4
 LAST_CODE = 31
+MOST_READS = 3
 WORST_OF_20 = 2.2
 RESOLUTION_MV = 0.25
 RANGE_RESOLUTION_MV = 0.5
@@ -487,7 +489,7 @@ class Problem:
         """Offset at code 16, and at the code nearest zero that a search would keep."""
         bench = self.samples[index]
         bench.size(sizes)
-        offset = bench.offset_mv(16, nominal_tt["offset16_tt_mv"])
+        offset = bench.offset_mv(16, nominal_tt["offset16_tt_mv"], resolution=RANGE_RESOLUTION_MV)
         step = nominal_tt["step_tt_mv"]
         code = min(LAST_CODE, max(0, round(16 + offset / step)))
         read = {code: bench.flip_mv(code, offset - step * (code - 16), max(step, 2.0))}
@@ -495,7 +497,7 @@ class Problem:
         # The offset falls as the code rises. Walk one code at a time until
         # the offset changes sign, as the search's decisions would.
         direction = 1 if read[code] > 0 else -1
-        while 0 <= code + direction <= LAST_CODE and len(read) < 4:
+        while 0 <= code + direction <= LAST_CODE and len(read) < MOST_READS:
             neighbour = code + direction
             read[neighbour] = bench.flip_mv(neighbour, read[code] - direction * step, max(step, 2.0))
             if (read[neighbour] > 0) != (read[code] > 0):
@@ -562,18 +564,24 @@ def constraints(figures):
 # ---------------------------------------------------------------------------
 
 def line_of(evaluation):
-    sizes = " ".join(f"{evaluation.x[v.name]:6.3f}" for v in VARIABLES)
+    sizes = " ".join(f"{evaluation.x[v.name]:5.2f}" for v in VARIABLES)
     if evaluation.failure:
-        return f"{evaluation.index:3d} {evaluation.phase:8s} {sizes}  failed: {evaluation.failure}"
+        return f"{evaluation.index:3d}  {evaluation.phase:8s} {sizes}  failed: {evaluation.failure}"
     f = evaluation.figures
-    return (f"{evaluation.index:3d} {evaluation.phase:8s} {sizes}  {evaluation.objective:6.3f} "
-            f"{'yes' if evaluation.feasible else 'no ':3s} {f['range_ss_cold_mv']:6.1f} {f['range_sf_hot_mv']:6.1f} "
+    return (f"{evaluation.index:3d}  {evaluation.phase:8s} {sizes}  {evaluation.objective:6.3f} "
+            f"{'yes' if evaluation.feasible else 'no ':3s} {f['range_ss_cold_mv']:6.1f}{f['range_sf_hot_mv']:6.1f} "
             f"{f['step_tt_mv']:5.2f} {f['untrimmed_mv']:6.1f} {f['trimmed_mv']:5.2f} "
-            f"{f['regen_ss_cold_ps']:6.1f} {f['regen_sf_hot_ps']:6.1f} {f['kick_mv']:6.1f}")
+            f"{f['regen_ss_cold_ps']:6.0f}{f['regen_sf_hot_ps']:6.0f} {f['kick_mv']:6.0f}")
 
 
-HEADINGS = ("  #  phase   " + " ".join(f"{v.name:>6.6s}" for v in VARIABLES)
-            + "  object ok  rg_ssc rg_sfh  st_tt untrim  trim  rgn_ssc rgn_sfh  kick")
+HEADINGS = "\n".join([
+    f"{'#':>3s}  {'phase':8s} {'input':>5s} {'latn':>5s} {'latp':>5s} {'reset':>5s} {'tail':>5s} {'unit':>5s}  "
+    f"{'object':>6s} {'ok':3s} {'range':>6s}{'range':>6s} {'step':>5s} {'untrim':>6s} {'trim':>5s} "
+    f"{'regen':>6s}{'regen':>6s} {'kick':>6s}",
+    f"{'':3s}  {'':8s} {'':5s} {'':5s} {'':5s} {'':5s} {'':5s} {'':5s}  "
+    f"{'':6s} {'':3s} {'ss_c':>6s}{'sf_h':>6s} {'tt':>5s} {'tt':>6s} {'tt':>5s} "
+    f"{'ss_c':>6s}{'sf_h':>6s} {'tt':>6s}",
+])
 
 
 def record(result, present, command, cpu_seconds):
@@ -622,9 +630,11 @@ def record(result, present, command, cpu_seconds):
         "",
         "4. Evaluations",
         "",
-        "The table below lists every evaluation in order: sizes in um, the objective, whether every",
-        "constraint held, ranges at ss_cold and sf_hot (mV), tt step (mV), untrimmed and trimmed offset",
-        "estimates at tt (mV), regeneration at ss_cold and sf_hot (ps) and the kick at tt (mV).",
+        "The table below lists every evaluation in order: the sizes in um (input pair width, latch NMOS",
+        "and PMOS widths, reset and tail widths, trim unit length), the objective, whether every",
+        "constraint held, the ranges at ss_cold and sf_hot (mV), the tt step (mV), the untrimmed and",
+        "trimmed offset estimates at tt (mV), the regeneration at ss_cold and sf_hot (ps) and the kick",
+        "at tt (mV).",
         "",
         HEADINGS,
     ]

@@ -273,8 +273,8 @@ def next_point(variables, evaluations, rng, seed):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m ratcol.sizing",
                                      description="Size the sense amplifier and write the record.")
-    parser.add_argument("--initial", type=int, default=12)
-    parser.add_argument("--budget", type=int, default=44)
+    parser.add_argument("--initial", type=int, default=10)
+    parser.add_argument("--budget", type=int, default=36)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--record", default="doc/sizing_record.txt")
     parser.add_argument("--work", default="build/sizing")
