@@ -8,7 +8,8 @@ import pytest
 
 from ratcol import MeasureError
 from ratcol.amplifier import (RANGE_MARGIN_MV, RANGE_MIN_MV, VARIABLES, constraints, header, logical_lines,
-                              parametrised, present_sizes)
+                              outcome, parametrised, present_sizes)
+from ratcol.sizing import Evaluation
 
 NETLIST = (Path(__file__).parent / "cases" / "sa_first_cut.spice").read_text()
 FIRST_CUT = {"w_input": 8.0, "w_latch_n": 1.5, "w_latch_p": 1.0, "w_reset": 0.5, "w_tail": 3.0, "l_unit": 0.6}
@@ -92,7 +93,7 @@ def test_header_sets_corner_and_mismatch():
 # Constraints
 # ---------------------------------------------------------------------------
 
-GOOD = {"range_ss_cold_mv": 60.0, "range_sf_hot_mv": 50.0, "range_tt_mv": 70.0, "untrimmed_mv": 25.0,
+GOOD = {"step_spread": 0.2, "range_ss_cold_mv": 60.0, "range_sf_hot_mv": 50.0, "range_tt_mv": 70.0, "untrimmed_mv": 25.0,
         "trimmed_mv": 2.0, "regen_ss_cold_ps": 250.0, "regen_sf_hot_ps": 150.0}
 
 
@@ -111,3 +112,27 @@ def test_each_constraint_catches_its_figure(figure, bad, constraint):
     violated = constraints(dict(GOOD, **{figure: bad}))
     assert violated[constraint] > 0
     assert [name for name, value in violated.items() if value > 0] == [constraint]
+
+
+# ---------------------------------------------------------------------------
+# Outcome
+# ---------------------------------------------------------------------------
+
+def point(index, objective, **changes):
+    figures = dict(GOOD, **changes)
+    return Evaluation(index, {}, objective, constraints(figures), figures)
+
+
+def test_clear_gain_adopted():
+    text = "\n".join(outcome(point(0, 1.6), point(9, 1.2)))
+    assert "clear gain: the best point's sizes replace" in text
+
+
+def test_small_gain_keeps_present_sizes():
+    text = "\n".join(outcome(point(0, 1.6), point(9, 1.55)))
+    assert "not a clear gain" in text
+
+
+def test_eroded_margin_keeps_present_sizes():
+    text = "\n".join(outcome(point(0, 1.6), point(9, 1.2, regen_ss_cold_ps=345.0)))
+    assert "regen_ss_cold" in text and "not a clear gain" in text

@@ -22,6 +22,10 @@ Figures and how they are estimated:
                       flips, by bisection to RESOLUTION_MV in the sa_offset
                       bench (CAL low).
   step_<corner>_mv    mean offset change per code over the whole range.
+  step_spread         1 - step at sf_hot / step at ss_cold. A trim set at
+                      one end of the operating range and read at the other
+                      leaves a residual that grows with this spread, so it
+                      is held at the first cut's (0.24) or a little above.
   regen_<corner>_ps   SAE at 50 % to OUTP - OUTN at half the supply, with
                       25 mV beyond the offset at code 16, at ss_cold and
                       sf_hot.
@@ -95,6 +99,9 @@ TRIMMED_MAX_MV = 4.0
 TRIMMED_MARGIN_MV = 1.0
 COVER_FRACTION = 0.75
 REGEN_MAX_PS = 350.0
+STEP_SPREAD_MAX = 0.26
+CLEAR_GAIN = 0.10
+SLACK_KEPT = 0.25
 KICK_REFERENCE_MV = 450.0
 
 SAMPLES = 4
@@ -363,7 +370,15 @@ class Amplifier(Bench):
             low, high = (low - 2 * span, low) if low_q == 1 else (high, high + 2 * span)
         while high - low > resolution:
             middle = 0.5 * (low + high)
-            if self.decide(code, middle, 0):
+            try:
+                answer = self.decide(code, middle, 0)
+            except MeasureError as error:
+                # Q still undecided at the end of the transient means the
+                # split sits on the flip point, within this bracket.
+                if "undecided" not in str(error):
+                    raise
+                return middle
+            if answer:
                 high = middle
             else:
                 low = middle
@@ -523,6 +538,8 @@ class Problem:
         figures["spread_mv"] = spread
         figures["untrimmed_mv"] = abs(figures["offset16_tt_mv"]) + WORST_OF_20 * spread
         figures["sample_codes"] = [s["code"] for s in samples]
+        cold, hot = figures["step_ss_cold_mv"], figures["step_sf_hot_mv"]
+        figures["step_spread"] = 1 - hot / cold if cold > 0 else 2.0
         figures["trimmed_mv"] = max(0.5 * figures["step_tt_mv"], max(abs(s["trimmed"]) for s in samples))
         return objective(figures), constraints(figures), figures
 
@@ -556,6 +573,7 @@ def constraints(figures):
         "trimmed": figures["trimmed_mv"] - (TRIMMED_MAX_MV - TRIMMED_MARGIN_MV),
         "regen_ss_cold": figures["regen_ss_cold_ps"] - REGEN_MAX_PS,
         "regen_sf_hot": figures["regen_sf_hot_ps"] - REGEN_MAX_PS,
+        "step_spread": figures["step_spread"] - STEP_SPREAD_MAX,
     }
 
 
@@ -625,10 +643,16 @@ def record(result, present, command, cpu_seconds):
         f"{TRIMMED_MARGIN_MV:.0f} mV kept for noise and reading)",
         f"  regen_ss_cold     regeneration at ss_cold - {REGEN_MAX_PS:.0f} ps (the access budget's stage)",
         f"  regen_sf_hot      the same at sf_hot",
+        f"  step_spread       1 - step at sf_hot / step at ss_cold - {STEP_SPREAD_MAX} (a trim set at one end of",
+        "                    the operating range and read at the other leaves more as the spread grows)",
         "",
         "How each figure is estimated is written in src/ratcol/amplifier.py.",
         "",
         "4. Evaluations",
+        "",
+        "The loop's sizes replace the present ones only for a clear gain: an objective at least",
+        f"{CLEAR_GAIN:.0%} lower, with every constraint keeping at least {SLACK_KEPT:.0%} of the slack it has at the present",
+        "sizes, because a layout of the present sizes exists and every constraint has a layout margin.",
         "",
         "The table below lists every evaluation in order: the sizes in um (input pair width, latch NMOS",
         "and PMOS widths, reset and tail widths, trim unit length), the objective, whether every",
@@ -654,9 +678,33 @@ def record(result, present, command, cpu_seconds):
                 out.append(f"  {name:22s} {start.figures[name]:9.2f} {best.figures[name]:9.2f}")
         for name in ("sample_offsets_mv", "sample_codes", "sample_trimmed_mv"):
             out.append(f"  {name:22s} present {start.figures.get(name)}, best {best.figures.get(name)}")
+    out += ["", "6. Outcome", ""] + outcome(start, best)
     return "\n".join(out) + "\n"
 
 
+def outcome(start, best):
+    """Whether the best point is a clear gain over the present sizes, and why."""
+    if best is None:
+        return ["No feasible point was found, so the present sizes stay."]
+    if start.failure or not start.feasible:
+        return ["The present sizes do not meet every constraint, so the best point is a clear gain."]
+    gain = 1 - best.objective / start.objective
+    eroded = [name for name, value in start.constraints.items()
+              if best.constraints[name] > SLACK_KEPT * value]
+    lines = [f"The best point lowers the objective by {gain:.1%}."]
+    if eroded:
+        lines += ["It keeps less than the set share of the present slack on the constraints below (the",
+                  "present and best values, zero or below meets).", ""]
+        lines += [f"  {name:18s} {start.constraints[name]:9.2f} {best.constraints[name]:9.2f}" for name in eroded]
+        lines.append("")
+    if gain >= CLEAR_GAIN and not eroded:
+        lines.append("This is a clear gain: the best point's sizes replace the present ones.")
+    else:
+        lines.append("This is not a clear gain, so the present sizes stay.")
+    return lines
+
+
 FIGURES = ["range_ss_cold_mv", "range_sf_hot_mv", "range_tt_mv", "step_ss_cold_mv", "step_sf_hot_mv", "step_tt_mv",
+           "step_spread",
            "offset16_tt_mv", "spread_mv", "untrimmed_mv", "trimmed_mv", "regen_ss_cold_ps", "regen_sf_hot_ps",
            "kick_mv"]

@@ -84,7 +84,8 @@ make test
 
 `.ci/run` builds everything from source, runs `make test`, then `signoff run` on every configuration in signoff/ and
 prints signoff/pending. Runs outside the sign-off run, whose results are recorded in the design review: `make
-calce`, `make late`, `make flop`.
+calce`, `make late`, `make flop`. `make size` runs the sense amplifier's Gaussian-process sizing loop (about 45 CPU
+minutes on two cores) and writes doc/sizing_record.txt.
 
 ## Tools
 
