@@ -93,8 +93,8 @@ def test_header_sets_corner_and_mismatch():
 # Constraints
 # ---------------------------------------------------------------------------
 
-GOOD = {"step_spread": 0.2, "range_ss_cold_mv": 60.0, "range_sf_hot_mv": 50.0, "range_tt_mv": 70.0, "untrimmed_mv": 25.0,
-        "trimmed_mv": 2.0, "regen_ss_cold_ps": 250.0, "regen_sf_hot_ps": 150.0}
+GOOD = {"step_spread": 0.2, "range_ss_cold_mv": 60.0, "range_sf_hot_mv": 50.0, "range_tt_mv": 70.0,
+        "untrimmed_mv": 25.0, "trimmed_mv": 2.0, "regen_ss_cold_ps": 250.0, "regen_sf_hot_ps": 150.0}
 
 
 def test_good_point_meets_every_constraint():

@@ -74,10 +74,10 @@ KIT_CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_h
 # The input pair keeps 4 fingers and the tail 2, so the lower widths keep
 # each finger at 0.42 um or more. Below 3 um of input pair the 31 trim
 # units overpower it at ss_cold (no flip of Q at code 0 within 0.5 V).
-# Units much longer than 0.6 um draw more channel charge from the internal
-# node than they add current: the step at sf_hot fell to a quarter at
-# 0.75 um and changed sign at 0.9 um in a first run of this loop. Trim units keep their 0.42 um width, the
-# kit's minimum, and only their length moves.
+# Trim units keep their 0.42 um width, the kit's minimum, and only their
+# length moves. Units much longer than 0.6 um draw more channel charge from
+# the internal node than they add current: in a first run of this loop the
+# step at sf_hot fell to a quarter at 0.75 um and changed sign at 0.9 um.
 
 VARIABLES = [
     Variable("w_input", 3.0, 10.0, "um", ("M_INA", "M_INB")),
@@ -651,7 +651,8 @@ def record(result, present, command, cpu_seconds):
         "4. Evaluations",
         "",
         "The loop's sizes replace the present ones only for a clear gain: an objective at least",
-        f"{CLEAR_GAIN:.0%} lower, with every constraint keeping at least {SLACK_KEPT:.0%} of the slack it has at the present",
+        f"{CLEAR_GAIN:.0%} lower, with every constraint keeping at least {SLACK_KEPT:.0%} "
+        "of the slack it has at the present",
         "sizes, because a layout of the present sizes exists and every constraint has a layout margin.",
         "",
         "The table below lists every evaluation in order: the sizes in um (input pair width, latch NMOS",
