@@ -65,7 +65,7 @@ build/packages.stamp: pyproject.toml
 	@touch $@
 
 test: all packages
-	$(PYTHON) -m pytest -q
+	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
 # signoff runs as many simulations at once as it has CPUs, and one macro
 # transient holds about 3.4 GB. It gets only as many CPUs as the memory
@@ -95,7 +95,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Runs outside the sign-off run, results recorded in doc/design_review.rst
 # ---------------------------------------------------------------------------
-.PHONY: calce late flop mismatch recal drift crossings
+.PHONY: calce late flop mismatch recal drift crossings size
 calce: all layout packages
 	signoff sim signoff/ratcol.toml calce --corner tt
 
@@ -126,3 +126,9 @@ crossings: all packages
 	for bench in bitcell sa_trim sa_offset; do \
 	  signoff sim benches/crossings.toml $$bench --corner ss_cold,ff_hot_low --out build/crossings_$$bench || exit 1; \
 	done
+
+# Gaussian-process sizing of the sense amplifier, about 45 CPU minutes on two
+# cores. It writes doc/sizing_record.txt, which is committed.
+size: cells packages
+	OMP_NUM_THREADS=1 $(PYTHON) -m ratcol.sizing --initial 10 --budget 36 --seed 1 \
+		--record doc/sizing_record.txt --work build/sizing
