@@ -70,7 +70,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Runs outside the sign-off run, results recorded in doc/design_review.rst
 # ---------------------------------------------------------------------------
-.PHONY: calce late flop
+.PHONY: calce late flop setuphold
 calce: all
 	signoff sim signoff/ratcol.toml calce --corner tt
 
@@ -81,3 +81,7 @@ late: all
 flop: all
 	signoff sim signoff/ratcol.toml flop --corner ss_cold
 	signoff sim signoff/ratcol.toml flop --corner sf_hot
+
+# setup and hold of A, D, WE and CE at every corner, two corners at a time
+setuphold: all
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m ratcol.setuphold --record doc/setuphold.txt
