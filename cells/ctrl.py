@@ -18,7 +18,7 @@ def build(s):
 
     # clock branches
     s.cell("clkbuf_4", "XCKA", "enable branch, ahead of the latch clock", A="CLK", X="CKA")
-    s.cell("clkbuf_8", "XCKL", "22 latch gates", A="CLK", X="CKL")
+    s.cell("clkbuf_8", "XCKL", "23 latch gates", A="CLK", X="CKL")
 
     # input latches, transparent while CLK is low
     for name in ("CE", "WE", "A3", "A2", "A1", "A0"):
@@ -27,8 +27,13 @@ def build(s):
         s.cell("dlxtn_1", f"XLD{bit}", D=f"D{bit}", GATE_N="CKL", Q=f"DI{bit}")
         s.cell("inv_1", f"XDB{bit}", A=f"DI{bit}", Y=f"DB{bit}")
 
+    # CAL reaches the wordline, precharge, column select and sense enable only
+    # through this latch, which opens while CLK is low and every wordline is
+    # down. A reset asserted in a write then lets the write finish.
+    s.cell("dlxtn_1", "XLCAL", D="CAL", GATE_N="CKL", Q="CAL_L")
+
     # wordline enable, ended early by the timer
-    s.cell("inv_1", "XNCAL", A="CAL", Y="NCAL")
+    s.cell("inv_1", "XNCAL", A="CAL_L", Y="NCAL")
     s.cell("inv_1", "XNWLOFF", A="WLOFF", Y="NWLOFF")
     s.cell("nand4_2", "XWLEN1", A="CKA", B="CE_L", C="NCAL", D="NWLOFF", Y="WLENB")
     s.cell("inv_4", "XWLEN2", "9 row NAND gates", A="WLENB", Y="WLEN")
@@ -38,14 +43,14 @@ def build(s):
     s.cell("and2_2", "XTRIG2", A="CKA", B="ACTIVE", X="TRIG")
     s.cell("inv_1", "XNWE", A="WE_L", Y="NWE")
     s.cell("and2_1", "XRD", A="CE_L", B="NWE", X="READ")
-    s.cell("or2_1", "XSENS", A="CAL", B="READ", X="SENSE")
+    s.cell("or2_1", "XSENS", "latched CAL, because SAE ends a read's wordline", A="CAL_L", B="READ", X="SENSE")
     s.cell("and2_1", "XSAEN", A="CKA", B="SENSE", X="SAEN")
     s.cell("and2_4", "XWREN", "16 write-driver stacks", A="WLEN", B="WE_L", X="WREN")
 
     # precharge, on in calibration, back only once the wordline is down
     s.cell("clkinv_2", "XPCH1", "own branch, released ahead of the wordline", A="CLK", Y="CKB")
     s.cell("inv_1", "XPCH2", A="WLR", Y="WLRB")
-    s.cell("a21o_2", "XPCH3", A1="CKB", A2="WLRB", B1="CAL", X="PCH_ON")
+    s.cell("a21o_2", "XPCH3", A1="CKB", A2="WLRB", B1="CAL_L", X="PCH_ON")
     s.cell("clkinv_8", "XPCH4", "96 precharge gates and 12 fF of wire", A="PCH_ON", Y="PCH_B")
 
     # column select, input 0 in calibration
