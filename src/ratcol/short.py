@@ -153,7 +153,7 @@ def cell_node(address):
 def measures(ops):
     """Control-block lines. Each measure has its own name, so a missing one stops the run."""
     out = ["meas tran vsup find v(vdd) at=1n", "let half = vsup / 2"]
-    delays = {"clk_wlen": [], "wlen_wl": [], "wl_sae": [], "clk_q": [], "wl_pch_overlap": []}
+    delays = {"clk_wlen": [], "wlen_wl": [], "wl_sae": [], "wlen_sae": [], "sae_wl_off": [], "clk_q": [], "wl_pch_overlap": []}
     splits, margins = [], []
     previous = None
     stored = {}
@@ -180,6 +180,8 @@ def measures(ops):
                     f"meas tran qend{tag} find v(q) at={number(end - 0.2)}n",
                     f"let wrong = wrong + (qend{tag} {'lt' if op.expect else 'gt'} half)"]
             delays["wl_sae"].append(f"tsae{tag} - twl{tag}")
+            delays["wlen_sae"].append(f"tsae{tag} - twlen{tag}")
+            delays["sae_wl_off"].append(f"twlf{tag} - tsae{tag}")
             splits.append(f"dl{tag} - dlb{tag}" if op.expect else f"dlb{tag} - dl{tag}")
 
             # Q moves only where the word read differs from the one before
@@ -227,7 +229,7 @@ def figures(names):
     return ["", "print " + " ".join(names)]
 
 
-SHORT_FIGURES = ["clk_wlen_ns", "wlen_wl_ns", "wl_sae_ns", "split_min_mv", "clk_q_ns",
+SHORT_FIGURES = ["clk_wlen_ns", "wlen_wl_ns", "wl_sae_ns", "wlen_sae_ns", "sae_wl_off_ns", "split_min_mv", "clk_q_ns",
                  "wl_pch_overlap_ns", "write_margin_ns", "read_errors", "write_errors", "cal_write_cell", "cal_overlap_ns"]
 
 
