@@ -21,7 +21,9 @@ def build(s):
     s.cell("clkbuf_8", "XCKL", "23 latch gates", A="CLK", X="CKL")
 
     # input latches, transparent while CLK is low
-    for name in ("CE", "WE", "A3", "A2", "A1", "A0"):
+    s.cell("dlxbn_1", "XLCE", "both outputs, to shorten the sense-enable path", D="CE", GATE_N="CKL",
+           Q="CE_L", Q_N="CE_N")
+    for name in ("WE", "A3", "A2", "A1", "A0"):
         s.cell("dlxtn_1", f"XL{name}", D=name, GATE_N="CKL", Q=f"{name}_L")
     for bit in range(BITS):
         s.cell("dlxtn_1", f"XLD{bit}", D=f"D{bit}", GATE_N="CKL", Q=f"DI{bit}")
@@ -41,10 +43,13 @@ def build(s):
     # timer start and sense enable
     s.cell("or2_1", "XTRIG1", A="CE_L", B="CAL", X="ACTIVE")
     s.cell("and2_2", "XTRIG2", A="CKA", B="ACTIVE", X="TRIG")
-    s.cell("inv_1", "XNWE", A="WE_L", Y="NWE")
-    s.cell("and2_1", "XRD", A="CE_L", B="NWE", X="READ")
-    s.cell("or2_1", "XSENS", "latched CAL, because SAE ends a read's wordline", A="CAL_L", B="READ", X="SENSE")
-    s.cell("and2_1", "XSAEN", A="CKA", B="SENSE", X="SAEN")
+
+    # SAE starts with TRIG, so SAEN must settle before CKA rises. A WE that
+    # arrives late would otherwise pulse SAE in a write, and the pulse also
+    # ends the write's wordline. Two gates after the WE latch keep that
+    # window short. CAL is the latched one, for the same reason.
+    s.cell("nor2_1", "XRD", A="CE_N", B="WE_L", Y="READ")
+    s.cell("o21a_1", "XSAEN", A1="CAL_L", A2="READ", B1="CKA", X="SAEN")
     s.cell("and2_4", "XWREN", "16 write-driver stacks", A="WLEN", B="WE_L", X="WREN")
 
     # precharge, on in calibration, back only once the wordline is down
