@@ -17,8 +17,8 @@ def build(s):
     # is the sense delay: it falls with the cell's pass gate and pull-down.
     s.pmos("MPG1", "SAEB", "TRIG", "VDD", 0.84, 0.15, "NAND with SAEN")
     s.pmos("MPG2", "SAEB", "SAEN", "VDD", 0.84, 0.15, "NAND with SAEN")
-    s.nmos("MNG1", "SAEB", "TRIG", "NG", 0.42, 0.15, "weak stack, SAE at a 150 mV split at fs_cold")
-    s.nmos("MNG2", "NG", "SAEN", "VSS", 0.42, 0.15, "weak stack, SAE at a 150 mV split at fs_cold")
+    s.nmos("MNG1", "SAEB", "TRIG", "NG", 0.42, 0.15, "minimum stack, SAE at about 150 mV of split (ss_cold, fs_cold)")
+    s.nmos("MNG2", "NG", "SAEN", "VSS", 0.42, 0.15, "minimum stack, SAE at about 150 mV of split (ss_cold, fs_cold)")
     s.pmos("MPD1", "SAEC", "SAEB", "VDD", 0.84, 0.15, "predriver, fanout 3")
     s.nmos("MND1", "SAEC", "SAEB", "VSS", 0.42, 0.15, "predriver, fanout 3")
     s.pmos("MPD2", "SAEM", "SAEC", "VDD", 2.0, 0.15, "predriver, fanout 3")
@@ -30,8 +30,8 @@ def build(s):
     node = "TRIG"
     for stage in range(CHAIN):
         out = f"C{stage + 1}"
-        s.pmos(f"MPC{stage}", out, node, "VDD", 0.84, 0.25, "longer channel sets 50 ps a stage at tt")
-        s.nmos(f"MNC{stage}", out, node, "VSS", 0.42, 0.25, "longer channel, NMOS fall tracks the cell")
+        s.pmos(f"MPC{stage}", out, node, "VDD", 0.84, 0.25, "longer channel, 50 ps a stage at tt")
+        s.nmos(f"MNC{stage}", out, node, "VSS", 0.42, 0.25, "longer channel, NMOS fall tracks the write")
         node = out
     for stage in range(TAIL):
         out = "NTL" if stage == TAIL - 1 else f"W{stage + 1}"
