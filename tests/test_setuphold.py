@@ -37,11 +37,11 @@ def test_boundary_refuses_rising_or_mismatched_offsets():
 # ---------------------------------------------------------------------------
 # Sweeps
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize("name", ["a", "d", "we", "ce"])
+@pytest.mark.parametrize("name", ["a", "aw", "d", "we", "ce"])
 def test_every_trial_has_its_change_at_its_offset(name):
     ops, trials, waves = sweep(name)
-    net = {"a": "a0", "d": "d0", "we": "we", "ce": "ce"}[name]
-    times = [time for time, _ in waves[net][1]]
+    nets = {"a": ["a3"], "aw": ["a3", "a2", "a1", "a0"], "d": ["d0"], "we": ["we"], "ce": ["ce"]}[name]
+    times = [time for net in nets for time, _ in waves[net][1]]
     assert [trial.offset for trial in trials] == SETUP_OFFSETS + HOLD_OFFSETS
     for trial in trials:
         edge = rise(trial.index)
@@ -49,7 +49,7 @@ def test_every_trial_has_its_change_at_its_offset(name):
         assert min(abs(time - expected) for time in times) < 1e-9, (trial.side, trial.offset)
 
 
-@pytest.mark.parametrize("name", ["a", "d", "we", "ce"])
+@pytest.mark.parametrize("name", ["a", "aw", "d", "we", "ce"])
 def test_sweep_waves_are_ordered_and_apart(name):
     _, _, waves = sweep(name)
     for start, changes in waves.values():
@@ -57,6 +57,15 @@ def test_sweep_waves_are_ordered_and_apart(name):
         assert times == sorted(times)
         assert all(later - earlier > RAMP_NS for earlier, later in zip(times, times[1:]))
         pwl(start, changes, times[-1] + 10 if times else 10)
+
+
+def test_address_write_trials_find_the_other_word_in_both_cells():
+    ops, trials, _ = sweep("aw")
+    for trial in trials:
+        op, before = ops[trial.index], ops[trial.index - 1]
+        last = max(k for k in range(trial.index) if ops[k].kind == "write" and ops[k].address == op.address)
+        assert before.address != op.address and before.data != op.data
+        assert ops[last].data != op.data
 
 
 def test_write_trials_alternate_their_word():
