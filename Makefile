@@ -30,6 +30,7 @@ schematics:
 netlists:
 	$(PYTHON) netlist/gen_levels.py
 	$(PYTHON) benches/gen_macro.py
+	$(PYTHON) benches/gen_short.py
 
 # ---------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -95,7 +96,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Runs outside the sign-off run, results recorded in doc/design_review.rst
 # ---------------------------------------------------------------------------
-.PHONY: calce late flop mismatch recal drift crossings size
+.PHONY: calce late flop mismatch recal drift crossings size setuphold
 calce: all layout packages
 	signoff sim signoff/ratcol.toml calce --corner tt
 
@@ -122,8 +123,8 @@ drift: all packages
 	$(PYTHON) -m ratcol.drift --summary build/drift/spec/sa_drift > doc/drift_record.txt
 
 # each block's shortest bench at slow and cold, and at fast and hot at 1.62 V
-crossings: all packages
-	for bench in bitcell sa_trim sa_offset; do \
+crossings: all layout packages
+	for bench in bitcell sa_trim sa_offset slice_trim short; do \
 	  signoff sim benches/crossings.toml $$bench --corner ss_cold,ff_hot_low --out build/crossings_$$bench || exit 1; \
 	done
 
@@ -132,3 +133,7 @@ crossings: all packages
 size: cells packages
 	OMP_NUM_THREADS=1 $(PYTHON) -m ratcol.sizing --initial 10 --budget 36 --seed 1 \
 		--record doc/sizing_record.txt --work build/sizing
+
+# setup and hold of A, D, WE and CE at every corner, two corners at a time
+setuphold: all packages
+	$(PYTHON) -m ratcol.setuphold --record doc/setuphold.txt

@@ -18,17 +18,24 @@ def build(s):
 
     # clock branches
     s.cell("clkbuf_4", "XCKA", "enable branch, ahead of the latch clock", A="CLK", X="CKA")
-    s.cell("clkbuf_8", "XCKL", "22 latch gates", A="CLK", X="CKL")
+    s.cell("clkbuf_8", "XCKL", "23 latch gates", A="CLK", X="CKL")
 
     # input latches, transparent while CLK is low
-    for name in ("CE", "WE", "A3", "A2", "A1", "A0"):
+    s.cell("dlxbn_1", "XLCE", "both outputs, to shorten the sense-enable path", D="CE", GATE_N="CKL",
+           Q="CE_L", Q_N="CE_N")
+    for name in ("WE", "A3", "A2", "A1", "A0"):
         s.cell("dlxtn_1", f"XL{name}", D=name, GATE_N="CKL", Q=f"{name}_L")
     for bit in range(BITS):
         s.cell("dlxtn_1", f"XLD{bit}", D=f"D{bit}", GATE_N="CKL", Q=f"DI{bit}")
         s.cell("inv_1", f"XDB{bit}", A=f"DI{bit}", Y=f"DB{bit}")
 
+    # CAL reaches the wordline, precharge, column select and sense enable only
+    # through this latch, which opens while CLK is low and every wordline is
+    # down. A reset asserted in a write then lets the write finish.
+    s.cell("dlxtn_1", "XLCAL", D="CAL", GATE_N="CKL", Q="CAL_L")
+
     # wordline enable, ended early by the timer
-    s.cell("inv_1", "XNCAL", A="CAL", Y="NCAL")
+    s.cell("inv_1", "XNCAL", A="CAL_L", Y="NCAL")
     s.cell("inv_1", "XNWLOFF", A="WLOFF", Y="NWLOFF")
     s.cell("nand4_2", "XWLEN1", A="CKA", B="CE_L", C="NCAL", D="NWLOFF", Y="WLENB")
     s.cell("inv_4", "XWLEN2", "9 row NAND gates", A="WLENB", Y="WLEN")
@@ -36,16 +43,19 @@ def build(s):
     # timer start and sense enable
     s.cell("or2_1", "XTRIG1", A="CE_L", B="CAL", X="ACTIVE")
     s.cell("and2_2", "XTRIG2", A="CKA", B="ACTIVE", X="TRIG")
-    s.cell("inv_1", "XNWE", A="WE_L", Y="NWE")
-    s.cell("and2_1", "XRD", A="CE_L", B="NWE", X="READ")
-    s.cell("or2_1", "XSENS", A="CAL", B="READ", X="SENSE")
-    s.cell("and2_1", "XSAEN", A="CKA", B="SENSE", X="SAEN")
+
+    # SAE starts with TRIG, so SAEN must settle before CKA rises. A WE that
+    # arrives late would otherwise pulse SAE in a write, and the pulse also
+    # ends the write's wordline. Two gates after the WE latch keep that
+    # window short. CAL is the latched one, for the same reason.
+    s.cell("nor2_1", "XRD", A="CE_N", B="WE_L", Y="READ")
+    s.cell("o21a_1", "XSAEN", A1="CAL_L", A2="READ", B1="CKA", X="SAEN")
     s.cell("and2_4", "XWREN", "16 write-driver stacks", A="WLEN", B="WE_L", X="WREN")
 
     # precharge, on in calibration, back only once the wordline is down
     s.cell("clkinv_2", "XPCH1", "own branch, released ahead of the wordline", A="CLK", Y="CKB")
     s.cell("inv_1", "XPCH2", A="WLR", Y="WLRB")
-    s.cell("a21o_2", "XPCH3", A1="CKB", A2="WLRB", B1="CAL", X="PCH_ON")
+    s.cell("a21o_2", "XPCH3", A1="CKB", A2="WLRB", B1="CAL_L", X="PCH_ON")
     s.cell("clkinv_8", "XPCH4", "96 precharge gates and 12 fF of wire", A="PCH_ON", Y="PCH_B")
 
     # column select, input 0 in calibration

@@ -7,7 +7,10 @@ import synth
 from ratcol import macro
 from ratcol.stimulus import build_plan, plan_text
 
+# The synthetic macro decides at 1.7 ns, so the tests set their own guard
+# window rather than the corner's.
 PLAN = build_plan("macro", "ss_cold")
+PLAN["guard_window_ns"] = [0.6, 2.2]
 CYCLES = PLAN["cycles"]
 READS = [cycle["index"] for cycle in CYCLES if cycle["op"] == "read"]
 WRITES = [cycle["index"] for cycle in CYCLES if cycle["op"] == "write"]
@@ -214,6 +217,7 @@ def test_each_timed_read_counts(run, read):
 # ---------------------------------------------------------------------------
 def test_power_at_typical(run):
     plan = build_plan("macro", "tt")
+    plan["guard_window_ns"] = [0.6, 2.2]
     start, stop = plan["power_start_ns"], plan["power_stop_ns"]
     # 0.5 mA throughout and 1 mA more over the window's second half, 20 mA outside it
     steps = [(1.0, 5e-4), ((start + stop) / 2, 1.5e-3), (stop + 0.5, 2e-2)]
@@ -230,7 +234,9 @@ def test_no_power_figure_off_typical(run):
 
 
 def test_power_needs_the_supply_current(run):
-    status, figures, err = run(plan=build_plan("macro", "tt"))
+    plan = build_plan("macro", "tt")
+    plan["guard_window_ns"] = [0.6, 2.2]
+    status, figures, err = run(plan=plan)
     assert status == 1 and not figures
     assert "i(vdd)" in err
 
@@ -309,6 +315,7 @@ def test_missing_node(run, node):
 
 def test_pattern_without_reads(run):
     plan = build_plan("macro", "ss_cold")
+    plan["guard_window_ns"] = [0.6, 2.2]
     for cycle in plan["cycles"]:
         if cycle["section"] == "walking" and cycle["op"] == "read":
             cycle["op"], cycle["expect"] = "idle", None

@@ -38,11 +38,11 @@ SUPPLY_RAMP_NS     = 10.0
 # cycle's sense enable and decisions fall inside it.
 GUARD_STEP_NS      = 0.01
 GUARD_WINDOW_NS    = {
-    "tt":      (0.6, 2.2),
-    "ss_cold": (0.6, 2.2),
-    "ss_hot":  (0.6, 2.2),
-    "fs_cold": (0.6, 2.2),
-    "sf_hot":  (0.6, 2.2),
+    "tt":      (0.38, 1.20),
+    "ss_cold": (0.60, 1.70),
+    "ss_hot":  (0.60, 1.65),
+    "fs_cold": (0.48, 1.50),
+    "sf_hot":  (0.32, 1.10),
 }
 POWER_CORNERS      = ("tt",)
 CORNER_VDD         = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "fs_cold": 1.62, "sf_hot": 1.98}
