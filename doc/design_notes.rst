@@ -76,12 +76,27 @@ ngspice processes per sample on the same seed) trims at one end and reads at the
 schematic the worst sample read 6.5 mV, and 5 of the 20 samples were above 4 mV, while the offset read where the
 trim was set stayed within 2.5 mV. The trim step is about 5 mV at tt, set by the range row at the slow corners,
 so rounding alone can leave 2.5 mV. The codes found at the two ends differ by one in the worst
-samples. The likely cause, not yet isolated by a run, is that the fingers (0.6 um long) and the input pair
-(0.15 um) do not scale alike with supply and temperature, while the offset they cancel is mostly fixed in
-millivolts. Not fixed yet; the row stands in the pending list with
-its figure. The ways open are a smaller step within the 40 mV range at sf_hot (61.8 mV now), fingers whose
-current tracks the input pair's, or a stated rule for recalibration after a change of supply or temperature,
-which needs runs between the ends.
+samples. Three attempts at the cause were made on the sa_crossing bench, each on the amplifier alone with every other size
+unchanged (schematic, 20 samples at tt).
+
+- Attempt 1, the first cut with 0.42/0.6 um trim units: 6.52 mV worst, 5 of 20 samples above 4 mV. The step is
+  5.3 mV at ss_cold, 5.0 mV at tt and 4.2 mV at sf_hot (sa_trim), a spread of about 24 % between the ends.
+- Attempt 2, a smaller step from 0.85 um units: 20.6 mV worst, 18 of 20 samples above. The step did not shrink
+  in proportion but collapsed at the hot corner (range -0.4 mV at sf_hot, 19.8 mV at tt, 31.8 mV at ss_cold). A
+  conducting unit draws channel charge from the internal node as the tail falls, which opposes its current, and the
+  longer unit carries more of it, so the two effects cancel where the current is weakest.
+- Attempt 3, 0.45 um units, so the current outweighs the channel charge: 5.35 mV worst, 3 of 20 samples above. The
+  step now tracks (9.3, 9.5 and 8.7 mV at ss_cold, tt and sf_hot, a spread of about 8 %), but it is nearly twice
+  the first cut's, so rounding alone leaves up to 4.7 mV and sa_offset's trimmed offset rose to 3.89 mV worst of 20
+  against the limit of 4 mV (2.36 mV with the first cut).
+
+The first cut's units stay: attempt 3 trades the trimmed row's margin for a crossing figure that still misses, and
+the sizing loop found no sizes that lower the spread without losing range or regeneration time (doc/sizing_record.txt).
+The row stays unmet with its best figure, and recalibration after a move of supply or temperature is the rule. The
+sa_drift bench (make drift) trims 20 samples at 1.8 V and 27 C and reads them across the range: the offset stays
+within 4 mV at any supply from -15 C to 65 C, and reaches 5.2 mV at 1.98 V and -40 C (doc/drift_record.txt).
+A calibration therefore holds for a temperature move of 38 C with any supply move, and must be repeated, by a
+pulse on RST_N, after a larger one.
 
 1.9 Calibration codes followed the simulator's steps
 ----------------------------------------------------
@@ -174,6 +189,26 @@ transconductance during integration falls, while the fingers, driven by their ow
 The same finger imbalance is then worth more input voltage. It matters because calibration holds the data lines on the
 precharge and a read leaves them floating on the bitlines, so the residual after calibration can differ in a read;
 the sa_offset bench searches and reads with the same 2 kohm source.
+
+1.18 Sizing decks stopped on the kit's model check
+--------------------------------------------------
+
+The first block simulations of the sizing loop stopped at ss_cold with "Fatal: Pclm = -4.09 is not positive" on
+the 16-unit trim group. signoff runs ngspice with a .spiceinit that sets ng_nomodcheck and ngbehavior=hsa, and the
+loop's own decks lacked it. The loop's work folder now gets the same settings.
+
+1.19 A small input pair is overpowered by the trim
+--------------------------------------------------
+
+With a 2.7 um input pair the 31 trim units of one side outweighed the pair at ss_cold, and Q never flipped at code 0
+even with 0.5 V of split. The sizing loop bounds the input pair at 3 um or more, and an evaluation that finds no flip
+within 400 mV is recorded as failed and counted as infeasible.
+
+1.20 Decisions at the flip point left Q undecided
+-------------------------------------------------
+
+In the sizing loop's bisection, a split within 0.25 mV of the flip point left Q at 0.69 V of 1.62 V at the end of
+the transient, and the evaluation failed. Inside the bisection such a decision is now taken as the flip point.
 
 2. Measurement methods
 ======================

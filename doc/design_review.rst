@@ -49,61 +49,63 @@ The findings of both reviews are given in the following table.
      - NMOS stacks with D alone cannot write a 0.
      - high
      - wrdrv takes D and DB. DB comes from an inverter on the latched D in ctrl.
-     - bitcell (failed_writes at every corner and sample), checkerboard errors at tt.
+     - bitcell (failed_writes at every corner and sample, and the nominal row bitcell_write_nominal), the macro
+       run's checkerboard errors at tt.
    * - R5
      - With the timer started from a CE-gated enable, a calibration with CE low fires no sense amplifier and every
        code runs to an end.
      - high
      - SAEN = CLK and (CAL or (CE and not WE)). Wordlines take CLK and CE and not CAL.
-     - The pattern benches hold CE low through calibration and print cal_q_toggles and the 16 codes. The calce
+     - The macro run holds CE low through calibration and prints cal_q_toggles and the 16 codes. The calce
        bench runs the same calibration with CE high and WE toggling, outside the sign-off run.
    * - R6
      - A timer fired by every wordline makes writes move Q.
      - medium
      - SAEN includes not WE.
-     - Pattern benches print write_q_toggles and count each toggle as an error.
+     - The macro run prints write_q_toggles and counts each toggle as an error of its pattern.
    * - R7
      - A read that never happens passes when Q already holds the expected word.
      - medium
-     - A read counts only if every column's OUTP or OUTN fell in that cycle. The access bench writes a word and its
-       inverse and alternates reads.
-     - tests/test_pattern.py (one read removed gives one error), access prints edges_found (32 required).
+     - A read counts only if every column's OUTP or OUTN fell in that cycle. Access is taken over the reads whose
+       word is the inverse of the previous read's, so every Q bit moves.
+     - tests/test_macro.py (one read that never fires gives one error), the macro run prints edges_found (32
+       required).
    * - R8
      - The wordline overlaps the returning precharge, and the input latches reopen under a raised wordline.
      - medium
      - The timer ends the wordline (WLOFF) well before the falling edge, in reads and writes. The precharge
        returns only when CLK is low and a replica row, driven by WLEN and loaded like a wordline, is down.
-     - Pattern benches print overlap_cycles and overlap_ns and count each overlap as an error.
+     - The macro run prints overlap_cycles and overlap_ns and counts each overlap as an error of its pattern.
    * - R9
      - The calibration logic's clock power is missing from the power figure.
      - medium
      - The logic clock passes a kit clock gate (sky130_fd_sc_hd__dlclkp_1) enabled by CAL, in transistors.
-     - power at tt (avg_mw).
+     - The macro run's power window at tt (avg_mw).
    * - R10
      - The kit's sf and fs corners are the reverse of the plan's first reading.
      - medium
      - The corners are fs_cold (weakest pass gate, strongest pull-up) and sf_hot. The timer margin is set at
        ss_cold and fs_cold.
-     - Pattern benches print split_min_mv at every corner.
+     - The macro run prints split_min_mv at every corner.
    * - R11
      - The CPU budget exceeds the CI aim.
      - medium
      - The per-cycle cost was measured on a five-cycle macro transient before the benches were frozen. Long
        benches carry their own minutes.
-     - The README records the measured CPU time of every bench.
+     - The README records the measured CPU time of every bench (see also R13).
    * - R12
      - CLK to WLEN cannot fit 0.30 ns at ss.
      - low
      - The stage is budgeted at 0.75 ns and WLEN and SAEN take their own clock branch ahead of the latch clock
        buffer.
-     - access at ss_cold and ss_hot prints clk_to_wlen_ns and wlen_to_sae_ns.
+     - The macro run at ss_cold and ss_hot prints clk_to_wlen_ns and wlen_to_sae_ns beside access_ns.
    * - C1
      - The 25 mV minimum split, the wordline and precharge overlap and Q toggles in writes were printed with no
        limit, so a timer firing on 5 mV passes every row.
      - high
-     - The pattern benches count as an error every read with less than 25 mV at SAE in any column, every cycle
+     - The macro run counts as an error every read with less than 25 mV at SAE in any column, every cycle
        with an overlap and every Q toggle in a write cycle.
-     - checkerboard, inverse and walking errors at every corner.
+     - The macro run's checkerboard, inverse and walking errors at every corner.
    * - C2
      - The trim step scales with VDD - Vt while the offset does not, so a trim set at one supply end leaves a
        larger residual at the other.
@@ -120,8 +122,82 @@ The findings of both reviews are given in the following table.
        benches change the inputs alternately at the hold limit after one edge and at the setup limit before the
        next. A 0.3 ns hold does not suit flip-flops on the same clock; the flop bench changes every input
        0.2 ns after the rising edge, as such flip-flops would, and runs outside the sign-off run at ss_cold
-       and sf_hot (make flop). Setup and hold measured at every corner are on the pending list.
-     - checkerboard, inverse and walking at every corner; make flop.
+       and sf_hot (make flop). Setup and hold measured at every corner (make setuphold, doc/setuphold.txt) are
+       at most 0.25 ns and 0.05 ns, so the datasheet's 1.0 ns and 0.3 ns keep 0.75 ns and 0.25 ns of margin.
+     - The macro run at every corner; make flop; make setuphold.
+   * - R13
+     - CI cannot land on a 2-core machine: 18 macro transients used about 330 CPU minutes.
+     - high
+     - One macro run per corner carries every whole-macro figure (a command bench, macro), the step guard is
+       held to a window around each calibration decision, set per corner, and the step may grow to 1 ns
+       elsewhere. The power window runs at tt alone. The 1 ns step was checked at tt against the 100 ps step on
+       the same circuit: every code 15 in both, errors 0 in both, access 1.3928 against 1.3958 ns, power 0.8778
+       against 0.8765 mW, with 21,838 time points against 29,048.
+     - The sign-off run's CPU per run, summed, and the 2-core estimate in the README.
+   * - R14
+     - The timer waits for a near-full swing (1.67 V at tt), so the trim buys nothing.
+     - high
+     - The delay chain is gone: SAE comes from the start signal through a weak NAND stack, which falls with the
+       cell, and the read's wordline ends at SAE. On the short bench (schematic) the smallest split at SAE fell
+       from about 1.4 V to 145 mV at ss_cold and 179 mV at fs_cold, and CLK to Q at ss_cold from 2.0 to 1.5 ns.
+     - The macro run prints split_min_mv and access_ns at every corner; every read under 25 mV is an error.
+   * - R15
+     - The whole-macro calibration runs on matched amplifiers, so every decision is a numerical tie.
+     - medium
+     - A macro run with one fixed mismatch draw at tt, with and without the step guard (make mismatch).
+     - make mismatch, recorded in section 3.
+   * - R16
+     - The 8 um input pair kicks the high data line down by about 0.45 V when it fires.
+     - medium
+     - The sizing loop weighed the kick against the trimmed offset. Its best point lowered the objective by 2.9 %
+       only and raised the kick, so the first-cut sizes stay. A run without the step-spread constraint cut the
+       kick to 337 mV at the cost of the crossing row. The kick needs a change of circuit, not of size.
+     - make size (doc/sizing_record.txt); sa_trim prints the data-line kick.
+   * - R17
+     - make test and make demo fail on a fresh machine.
+     - medium
+     - Both install the project's packages first (make packages), and make demo follows the macro run's progress
+       (phase and simulated time) while it runs.
+     - .ci/run on a clean clone with an empty HOME calls make test.
+   * - R18
+     - The .noise estimate of the latch noise (2.1 to 4.1 mV rms) is implausibly high.
+     - medium
+     - Not done in this revision: the second estimate by seeded transient noise is on the pending list.
+     - None yet.
+   * - R19
+     - A fault aimed at a macro row reruns five macro transients.
+     - low
+     - The write-data fault is aimed at bitcell_write_nominal, a project row on the bitcell bench without mismatch.
+     - The fault write_data_swap.
+   * - R20
+     - The extracted slice raises a macro run's memory past the budget.
+     - high
+     - A whole macro run with the extracted slice at ss_cold peaked at 4.9 GB (3.4 GB with the schematic), so
+       make signoff gives signoff one CPU for every 5 GB of free memory.
+     - The ss_cold run outside CI and the sign-off run.
+   * - R21
+     - A macro run with the extracted slice exceeds 20 CPU minutes.
+     - medium
+     - The guard windows are set per corner around SAE and the decisions, and every run proves them (guard_lead_ns
+       and guard_tail_ns, which fail the run when negative).
+     - The sign-off run's CPU per run in the README.
+   * - R22
+     - Two circuit faults are planted where their rows cannot see them.
+     - medium
+     - The trim slip is planted inside the sa leaf (side B's drivers take TB), and the write-data swap in the
+       slice's netlist and in layout/slice.tcl alike.
+     - The faults trim_complement and write_data_swap.
+   * - R23
+     - No planted fault moves a figure of the model.
+     - medium
+     - Left to the model's revision, on the pending list.
+     - None yet.
+   * - R24
+     - RST_N asserted during a write corrupts the word.
+     - medium
+     - CAL reaches WLEN, PCH_B, SEL and SAEN only through a latch that is open while CLK is low. The recalibration
+       run asserts RST_N 1 ns into the write of word 15, moves the supply, recalibrates and reads back every word.
+     - make recal, recorded in section 3.
 
 3. Runs outside the sign-off run
 ================================
