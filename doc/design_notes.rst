@@ -210,6 +210,33 @@ within 400 mV is recorded as failed and counted as infeasible.
 In the sizing loop's bisection, a split within 0.25 mV of the flip point left Q at 0.69 V of 1.62 V at the end of
 the transient, and the evaluation failed. Inside the bisection such a decision is now taken as the flip point.
 
+1.21 A reset in the middle of a write lost the word
+---------------------------------------------------
+
+On the short control-path bench with the first cut's ctrl, CAL rising 0.5 ns into a write of 1 over 0 turned the
+precharge on 0.10 to 0.16 ns before the wordline fell, and at ss_cold and ss_hot the cell kept its 0. CAL now
+reaches WLEN, PCH_B, SEL and SAEN only through a latch (sky130_fd_sc_hd__dlxtn_1) that is open while CLK is low, so a
+write under way finishes and the precharge returns 3.4 to 4.0 ns after the wordline is down. SAEN takes the latched
+CAL too, because SAE now ends a read's wordline: a direct CAL rising in a write would fire SAE and cut the write
+short.
+
+1.22 A late WE fired the sense amplifiers in a write
+----------------------------------------------------
+
+Once the timer's delay chain was gone, the first setup sweep needed 0.8 ns of WE setup at ss_cold: with 0.4 ns, SAE
+reached 1.34 V in a write and the write failed. SAE now starts with TRIG, so SAEN must settle before the enable clock
+branch rises, and a late WE left SAEN high for a moment after the edge, which pulsed SAE and also ended the write's
+wordline. The six-stage chain had hidden this. The CE latch became a sky130_fd_sc_hd__dlxbn_1 with both outputs,
+READ a NOR of CE_N and the latched WE, and SAEN an o21a of the latched CAL, READ and the enable clock, two gates
+after the WE latch instead of four. WE setup at ss_cold is now 0.10 ns.
+
+1.23 A read's wordline ended too long after SAE
+-----------------------------------------------
+
+The first version of the new timer reset the wordline with a NOR after SAE, eight stages from SAE to the wordline
+falling: 0.59 ns at fs_cold against 0.64 ns before, so the cell still discharged its bitline long after the
+decision. The reset is now taken from the SAE gate's output through a NAND, 0.22 ns at fs_cold.
+
 2. Measurement methods
 ======================
 

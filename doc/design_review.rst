@@ -138,8 +138,10 @@ The findings of both reviews are given in the following table.
      - The timer waits for a near-full swing (1.67 V at tt), so the trim buys nothing.
      - high
      - The delay chain is gone: SAE comes from the start signal through a weak NAND stack, which falls with the
-       cell, and the read's wordline ends at SAE. On the short bench (schematic) the smallest split at SAE fell
-       from about 1.4 V to 145 mV at ss_cold and 179 mV at fs_cold, and CLK to Q at ss_cold from 2.0 to 1.5 ns.
+       cell, and a read's wordline ends one gate after SAE. On the short bench (schematic) the smallest split at
+       SAE fell from 1.60 V to 145 mV at ss_cold and from 1.52 V to 179 mV at fs_cold, ss_cold now being the
+       smallest, and CLK to Q at ss_cold from 2.00 to 1.49 ns. The write's wordline keeps its pulse, with 0.60 ns
+       of margin at ss_cold.
      - The macro run prints split_min_mv and access_ns at every corner; every read under 25 mV is an error.
    * - R15
      - The whole-macro calibration runs on matched amplifiers, so every decision is a numerical tie.
