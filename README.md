@@ -5,8 +5,10 @@ the line buffer of a column-parallel image-sensor readout. Every data bit has it
 amplifier, whose offset is trimmed after reset by a successive-approximation search over 5-bit switched fingers,
 so the sense-enable timer can fire on a small bitline split and the read access stays short at the slow corner.
 
-This is the first cut: every block is in transistors with hand-chosen sizes, nothing is drawn yet, and every figure
-below comes from schematic simulation.
+Every block is in transistors. One data bit's column slice (precharge, column mux, write driver, trimmed sense
+amplifier and output latch) is drawn in Magic, DRC and LVS clean, and its capacitance extraction takes the
+schematic's place in every bench of the macro. The rest of the periphery and the array are schematics with estimated
+wire loads.
 
 ## Block diagram
 
@@ -69,26 +71,38 @@ so the figure errs high; it is printed and judged by no row.
 
 ## Use
 
-The main job writes a physical checkerboard into the macro at 100 MHz, reads it back at the typical corner and
-prints its figures (errors = 0 is the main function; about 18 minutes of one CPU):
+The main job runs the whole macro at the typical corner: reset, one calibration, the checkerboard, its inverse and
+the walking one written and read back at 100 MHz, then alternating reads and writes for the supply power. It prints
+its phase and the simulated time while it runs, then its figures (errors 0 in every pattern is the main function;
+about 20 minutes of one CPU):
 
 ```
 make demo
 ```
 
-The tests of the measurement code, the stimuli and the calibration logic run with:
+The tests of the measurement code, the stimuli, the sizing loop and the calibration logic run with:
 
 ```
 make test
 ```
 
-`make layout` draws the column slice with Magic (layout/slice.tcl) into build/layout, with its schematic for LVS;
-signoff/slice.toml signs it off. `klayout -zz -r doc/img/slice_png.py` renews its picture, doc/img/slice.png.
+Both install the project's Python packages first (pyproject.toml). `.ci/run` builds everything from source, runs
+`make test`, then `signoff run` on every configuration in signoff/ and prints signoff/pending. `make layout` draws the
+column slice with Magic (layout/slice.tcl) into build/layout; `klayout -zz -r doc/img/slice_png.py` renews its
+picture, doc/img/slice.png.
 
-`.ci/run` builds everything from source, runs `make test`, then `signoff run` on every configuration in signoff/ and
-prints signoff/pending. Runs outside the sign-off run, whose results are recorded in the design review: `make
-calce`, `make late`, `make flop`. `make size` runs the sense amplifier's Gaussian-process sizing loop (about 45 CPU
-minutes on two cores) and writes doc/sizing_record.txt.
+The runs below are make targets outside the sign-off run. Their results are recorded in the design review or in the
+generated record named.
+
+| Target | What it runs | Record |
+|---|---|---|
+| make calce, late, flop | the macro with CE and WE busy in calibration, with inputs late, with flip-flop timing | design review |
+| make recal | the macro with RST_N asserted in a write, the supply moved, a second calibration and a read-back | design review |
+| make mismatch | the macro with one mismatch draw at tt, calibrated with and without the step guard | design review |
+| make crossings | each block's shortest bench at ss, 1.62 V, -40 C and at ff, 1.62 V, 85 C | design review |
+| make drift | 20 amplifier samples trimmed at 1.8 V and 27 C, read across supply and temperature | doc/drift_record.txt |
+| make setuphold | setup and hold of A, D, WE and CE at every corner on the short control-path bench | doc/setuphold.txt |
+| make size | the sense amplifier's Gaussian-process sizing loop, about 45 CPU minutes | doc/sizing_record.txt |
 
 ## Tools
 
