@@ -297,3 +297,9 @@ def test_recalibration_plan():
                                                                           (cycle["rise_ns"] + 25.0, 1)]
     assert f".param supply_at={cycle['rise_ns'] + 10:g}e-9 supply_ramp=10e-9 supply_to=1.62" in deck(plan)
     assert "supply_to={vdd}" in deck(build_plan("macro", "tt"))
+
+
+def test_recalibration_guard_spans_every_corner():
+    window = build_plan("recal", "tt")["guard_window_ns"]
+    assert window == [min(a for a, _ in GUARD_WINDOW_NS.values()), max(b for _, b in GUARD_WINDOW_NS.values())]
+    assert build_plan("macro", "tt")["guard_window_ns"] == list(GUARD_WINDOW_NS["tt"])

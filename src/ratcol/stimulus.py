@@ -170,6 +170,17 @@ def input_change(index, timing="limits"):
     return rise_ns(index) - T_SETUP, "setup"
 
 
+def guard_window(corner, supply_step):
+    """The corner's window, widened to every corner's when the supply moves in the run.
+
+    A recalibration at the other end of the supply range decides later or
+    earlier than the corner's own window expects.
+    """
+    if not supply_step:
+        return list(GUARD_WINDOW_NS[corner])
+    return [min(start for start, _ in GUARD_WINDOW_NS.values()), max(stop for _, stop in GUARD_WINDOW_NS.values())]
+
+
 def expand(operations):
     """Cycle records of the operations, a recalibration unrolled into its cycles."""
     cycles = []
@@ -255,7 +266,7 @@ def build_plan(bench, corner="tt"):
     plan = {"notice": NOTICE, "bench": bench, "corner": corner, "period_ns": PERIOD_NS,
             "first_rise_ns": FIRST_RISE_NS, "reset_release_ns": RESET_RELEASE_NS, "reset_edges_ns": reset_edges,
             "t_setup_ns": T_SETUP, "t_hold_ns": T_HOLD,
-            "guard_window_ns": list(GUARD_WINDOW_NS[corner]) if kind.guarded else [],
+            "guard_window_ns": guard_window(corner, supply_step) if kind.guarded else [],
             "supply_step": supply_step, "tstop_ns": rise_ns(last) + TAIL_NS}
     window = [cycle["rise_ns"] for cycle in cycles if cycle["section"] == "power"]
     if window:
