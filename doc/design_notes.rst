@@ -237,6 +237,14 @@ The first version of the new timer reset the wordline with a NOR after SAE, eigh
 falling: 0.59 ns at fs_cold against 0.64 ns before, so the cell still discharged its bitline long after the
 decision. The reset is now taken from the SAE gate's output through a NAND, 0.22 ns at fs_cold.
 
+1.24 The recalibration run left its guard at the other supply
+-------------------------------------------------------------
+
+The first recalibration run at tt moved the supply from 1.8 V to 1.62 V before the second calibration, and read
+back every word with no error, but its calibration decisions at 1.62 V ended 62 ps after the step guard's window,
+which was set for tt at 1.8 V, so the run failed its own guard check. A run that moves the supply now guards the
+span of every corner's window.
+
 2. Measurement methods
 ======================
 
