@@ -110,8 +110,8 @@ flop: all layout packages
 
 # one mismatch draw at tt, calibrated with and without the step guard
 mismatch: all layout packages
-	signoff sim signoff/ratcol.toml mismatch --corner tt --samples 1 --out build/mismatch
-	signoff sim signoff/ratcol.toml mismatch_unguarded --corner tt --samples 1 --out build/mismatch_unguarded
+	signoff sim signoff/ratcol.toml mismatch --corner tt --out build/mismatch
+	signoff sim signoff/ratcol.toml mismatch_unguarded --corner tt --out build/mismatch_unguarded
 
 # reset in the middle of a write, supply moved, recalibration, read-back
 recal: all layout packages

@@ -379,3 +379,22 @@ def test_unknown_corner(run, monkeypatch, tmp_path):
     status, figures, err = run(arguments=["macro"])
     assert status == 1 and not figures
     assert "unknown corner nokit_corner" in err
+
+
+# ---------------------------------------------------------------------------
+# One fixed mismatch draw
+# ---------------------------------------------------------------------------
+def test_mismatch_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    text = macro.mismatch_header(header, tmp_path).read_text()
+    assert ".param MC_MM_SWITCH=1\n" in text and "MC_MM_SWITCH=0" not in text
+    assert ".param MC_PR_SWITCH=0\n" in text and ".option seed=1" in text
+
+
+@pytest.mark.parametrize("text", ["* tt\n.option seed=1\n", "* tt\n.param MC_MM_SWITCH=0\n"])
+def test_mismatch_header_needs_switch_and_seed(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(macro.MeasureError, match="no single mismatch switch and seed"):
+        macro.mismatch_header(header, tmp_path)

@@ -30,6 +30,7 @@ TOTALS = ("word_errors", "missed_reads", "weak_reads", "write_q_toggles", "overl
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", "set ngbehavior=hsa"]
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|simulation interrupted", re.IGNORECASE)
 PROGRESS = re.compile(r"Reference value\s*:\s*(\S+)")
+MISMATCH_BENCHES = ("mismatch", "mismatch_unguarded")
 
 
 # ---------------------------------------------------------------------------
@@ -39,6 +40,21 @@ def defined_subcircuits(netlist):
     return set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE))
 
 
+def mismatch_header(header, folder):
+    """A copy of the corner's header with the kit's mismatch switched on, drawn from the header's seed.
+
+    The mismatch runs take one fixed draw; signoff's sample loop takes two
+    or more, and each macro run costs about half an hour.
+    """
+    text, count = re.subn(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", Path(header).read_text(),
+                          flags=re.MULTILINE)
+    if count != 1 or not re.search(r"^\.option seed=\d+", text, re.MULTILINE):
+        raise MeasureError(f"{header}: no single mismatch switch and seed to set")
+    copy = folder / "header_mismatch.spice"
+    copy.write_text(text)
+    return copy
+
+
 def write_deck(folder, plan, header, netlist):
     """The run's deck and sources in folder; levels that signoff already gives are not included again.
 
@@ -46,6 +62,8 @@ def write_deck(folder, plan, header, netlist):
     schematic here would hide the extraction.
     """
     given = {name.lower() for name in defined_subcircuits(netlist)}
+    if plan["bench"] in MISMATCH_BENCHES:
+        header = mismatch_header(header, folder)
     includes = [header, netlist]
     for level in LEVELS:
         if level in given:
