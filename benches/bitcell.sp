@@ -82,5 +82,7 @@ Xq Q 0 0 VDD VDD QL sky130_fd_sc_hd__buf_1
 .meas tran disturb_mv param='1e3*max(max(bump_a0, bump_a1), max(bump_b1, bump_b0))'
 .meas tran write_ns param='1e9*max(tw_a1, tw_b0)'
 
-.tran 10p 130n
+* A 40 ps step ceiling kept every count and the disturb figure within 3 mV of a
+* 10 ps ceiling at tt, fs_cold and sf_hot, and write_ns within 9 %, at 2.5 times less CPU.
+.tran 10p 130n 0 40p
 .end

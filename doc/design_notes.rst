@@ -287,6 +287,6 @@ of the previous read's, so every Q bit moves; all 32 bit edges must be found, an
 before the next edge. Supply power is the mean of VDD's current over the window, times VDD.
 
 The transient steps up to 1 ns, except in the step guard: in every calibration cycle a dummy source places a corner
-every 10 ps over a window after the rising edge, set per corner. The run measures, in every calibration cycle, the
+every 20 ps over a window after the rising edge, set per corner. The run measures, in every calibration cycle, the
 margin from the window's start to SAE and from the last column's decision to the window's end, prints the
 smallest of each (guard_lead_ns, guard_tail_ns), and fails when either is negative.

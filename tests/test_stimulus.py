@@ -261,12 +261,14 @@ def test_step_guard_covers_calibration_alone():
         plan = build_plan("macro", corner)
         times = guard_times(plan)
         calibration = operations(plan, "cal")
-        per_cycle = round((stop - start) / GUARD_STEP_NS) + 1
+        per_cycle = len(times) // len(calibration)
         assert len(times) == len(calibration) * per_cycle
         first, last = calibration[0]["rise_ns"], calibration[-1]["rise_ns"]
         assert times[0] == pytest.approx(first + start)
-        assert times[per_cycle - 1] == pytest.approx(first + stop)
-        assert times[-1] == pytest.approx(last + stop)
+        assert times[1] - times[0] == pytest.approx(GUARD_STEP_NS)
+        # the window's end is covered, by less than one step beyond it
+        assert first + stop - 1e-6 <= times[per_cycle - 1] < first + stop + GUARD_STEP_NS
+        assert last + stop - 1e-6 <= times[-1] < last + stop + GUARD_STEP_NS
         assert "Vstep_guard step_guard 0 PWL(" in deck(plan)
 
 

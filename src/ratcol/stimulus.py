@@ -2,6 +2,7 @@
 # stimulus.py  input sources and plans of the macro benches
 # ---------------------------------------------------------------------------
 import json
+import math
 from pathlib import Path
 from typing import Callable, NamedTuple
 
@@ -36,7 +37,7 @@ SUPPLY_RAMP_NS     = 10.0
 # The window is taken after the rising edge and set per corner, because the
 # timer follows the corner; every macro run checks that each calibration
 # cycle's sense enable and decisions fall inside it.
-GUARD_STEP_NS      = 0.01
+GUARD_STEP_NS      = 0.02
 GUARD_WINDOW_NS    = {
     "tt":      (0.38, 1.20),
     "ss_cold": (0.60, 1.70),
@@ -368,7 +369,7 @@ def guard_times(plan):
     if not plan["guard_window_ns"]:
         return []
     start, stop = plan["guard_window_ns"]
-    count = round((stop - start) / GUARD_STEP_NS)
+    count = math.ceil((stop - start) / GUARD_STEP_NS - 1e-6)
     times = []
     for cycle in plan["cycles"]:
         if cycle["op"] == "cal":

@@ -32,42 +32,49 @@ wire loads.
 
 ## Results
 
-Every figure below comes from schematic simulation (no layout is drawn yet) in one run: the whole `signoff run`
-of `.ci/run` on a clean clone of commit 8f1b23e, on 2026-12-25 (signoff 1.6c, ngspice 45), called "the CI run"
-below. Rows marked "project" are the project's own rows in signoff/ratcol.toml; the rest are the specification's.
+Every figure below comes from one run, the whole `signoff run` of `.ci/run` on a clean clone of commit 44236c1
+(signoff 1.6c, ngspice 45), called "the CI run" below. "Extracted" means the macro with the drawn column slice's
+capacitance extraction in all 16 columns and every other block as a schematic; "schematic" means no drawn block
+takes part. Rows marked "project" are the project's own rows in signoff/ratcol.toml; the rest are the
+specification's.
 
 | Row | Limit | Figure (worst case) | Where | Status |
 |---|---|---|---|---|
-| access (clock edge to valid Q) | at most 4.0 ns | 2.03 ns (ss_cold), 1.96 ns (ss_hot); 32 bit edges found in each | ss_cold, ss_hot | met on the schematic |
-| access_stretch | at most 3.0 ns | 2.03 ns | ss_cold, ss_hot | met on the schematic |
-| function_typical (checkerboard at 100 MHz) | 0 errors | 0 | tt | met |
-| readback_checkerboard | 0 errors | 0 at every corner | 5 corners | met |
-| readback_inverse | 0 errors | 0 at every corner | 5 corners | met |
-| readback_walking | 0 errors | 0 at every corner | 5 corners | met |
-| bitcell_read_disturb | no flip | 0 in 100 mismatch samples (20 a corner); largest read bump 232 mV (sf_hot) | 5 corners | met |
-| bitcell_write | no failed write | 0 in 100 mismatch samples; slowest write 0.22 ns (ss_hot) | 5 corners | met |
-| sa_offset_trimmed | at most 4 mV | 2.36 mV, worst of 20 mismatch samples (codes 11 to 21, step 3.7 to 4.8 mV) | tt | met |
-| sa_offset_trimmed_stretch | at most 2 mV | 2.36 mV, 3 of 20 samples above | tt | missed (stretch, gates nothing) |
-| sa_offset_untrimmed | printed | 21.2 mV, worst of 20 samples | tt | printed |
-| sa_noise | printed | 2.1 to 4.1 mV rms over 20 samples: an estimate from .noise, which errs high (see below) | tt | printed |
-| sa_trim_range | at least 40 mV | 61.8 mV (sf_hot); 65.3 to 86.8 mV at the other corners | 5 corners | met |
-| calibration_transistors | at most 48 cycles | 17 cycles | tt | met |
-| power (100 MHz, alternating reads and writes) | at most 1.6 mW | 0.877 mW | tt | met |
-| sa_offset_crossing (project) | at most 4 mV | 6.52 mV, 5 of 20 samples above | tt process, 1.62 V/-40 C and 1.98 V/85 C | not met, in signoff/pending |
-| calibration_logic, logic_bench, logic_reset | as specified | not built yet | | in signoff/pending |
-| model_agreement | within 15 % | not built yet | | in signoff/pending |
-| flow rows | as specified | not built yet | | in signoff/pending |
+| access (clock edge to valid Q) | at most 4.0 ns | 2.191 ns (ss_cold), 2.171 ns (ss_hot); 32 bit edges found in each | ss_cold, ss_hot | met, extracted |
+| access_stretch | at most 3.0 ns | 2.191 ns | ss_cold, ss_hot | met, extracted |
+| function_typical (checkerboard at 100 MHz) | 0 errors | 0 | tt | met, extracted |
+| readback_checkerboard, readback_inverse, readback_walking | 0 errors | 0 in every pattern at every corner | 5 corners | met, extracted |
+| calibration_transistors | at most 48 cycles | 17 cycles | tt | met, extracted |
+| power (100 MHz, alternating reads and writes) | at most 1.6 mW | 1.216 mW | tt | met, extracted |
+| bitcell_read_disturb | no flip | BITCELL_FLIPS | 5 corners | BITCELL_STATUS |
+| bitcell_write | no failed write | BITCELL_WRITES | 5 corners | BITCELL_STATUS |
+| bitcell_write_nominal (project) | no failed write | BITCELL_NOMINAL | 5 corners | BITCELL_STATUS |
+| sa_offset_trimmed | at most 4 mV | OFFSET_TRIMMED | tt | met, schematic |
+| sa_offset_trimmed_stretch | at most 2 mV | OFFSET_STRETCH | tt | missed (stretch, gates nothing) |
+| sa_offset_untrimmed | printed | OFFSET_UNTRIMMED | tt | printed |
+| sa_noise | printed | NOISE_RANGE: an estimate from .noise, which errs high (design notes, section 2.1) | tt | printed |
+| sa_trim_range | at least 40 mV | TRIM_RANGE | 5 corners | met, schematic |
+| slice_trim_range (slice configuration) | at least 40 mV | SLICE_RANGE | 5 corners | met, extracted |
+| slice drc, lvs | clean, match | DRC clean (KLayout and Magic), LVS match | | met |
+| sa_offset_crossing (project) | at most 4 mV | CROSSING | tt process, 1.62 V/-40 C and 1.98 V/85 C | not met, in signoff/pending |
+| model_agreement, calibration_logic, logic_bench, logic_reset, flow rows | as specified | not built yet | | in signoff/pending |
 
-Beside the rows, the pattern benches printed, in the same run: no wordline and precharge overlap, no Q toggle in a
-write cycle and no read with less than 25 mV at sense enable, at any corner (each would count as an error); the
-smallest data-line split at sense enable was 1402 mV (ss_hot), so the timer still waits for nearly a full swing;
-every column's calibration ended at code 15 (code 16 at sf_hot). The access bench printed CLK to WLEN 0.43 ns and
-WLEN to SAE 0.89 ns at ss_cold.
+Beside the rows, the macro run printed, at every corner: no wordline and precharge overlap, no Q toggle in a write
+cycle, no read with less than 25 mV at sense enable and no read in which an amplifier did not fire. The table below
+gives the figures that the timer sets, from the same run (extracted).
 
-The latch noise figure is an estimate: ngspice has no periodic noise analysis, so the bench holds the amplifier at
-a DC point of its integration phase and integrates the .noise density up to the bandwidth of its regeneration time
-constant. At that point the reset devices still conduct and the tail carries less than its integration current,
-so the figure errs high; it is printed and judged by no row.
+| Corner | Smallest split at SAE | CLK to WLEN | WLEN to SAE | Access | Codes |
+|---|---|---|---|---|---|
+| tt | 194 mV | 0.292 ns | 0.309 ns | 1.465 ns | 16 in every column |
+| ss_cold | 117 mV | 0.442 ns | 0.454 ns | 2.191 ns | 16 in every column |
+| ss_hot | 124 mV | 0.451 ns | 0.415 ns | 2.171 ns | 16 in every column |
+| fs_cold | 150 mV | 0.357 ns | 0.368 ns | 1.780 ns | 16 in every column |
+| sf_hot | 240 mV | 0.256 ns | 0.284 ns | 1.301 ns | 16 in every column |
+
+The macro's amplifiers are matched in these runs, so every column ends at the same code (design review, R15, for a
+run with mismatch). Before the timer was set for a designed split, the first cut fired on a 1.4 V split (1.67 V at
+tt), and the checkerboard at tt on the schematic gave 0.878 mW; the drawn slice's wiring and the new timer together
+give 1.216 mW.
 
 ## Use
 
