@@ -69,9 +69,10 @@ test: all packages
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
 # signoff runs as many simulations at once as it has CPUs. A macro run with
-# the extracted slice peaked at 4.9 GB (ss_cold), so signoff gets only as
-# many CPUs as the memory holds at SIM_GB a simulation, leaving 2 GB for the rest.
-SIM_GB ?= 5
+# the extracted slice peaked at 4.9 GB (ss_cold) and the recalibration run at
+# 6.2 GB, so signoff gets only as many CPUs as the memory holds at SIM_GB a
+# simulation, leaving 2 GB for the rest.
+SIM_GB ?= 6
 
 signoff: all layout packages
 	@mem=$$(awk '/^MemAvailable:/ {print int($$2 / 1048576)}' /proc/meminfo); \
