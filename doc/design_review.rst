@@ -204,8 +204,10 @@ The findings of both reviews are given in the following table.
 3. Runs outside the sign-off run
 ================================
 
-These runs are make targets, each a `signoff sim` of one bench at one corner on the schematic. They are not part
-of CI.
+These runs are make targets, each a `signoff sim` of one bench. They are not part of CI. The runs of R5, R8 and C3
+were made on the first cut (schematic, the first timer and ctrl, separate pattern benches) and have not been
+repeated on the present design; the others were made on the present design, with the extracted slice wherever the
+macro or the slice takes part.
 
 .. list-table::
    :header-rows: 1
@@ -235,3 +237,47 @@ of CI.
      - ss_cold: errors 0, calibration code 15 in every column. sf_hot: errors 0, code 16 in every column.
        Inputs driven by flip-flops on CLK are captured at both corners; the setup and hold limits themselves
        are not measured yet.
+   * - R15
+     - make mismatch (one fixed mismatch draw, seed 1, extracted slice, 10 ps guard)
+     - tt
+     - Codes 16, 18, 14, 12, 17, 15, 20, 18, 15, 13, 16, 15, 13, 14, 14, 16 (columns 0 to 15), so the columns no
+       longer end alike; 48 Q toggles during the search; checkerboard errors 0, smallest split 102 mV, access
+       1.49 ns, guard margins 0.21 ns before SAE and 0.04 ns after the last decision. Whether each code follows its
+       column's own offset was not measured: the column amplifiers' offsets in this draw are not known outside
+       the run. The run without the step guard (mismatch_unguarded) was not made, so whether the guard is still
+       needed with real offsets is open.
+   * - R24
+     - make recal (RST_N asserted 1 ns into the write of word 15, supply moved from 1.8 to 1.62 V while RST_N is
+       low, second calibration, every word read back; extracted slice, 10 ps guard over every corner's window)
+     - tt
+     - recal_errors 0: every word, word 15 included, read back equal, with no weak or missed read; the second
+       calibration took 17 cycles and ended at code 16 in every column. A first run with tt's guard window
+       failed its own guard check at 1.62 V (design notes, 1.24) after the same read-back. ngspice holds one
+       temperature per transient, so the run moves the supply alone; the temperature moves are covered by the
+       drift record below.
+   * - C2
+     - make drift (20 samples of the amplifier alone, trim at 1.8 V and 27 C, read at 1.62, 1.8 and 1.98 V and
+       seven temperatures from -40 to 85 C, schematic)
+     - tt process
+     - The trimmed offset stays within 4 mV at every supply from -15 C to 65 C; worst 5.23 mV at 1.98 V and
+       -40 C, 4.38 mV at 1.62 V and 85 C (doc/drift_record.txt). Rule: recalibrate by a pulse on RST_N after a
+       temperature move of more than 38 C from the calibration.
+   * - Crossings
+     - make crossings: bitcell (nominal), sa_trim, sa_offset (nominal), slice_trim and the short control-path
+       bench at ss, 1.62 V, -40 C and at ff, 1.62 V, 85 C
+     - ss_cold, ff_hot_low
+     - bitcell: no flip, no failed write at either (write 0.16 and 0.11 ns). sa_trim range 80.0 and 63.0 mV.
+       sa_offset first failed at ss_cold with Q undecided (design notes, 1.13) and after the fix gave 1.74 mV
+       trimmed; 0.06 mV at ff_hot_low. slice_trim (extracted) 195.6 and 137.1 mV. Short bench with the extracted
+       slice: no read or write error, smallest split 201 and 190 mV, CLK to Q 2.22 and 1.47 ns. The bitcell,
+       sa_trim and sa_offset runs were made before the merge of the new timer, which none of them contains.
+   * - C3
+     - make setuphold (short control-path bench, schematic)
+     - 5 corners
+     - Worst setup 0.25 ns (A at ss_cold), worst hold 0.05 ns (doc/setuphold.txt), against the datasheet's
+       1.0 ns and 0.3 ns.
+   * - R16
+     - make size (36 evaluations, seed 1, amplifier alone, schematic)
+     - ss_cold, tt, sf_hot
+     - Best point lowers the objective by 2.9 % and raises the kick from 462 to 489 mV; the first-cut sizes stay
+       (doc/sizing_record.txt).

@@ -46,17 +46,17 @@ specification's.
 | readback_checkerboard, readback_inverse, readback_walking | 0 errors | 0 in every pattern at every corner | 5 corners | met, extracted |
 | calibration_transistors | at most 48 cycles | 17 cycles | tt | met, extracted |
 | power (100 MHz, alternating reads and writes) | at most 1.6 mW | 1.216 mW | tt | met, extracted |
-| bitcell_read_disturb | no flip | BITCELL_FLIPS | 5 corners | BITCELL_STATUS |
-| bitcell_write | no failed write | BITCELL_WRITES | 5 corners | BITCELL_STATUS |
-| bitcell_write_nominal (project) | no failed write | BITCELL_NOMINAL | 5 corners | BITCELL_STATUS |
-| sa_offset_trimmed | at most 4 mV | OFFSET_TRIMMED | tt | met, schematic |
-| sa_offset_trimmed_stretch | at most 2 mV | OFFSET_STRETCH | tt | missed (stretch, gates nothing) |
-| sa_offset_untrimmed | printed | OFFSET_UNTRIMMED | tt | printed |
-| sa_noise | printed | NOISE_RANGE: an estimate from .noise, which errs high (design notes, section 2.1) | tt | printed |
-| sa_trim_range | at least 40 mV | TRIM_RANGE | 5 corners | met, schematic |
-| slice_trim_range (slice configuration) | at least 40 mV | SLICE_RANGE | 5 corners | met, extracted |
-| slice drc, lvs | clean, match | DRC clean (KLayout and Magic), LVS match | | met |
-| sa_offset_crossing (project) | at most 4 mV | CROSSING | tt process, 1.62 V/-40 C and 1.98 V/85 C | not met, in signoff/pending |
+| bitcell_read_disturb | no flip | 0 in 100 mismatch samples (20 a corner); largest read bump 240 mV (sf_hot) | 5 corners | met, extracted |
+| bitcell_write | no failed write | 0 in 100 mismatch samples; slowest write 0.23 ns (ss_hot) | 5 corners | met, extracted |
+| bitcell_write_nominal (project) | no failed write | 0 at every corner, nominal devices | 5 corners | met, extracted |
+| sa_offset_trimmed | at most 4 mV | 2.36 mV, worst of 20 mismatch samples (codes 11 to 21, step 3.7 to 4.8 mV) | tt | met, schematic |
+| sa_offset_trimmed_stretch | at most 2 mV | 2.36 mV, 3 of 20 samples above | tt | missed (stretch, gates nothing) |
+| sa_offset_untrimmed | printed | 21.2 mV, worst of 20 samples | tt | printed |
+| sa_noise | printed | 2.1 to 4.1 mV rms over 20 samples: an estimate from .noise, which errs high (design notes, section 2.1) | tt | printed |
+| sa_trim_range | at least 40 mV | 61.8 mV (sf_hot); 65.3 to 86.8 mV at the other corners | 5 corners | met, schematic |
+| slice_trim_range (slice configuration) | at least 40 mV | 131.2 mV (ss_hot); 150.1 to 194.8 mV at the other corners | 5 corners | met, extracted |
+| slice drc, lvs | clean, match | no marker in the kit's KLayout deck or Magic's rules; 88 devices and 20 ports match | | met |
+| sa_offset_crossing (project) | at most 4 mV | 6.52 mV, 5 of 20 samples above; three attempts in the design notes | tt process, 1.62 V/-40 C and 1.98 V/85 C | not met, in signoff/pending |
 | model_agreement, calibration_logic, logic_bench, logic_reset, flow rows | as specified | not built yet | | in signoff/pending |
 
 Beside the rows, the macro run printed, at every corner: no wordline and precharge overlap, no Q toggle in a write
@@ -120,32 +120,38 @@ while one stands the verdict is SIGNOFF OPEN.
 
 ## Simulation cost
 
-Measured before the benches were frozen: a five-cycle macro transient at tt (50 ns) took 601 time points and 2599
-Newton iterations, 57 CPU s with the default solver (22 ms an iteration, 11.4 s a cycle) and 37.7 s with KLU
-(7.5 s a cycle), after about 19 s of set-up. Since then the macro benches gained the step guard (design notes,
-calibration codes followed the simulator's steps) and lost device bypass.
-
-In the CI run each simulation is single-threaded; the times below are the wall time of each run, with four runs
-at a time on an 8-CPU machine, so they are close to CPU time:
+Every simulation is single-threaded. In the CI run signoff had three CPUs (the memory then free held three
+simulations at 6 GB), and other runs shared the machine, so the times below, the wall time of each run, are close to
+its CPU time and somewhat above what an idle machine gives.
 
 | Bench | Runs | Time a run | Sum |
 |---|---|---|---|
-| checkerboard, inverse, walking | 5 corners each | 18 to 19.6 min | 278 min |
-| access | ss_cold, ss_hot | 15.3 min | 30 min |
-| power | tt | 14.2 min | 14 min |
-| bitcell | 20 samples at each of 5 corners | 0.2 min | 20 min |
-| sa_offset | 20 samples | 0.4 min at most | 7 min |
-| sa_crossing | 20 samples | 0.3 min at most | 6 min |
-| sa_trim | 5 corners | 0.2 min | 1 min |
+| macro (extracted slice) | 5 corners | 26.1 (sf_hot) to 35.0 min (ss_cold) | 153.7 min |
+| bitcell | 20 samples at each of 5 corners, and 5 nominal | 0.6 min at most | 42.4 min |
+| sa_offset | 20 samples | 0.5 min at most | 9.6 min |
+| sa_crossing | 20 samples | 0.5 min at most | 8.7 min |
+| sa_trim | 5 corners | 0.3 min at most | 1.4 min |
+| planted faults (ratcol) | 2, each its row at 5 corners | | 2.1 min |
+| slice (DRC, LVS, extraction, slice_trim, fault) | 1 | | 1.4 min |
 
-A macro pattern bench costs about 20 s a cycle over its 55 cycles. The whole of `.ci/run` took 97 minutes, of which
-the sign-off run took 5794 s. Each macro transient holds about 3.4 GB, so `make signoff` gives signoff only as many
-CPUs as the free memory holds at 4 GB a simulation; in the CI run that was four CPUs, as a run outside CI held memory
-when it started (five on an idle machine with 24 GB). CI stays inside 120 minutes but not well inside,
-and it misses its 30-minute aim by about a factor of three.
+The sign-off run took 222 CPU minutes in all (user time of .ci/run), and .ci/run 77 minutes of wall time. That misses
+the architecture's budget of 150 CPU minutes and 20 CPU minutes a macro run. A macro run costs about 13 s a cycle
+over its 120 cycles (136 at tt), with the step guard's calibration cycles the dearest. The macro run needs one peak of
+up to 6.2 GB (4.9 GB at ss_cold, 3.4 GB with the schematic slice), so `make signoff` gives signoff one CPU for each
+6 GB of free memory.
+
+After that run the step guard went from 10 ps to 20 ps and the bitcell bench got a 40 ps step ceiling (2.5 times
+less CPU at the same counts, checked at tt, fs_cold and sf_hot). CI2_COST
+
+On a 2-core machine with 24 GB two simulations run at once. From the figures above, 222 CPU minutes over two CPUs
+give about 111 minutes of sign-off run, plus about 3 minutes of build and tests; less contention than in the CI run
+makes each simulation faster there, but the estimate stays close to the 120-minute limit.
 
 ## Documents
 
-- doc/design_review.rst: the review findings of the plan, their fixes and the benches that cover them, with the
-  results of the runs outside the sign-off run.
-- doc/design_notes.rst: each design failure met on the way, with its cause and fix.
+- doc/design_review.rst: the review findings, their fixes and the benches that cover them, with the results of the
+  runs outside the sign-off run.
+- doc/design_notes.rst: each design failure met on the way, with its cause and fix, and the measurement methods.
+- doc/sizing_record.txt, doc/drift_record.txt, doc/setuphold.txt: generated records of make size, make drift and
+  make setuphold.
+- doc/img/slice.png: the drawn column slice.
