@@ -174,14 +174,17 @@ The findings of both reviews are given in the following table.
    * - R20
      - The extracted slice raises a macro run's memory past the budget.
      - high
-     - A whole macro run with the extracted slice at ss_cold peaked at 4.9 GB (3.4 GB with the schematic), so
-       make signoff gives signoff one CPU for every 5 GB of free memory.
+     - A whole macro run with the extracted slice at ss_cold peaked at 4.9 GB (3.4 GB with the schematic), and
+       the recalibration run at 6.2 GB, so make signoff gives signoff one CPU for every 6 GB of free memory.
      - The ss_cold run outside CI and the sign-off run.
    * - R21
      - A macro run with the extracted slice exceeds 20 CPU minutes.
      - medium
      - The guard windows are set per corner around SAE and the decisions, and every run proves them (guard_lead_ns
-       and guard_tail_ns, which fail the run when negative).
+       and guard_tail_ns, which fail the run when negative; at least 0.21 and 0.035 ns at every corner in the CI
+       run). Narrowing the window from 1.6 ns to 0.55 ns at tt cut a schematic run from 1537 to 1226 CPU s with
+       every code, error and access unchanged but for 5 ps of access. The extracted runs still took 26 to 35
+       minutes each in the CI run, so the finding stands; the guard then went to 20 ps.
      - The sign-off run's CPU per run in the README.
    * - R22
      - Two circuit faults are planted where their rows cannot see them.
