@@ -183,8 +183,8 @@ The findings of both reviews are given in the following table.
      - The guard windows are set per corner around SAE and the decisions, and every run proves them (guard_lead_ns
        and guard_tail_ns, which fail the run when negative; at least 0.21 and 0.035 ns at every corner in the CI
        run). Narrowing the window from 1.6 ns to 0.55 ns at tt (and dropping the slice's wire loads) cut a
-       schematic run from 1537 to 1226 CPU s with
-       every code, error and access unchanged but for 5 ps of access. The extracted runs still took 26 to 35
+       schematic run from 1537 to 1226 CPU s with every code, error and access unchanged but for 5 ps of
+       access. The extracted runs still took 26 to 35
        minutes each in the CI run, so the finding stands; the guard then went to 20 ps.
      - The sign-off run's CPU per run in the README.
    * - R22
