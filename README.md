@@ -32,8 +32,10 @@ wire loads.
 
 ## Results
 
-Every figure below comes from one run, the whole `signoff run` of `.ci/run` on a clean clone of commit 44236c1
-(signoff 1.6c, ngspice 45), called "the CI run" below. "Extracted" means the macro with the drawn column slice's
+Every figure below comes from one run, the whole `signoff run` of `.ci/run` on a clean clone of commit 2d61a19
+(signoff 1.6c, ngspice 45), called "the CI run" below. An earlier whole run on commit 44236c1, with a 10 ps step
+guard and a 10 ps step ceiling in the bitcell bench, gave the same verdicts, and the same macro figures and codes
+at every corner. "Extracted" means the macro with the drawn column slice's
 capacitance extraction in all 16 columns and every other block as a schematic; "schematic" means no drawn block
 takes part. Rows marked "project" are the project's own rows in signoff/ratcol.toml; the rest are the
 specification's.
@@ -46,8 +48,8 @@ specification's.
 | readback_checkerboard, readback_inverse, readback_walking | 0 errors | 0 in every pattern at every corner | 5 corners | met, extracted |
 | calibration_transistors | at most 48 cycles | 17 cycles | tt | met, extracted |
 | power (100 MHz, alternating reads and writes) | at most 1.6 mW | 1.216 mW | tt | met, extracted |
-| bitcell_read_disturb | no flip | 0 in 100 mismatch samples (20 a corner); largest read bump 240 mV (sf_hot) | 5 corners | met, extracted |
-| bitcell_write | no failed write | 0 in 100 mismatch samples; slowest write 0.23 ns (ss_hot) | 5 corners | met, extracted |
+| bitcell_read_disturb | no flip | 0 in 100 mismatch samples (20 a corner); largest read bump 242 mV (sf_hot) | 5 corners | met, extracted |
+| bitcell_write | no failed write | 0 in 100 mismatch samples; slowest write 0.23 ns (ss_hot, sample 8) | 5 corners | met, extracted |
 | bitcell_write_nominal (project) | no failed write | 0 at every corner, nominal devices | 5 corners | met, extracted |
 | sa_offset_trimmed | at most 4 mV | 2.36 mV, worst of 20 mismatch samples (codes 11 to 21, step 3.7 to 4.8 mV) | tt | met, schematic |
 | sa_offset_trimmed_stretch | at most 2 mV | 2.36 mV, 3 of 20 samples above | tt | missed (stretch, gates nothing) |
@@ -120,32 +122,28 @@ while one stands the verdict is SIGNOFF OPEN.
 
 ## Simulation cost
 
-Every simulation is single-threaded. In the CI run signoff had three CPUs (the memory then free held three
-simulations at 6 GB), and other runs shared the machine, so the times below, the wall time of each run, are close to
-its CPU time and somewhat above what an idle machine gives.
+Every simulation is single-threaded. In the CI run signoff had three CPUs (the free memory held three simulations at
+6 GB a simulation), so the times below, the wall time of each run, are close to its CPU time.
 
 | Bench | Runs | Time a run | Sum |
 |---|---|---|---|
-| macro (extracted slice) | 5 corners | 26.1 (sf_hot) to 35.0 min (ss_cold) | 153.7 min |
-| bitcell | 20 samples at each of 5 corners, and 5 nominal | 0.6 min at most | 42.4 min |
-| sa_offset | 20 samples | 0.5 min at most | 9.6 min |
-| sa_crossing | 20 samples | 0.5 min at most | 8.7 min |
-| sa_trim | 5 corners | 0.3 min at most | 1.4 min |
-| planted faults (ratcol) | 2, each its row at 5 corners | | 2.1 min |
+| macro (extracted slice) | 5 corners | 21.9 (ss_hot) to 26.0 min (ss_cold) | 119.0 min |
+| bitcell | 20 samples at each of 5 corners, and 5 nominal | 0.2 min at most | 13.5 min |
+| sa_offset | 20 samples | 0.5 min at most | 9.3 min |
+| sa_crossing | 20 samples | 0.4 min at most | 8.4 min |
+| sa_trim | 5 corners | 0.3 min at most | 1.3 min |
+| planted faults (ratcol) | 2, each its row at 5 corners | | 1.4 min |
 | slice (DRC, LVS, extraction, slice_trim, fault) | 1 | | 1.4 min |
 
-The sign-off run took 222 CPU minutes in all (user time of .ci/run), and .ci/run 77 minutes of wall time. That misses
-the architecture's budget of 150 CPU minutes and 20 CPU minutes a macro run. A macro run costs about 13 s a cycle
-over its 120 cycles (136 at tt), with the step guard's calibration cycles the dearest. The macro run needs one peak of
-up to 6.2 GB (4.9 GB at ss_cold, 3.4 GB with the schematic slice), so `make signoff` gives signoff one CPU for each
-6 GB of free memory.
+.ci/run took 54 minutes of wall time and 156 CPU minutes (its user time), against the architecture's budget of 150
+CPU minutes and 20 CPU minutes a macro run, which the macro runs miss at every corner but ss_hot. The step guard's
+calibration cycles are the dearest part of a macro run: a 20 ps guard in place of 10 ps, and a 40 ps step ceiling
+in the bitcell bench, took the earlier whole run's 222 CPU minutes down to 156 with every macro figure unchanged. A
+macro run holds up to 6.2 GB (4.9 GB at ss_cold, 6.2 GB in the recalibration run, 3.4 GB with the schematic slice),
+so `make signoff` gives signoff one CPU for each 6 GB of free memory.
 
-After that run the step guard went from 10 ps to 20 ps and the bitcell bench got a 40 ps step ceiling (2.5 times
-less CPU at the same counts, checked at tt, fs_cold and sf_hot). CI2_COST
-
-On a 2-core machine with 24 GB two simulations run at once. From the figures above, 222 CPU minutes over two CPUs
-give about 111 minutes of sign-off run, plus about 3 minutes of build and tests; less contention than in the CI run
-makes each simulation faster there, but the estimate stays close to the 120-minute limit.
+On a 2-core machine with 24 GB two simulations run at once: 156 CPU minutes over two CPUs give about 78 minutes of
+sign-off run, and with about 3 minutes of build and tests .ci/run should take about 81 minutes there.
 
 ## Documents
 
