@@ -185,7 +185,9 @@ The findings of both reviews are given in the following table.
        run). Narrowing the window from 1.6 ns to 0.55 ns at tt (and dropping the slice's wire loads) cut a
        schematic run from 1537 to 1226 CPU s with every code, error and access unchanged but for 5 ps of
        access. The extracted runs still took 26 to 35
-       minutes each in the CI run, so the finding stands; the guard then went to 20 ps.
+       minutes each in the first clean-clone run; with the guard at 20 ps every code and figure stayed the same
+       at every corner and the runs took 21.9 to 26.0 minutes (156 CPU minutes for all of .ci/run), so the
+       finding stands at four corners.
      - The sign-off run's CPU per run in the README.
    * - R22
      - Two circuit faults are planted where their rows cannot see them.
