@@ -83,7 +83,7 @@ give 1.216 mW.
 The main job runs the whole macro at the typical corner: reset, one calibration, the checkerboard, its inverse and
 the walking one written and read back at 100 MHz, then alternating reads and writes for the supply power. It prints
 its phase and the simulated time while it runs, then its figures (errors 0 in every pattern is the main function;
-about 20 minutes of one CPU):
+about 25 minutes of one CPU):
 
 ```
 make demo
