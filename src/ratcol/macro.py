@@ -13,7 +13,7 @@ import numpy as np
 
 from ratcol import MeasureError
 from ratcol.access import access_figures
-from ratcol.pattern import (calibration_figures, column, count_between, crossings, first_between,
+from ratcol.pattern import (calibration_figures, column, crossings, first_between, overlap_figures,
                             pattern_nodes, q_edges, record, section_figures)
 from ratcol.stimulus import BENCHES, BITS, PERIOD_NS, build_plan, deck, plan_text, read_plan
 
@@ -211,8 +211,7 @@ def measure(raw, plan, vdd):
     figures.update(totals)
     figures["split_min_mv"] = min(splits)
     operations = [n for n, cycle in enumerate(cycles) if cycle["op"] in ("read", "write")]
-    figures["overlap_ns"] = section_figures(time, waves, level, cycles, rises, ends, operations,
-                                            q_crossings)["overlap_ns"]
+    figures["overlap_ns"] = overlap_figures(time, waves, level, rises[operations], ends[operations])["overlap_ns"]
 
     figures.update(access_figures(time, waves, level, cycles, rises))
     figures.update(calibration_figures(time, waves, level, q_crossings))
