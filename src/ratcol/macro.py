@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import argparse
 import json
-import os
 import re
 import subprocess
 import sys
@@ -13,6 +12,7 @@ import numpy as np
 
 from ratcol import MeasureError
 from ratcol.access import access_figures
+from ratcol.offset import environment
 from ratcol.pattern import (calibration_figures, column, crossings, first_between, overlap_figures,
                             pattern_nodes, q_edges, record, section_figures)
 from ratcol.stimulus import BENCHES, BITS, PERIOD_NS, build_plan, deck, plan_text, read_plan
@@ -224,13 +224,6 @@ def measure(raw, plan, vdd):
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
-def environment(name):
-    text = os.environ.get(name)
-    if not text:
-        raise MeasureError(f"{name} is not set")
-    return text
-
-
 def supply_volts(text):
     try:
         vdd = float(text)
