@@ -2,7 +2,6 @@
 # macro.py  whole-macro run and its figures
 # ---------------------------------------------------------------------------
 import argparse
-import json
 import re
 import subprocess
 import sys
