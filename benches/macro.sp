@@ -4,9 +4,12 @@
 * Included by the macro run after the levels and the stimulus. Generated
 * by benches/gen_macro.py; edit the generator, not this file.
 
-* KLU factors the matrix faster than the default solver. Device bypass
-* stays off: it moved the calibration code by one step at tt.
-.option klu
+* KLU, the sparse solver, as this ngspice build does by default. Device
+* bypass skips a transistor whose terminals did not move since its last
+* evaluation; with the step guard it left the codes, errors, split, access
+* and power of a whole run at tt as they were, and took 18 % off the CPU
+* time of a 400 ns cut at sf_hot.
+.option klu bypass=1
 
 * supply, moved only by the recalibration run
 Vdd vdd 0 PWL(0 {vdd} {supply_at} {vdd} {supply_at + supply_ramp} {supply_to})

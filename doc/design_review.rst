@@ -244,14 +244,20 @@ macro or the slice takes part.
        Inputs driven by flip-flops on CLK are captured at both corners; the setup and hold limits themselves
        are not measured yet.
    * - R15
-     - make mismatch (one fixed mismatch draw, seed 1, extracted slice, 10 ps guard)
+     - make mismatch (one fixed mismatch draw, seed 1, extracted slice; guarded run with a 10 ps guard, then
+       the same draw unguarded)
      - tt
      - Codes 16, 18, 14, 12, 17, 15, 20, 18, 15, 13, 16, 15, 13, 14, 14, 16 (columns 0 to 15), so the columns no
        longer end alike; 48 Q toggles during the search; checkerboard errors 0, smallest split 102 mV, access
        1.49 ns, guard margins 0.21 ns before SAE and 0.04 ns after the last decision. Whether each code follows its
        column's own offset was not measured: the column amplifiers' offsets in this draw are not known outside
-       the run. The run without the step guard (mismatch_unguarded) was not made, so whether the guard is still
-       needed with real offsets is open.
+       the run. The same draw without the step guard (make mismatch, its second run, mismatch_unguarded, on
+       the code of this revision) ended at the same 16 codes with 50 Q toggles during the search, checkerboard
+       errors 0, smallest split 102.3 mV and access 1.494 ns. With real offsets the guard did not move a code in
+       this draw. It stays in every run: the sign-off runs simulate matched amplifiers, whose decisions turn on
+       residuals as small as the simulator's step error, and there removing the guard moved every code
+       (design notes, calibration codes followed the simulator's steps). One draw was run; other draws were
+       not.
    * - R24
      - make recal (RST_N asserted 1 ns into the write of word 15, supply moved from 1.8 to 1.62 V while RST_N is
        low, second calibration, every word read back; extracted slice, 10 ps guard over every corner's window)

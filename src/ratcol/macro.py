@@ -80,10 +80,11 @@ def write_deck(folder, plan, header, netlist):
     lines += [f".include {folder / 'stimulus.sp'}", f".include {TOP}"]
     if "power_start_ns" in plan:
         lines.append(".save i(vdd)")
-    # Steps may grow to 1 ns between events; the step guard holds them short
-    # in calibration. XSPICE models cut the truncation-error tolerance to 1
-    # unless xtrtol says otherwise, and the default 7 was kept.
-    lines += [".tran 100p {tstop} 0 1n", ".control", "set xtrtol=7", "run", f"write {RAW}", "quit", ".endc",
+    # Steps may grow to 2 ns between events (1 ns gave the same figures at
+    # tt); the step guard holds them short in calibration. XSPICE models cut
+    # the truncation-error tolerance to 1 unless xtrtol says otherwise, and
+    # the default 7 was kept: 10 moved access by 25 ps and the split by 11 mV.
+    lines += [".tran 100p {tstop} 0 2n", ".control", "set xtrtol=7", "run", f"write {RAW}", "quit", ".endc",
               ".end"]
     path = folder / "macro.sp"
     path.write_text("\n".join(lines) + "\n")

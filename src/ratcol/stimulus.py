@@ -30,14 +30,17 @@ SUPPLY_RAMP_NS     = 10.0
 
 # Step guard. The sense amplifiers regenerate with a time constant of some
 # tens of picoseconds, while the macro's transient otherwise steps up to
-# 1 ns. A calibration decision on a few millivolts then follows the step
+# 2 ns. A calibration decision on a few millivolts then follows the step
 # pattern rather than the circuit. A dummy source with a corner every
 # GUARD_STEP_NS holds the steps short while the amplifiers regenerate, in
 # the calibration cycles alone: every read decides on a designed split.
 # The window is taken after the rising edge and set per corner, because the
 # timer follows the corner; every macro run checks that each calibration
-# cycle's sense enable and decisions fall inside it.
-GUARD_STEP_NS      = 0.02
+# cycle's sense enable and decisions fall inside it. After each corner
+# ngspice restarts at a tenth of the spacing and doubles the step, so a
+# corner every 30 ps still puts steps of 3 to 15 ps through a decision;
+# 30 ps and 40 ps gave the same codes, errors and access as 20 ps at tt.
+GUARD_STEP_NS      = 0.03
 GUARD_WINDOW_NS    = {
     "tt":      (0.38, 1.20),
     "ss_cold": (0.60, 1.70),
