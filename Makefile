@@ -68,11 +68,12 @@ build/packages.stamp: pyproject.toml
 test: all packages
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
-# signoff runs as many simulations at once as it has CPUs. A macro run with
-# the extracted slice peaked at 4.9 GB (ss_cold) and the recalibration run at
-# 6.2 GB, so signoff gets only as many CPUs as the memory holds at SIM_GB a
-# simulation, leaving 2 GB for the rest.
-SIM_GB ?= 6
+# signoff runs as many simulations at once as it has CPUs. A whole macro
+# run with the extracted slice peaked at 4.9 GB at ss_cold, and its ngspice
+# at 4.43 GB at tt and ss_cold, so signoff gets only as many CPUs as the
+# memory holds at SIM_GB a simulation, leaving 2 GB for the rest. The
+# recalibration run (6.2 GB) is not part of the sign-off run.
+SIM_GB ?= 5
 
 signoff: all layout packages
 	@mem=$$(awk '/^MemAvailable:/ {print int($$2 / 1048576)}' /proc/meminfo); \

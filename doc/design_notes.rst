@@ -245,6 +245,61 @@ back every word with no error, but its calibration decisions at 1.62 V ended 62 
 which was set for tt at 1.8 V, so the run failed its own guard check. A run that moves the supply now guards the
 span of every corner's window.
 
+1.25 Macro runs over their CPU budget
+------------------------------------
+
+With the extracted slice in every column the macro runs took 21.9 to 26.0 CPU minutes each in the sign-off run
+(target 20), and the whole run 156 CPU minutes (budget 150). Drawn fingers extract as separate transistors, 169 in
+each slice, so the extracted columns hold more devices than the schematic's multi-finger ones. Counting the time points of a whole
+run at tt showed where they go: 238 a calibration cycle, 68 a write and 76 a read. The step guard's corners cost
+most of the calibration points, because after each corner ngspice restarts at a tenth of the spacing and doubles
+its step up to the next corner. Each change of setting was run as a whole macro run at tt on the same netlist and
+stimulus and compared with the run without it (CPU seconds from /usr/bin/time; several runs shared the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU
+     - Figures at tt against the run without the change
+     - Adopted
+   * - device bypass
+     - 1265 s
+     - codes 16 and 32 Q toggles as before, errors 0, split 194.22 against 194.28 mV, access 1.4644 against
+       1.4651 ns, power 1.2163 against 1.2164 mW. A 400 ns cut at sf_hot: 431 s against 524 s, same codes
+     - yes
+   * - bypass, 2 ns step ceiling in place of 1 ns
+     - 1235 s
+     - the same figures as bypass alone to the last printed digit
+     - yes
+   * - bypass, guard corner every 30 ps in place of 20 ps
+     - 1142 s
+     - the same codes, errors, split, access and power as bypass alone; guard tail 0.116 against 0.117 ns
+     - yes
+   * - bypass, guard corner every 40 ps
+     - 1114 s
+     - the same as 30 ps
+     - no: the smaller step from the checked 20 ps was taken
+   * - bypass, truncation-error tolerance 10 in place of 7
+     - 1102 s
+     - access 1.4902 ns (25 ps later), split 183.1 mV (11 mV less)
+     - no
+   * - bypass, vntol 10 uV and abstol 0.1 nA
+     - (400 ns cut at sf_hot) 416 s against 431 s
+     - the same codes, but the guard tail of a whole run at tt fell from 0.117 to 0.035 ns
+     - no
+   * - bypass, the 16 Q-load flip-flops as 1.68 fF each (their D pin in the typical Liberty)
+     - (400 ns cut at sf_hot) 435 s against 431 s
+     - the same codes; no time saved, because bypass already skips the idle flip-flops
+     - no
+   * - ``.option klu``
+     - (400 ns cut at sf_hot) no change
+     - this ngspice build uses KLU already
+     - kept as it was
+
+The first three together were then run through signoff at tt and ss_cold; the sign-off run's own times are in
+the README.
+
 2. Measurement methods
 ======================
 
@@ -286,7 +341,7 @@ every cycle with a wordline up while the precharge is on. Access is taken over t
 of the previous read's, so every Q bit moves; all 32 bit edges must be found, and each Q must have settled 0.2 ns
 before the next edge. Supply power is the mean of VDD's current over the window, times VDD.
 
-The transient steps up to 1 ns, except in the step guard: in every calibration cycle a dummy source places a corner
-every 20 ps over a window after the rising edge, set per corner. The run measures, in every calibration cycle, the
+The transient steps up to 2 ns with device bypass on, except in the step guard: in every calibration cycle a dummy
+source places a corner every 30 ps over a window after the rising edge, set per corner. The run measures, in every calibration cycle, the
 margin from the window's start to SAE and from the last column's decision to the window's end, prints the
 smallest of each (guard_lead_ns, guard_tail_ns), and fails when either is negative.
