@@ -297,8 +297,10 @@ stimulus and compared with the run without it (CPU seconds from /usr/bin/time; s
      - this ngspice build uses KLU already
      - kept as it was
 
-The first three together were then run through signoff at tt and ss_cold; the sign-off run's own times are in
-the README.
+The first three together were then run through ``signoff sim`` at tt and at ss_cold, two at once: about 19 CPU
+minutes each. At tt every figure equalled the bypass run's (guard tail 0.116 ns); at ss_cold the codes (16), errors
+(0), access (2.1908 ns) and smallest split (116.8 mV) equalled those of the sign-off run before the change (2.191 ns,
+117 mV). The sign-off run's own times are in the README.
 
 2. Measurement methods
 ======================
