@@ -285,8 +285,9 @@ stimulus and compared with the run without it (CPU seconds from /usr/bin/time; s
      - access 1.4902 ns (25 ps later), split 183.1 mV (11 mV less)
      - no
    * - bypass, vntol 10 uV and abstol 0.1 nA
-     - (400 ns cut at sf_hot) 416 s against 431 s
-     - the same codes, but the guard tail of a whole run at tt fell from 0.117 to 0.035 ns
+     - (400 ns cut at sf_hot) 416 s against 431 s; a whole run at tt with the 2 ns ceiling too, 1208 s
+     - the same codes at sf_hot; at tt the guard tail fell from 0.117 to 0.035 ns (the ceiling alone left it
+       at 0.117) and the split moved by 0.2 mV
      - no
    * - bypass, the 16 Q-load flip-flops as 1.68 fF each (their D pin in the typical Liberty)
      - (400 ns cut at sf_hot) 435 s against 431 s

@@ -175,7 +175,8 @@ The findings of both reviews are given in the following table.
      - The extracted slice raises a macro run's memory past the budget.
      - high
      - A whole macro run with the extracted slice at ss_cold peaked at 4.9 GB (3.4 GB with the schematic), and
-       the recalibration run at 6.2 GB, so make signoff gives signoff one CPU for every 6 GB of free memory.
+       the recalibration run, which is not part of the sign-off run, at 6.2 GB. make signoff gives signoff one
+       CPU for every 5 GB of free memory; the CI run's largest process held 4.46 GB.
      - The ss_cold run outside CI and the sign-off run.
    * - R21
      - A macro run with the extracted slice exceeds 20 CPU minutes.
@@ -184,10 +185,12 @@ The findings of both reviews are given in the following table.
        and guard_tail_ns, which fail the run when negative; at least 0.21 and 0.035 ns at every corner in the CI
        run). Narrowing the window from 1.6 ns to 0.55 ns at tt (and dropping the slice's wire loads) cut a
        schematic run from 1537 to 1226 CPU s with every code, error and access unchanged but for 5 ps of
-       access. The extracted runs still took 26 to 35
-       minutes each in the first clean-clone run; with the guard at 20 ps every code and figure stayed the same
-       at every corner and the runs took 21.9 to 26.0 minutes (156 CPU minutes for all of .ci/run), so the
-       finding stands at four corners.
+       access. The extracted runs still took 26 to 35 minutes each in the first clean-clone run, and 21.9 to
+       26.0 minutes with the guard at 20 ps (156 CPU minutes for all of .ci/run). Device bypass, a 2 ns step
+       ceiling and a guard corner every 30 ps, each checked against a whole run at tt (design notes, 1.25), took
+       them to 16.4 to 19.7 minutes in the CI run (130.8 CPU minutes for all of .ci/run, 36.5 minutes of wall
+       time on 8 cores), with the same codes and errors at every corner. tt, the longest with its power window,
+       keeps 0.3 minutes of the 20.
      - The sign-off run's CPU per run in the README.
    * - R22
      - Two circuit faults are planted where their rows cannot see them.

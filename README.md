@@ -32,17 +32,18 @@ wire loads.
 
 ## Results
 
-Every figure below comes from one run, the whole `signoff run` of `.ci/run` on a clean clone of commit 2d61a19
-(signoff 1.6c, ngspice 45), called "the CI run" below. An earlier whole run on commit 44236c1, with a 10 ps step
-guard and a 10 ps step ceiling in the bitcell bench, gave the same verdicts, and the same macro figures and codes
-at every corner. "Extracted" means the macro with the drawn column slice's
+Every figure below comes from one run, the whole `signoff run` of `.ci/run` on a clean clone of commit 24eccbe
+(signoff 1.6c, ngspice 45), called "the CI run" below. Two earlier whole runs, on commit 44236c1 (10 ps step guard,
+10 ps step ceiling in the bitcell bench) and on commit 2d61a19 (20 ps guard, 1 ns ceiling, no device bypass), gave
+the same verdicts, errors and codes at every corner; the macro figures of the 2d61a19 run differ from this run's
+by at most 1 ps of access and 1 mV of split. "Extracted" means the macro with the drawn column slice's
 capacitance extraction in all 16 columns and every other block as a schematic; "schematic" means no drawn block
 takes part. Rows marked "project" are the project's own rows in signoff/ratcol.toml; the rest are the
 specification's.
 
 | Row | Limit | Figure (worst case) | Where | Status |
 |---|---|---|---|---|
-| access (clock edge to valid Q) | at most 4.0 ns | 2.191 ns (ss_cold), 2.171 ns (ss_hot); 32 bit edges found in each | ss_cold, ss_hot | met, extracted |
+| access (clock edge to valid Q) | at most 4.0 ns | 2.191 ns (ss_cold), 2.170 ns (ss_hot); 32 bit edges found in each | ss_cold, ss_hot | met, extracted |
 | access_stretch | at most 3.0 ns | 2.191 ns | ss_cold, ss_hot | met, extracted |
 | function_typical (checkerboard at 100 MHz) | 0 errors | 0 | tt | met, extracted |
 | readback_checkerboard, readback_inverse, readback_walking | 0 errors | 0 in every pattern at every corner | 5 corners | met, extracted |
@@ -69,7 +70,7 @@ gives the figures that the timer sets, from the same run (extracted).
 |---|---|---|---|---|---|
 | tt | 194 mV | 0.292 ns | 0.309 ns | 1.465 ns | 16 in every column |
 | ss_cold | 117 mV | 0.442 ns | 0.454 ns | 2.191 ns | 16 in every column |
-| ss_hot | 124 mV | 0.451 ns | 0.415 ns | 2.171 ns | 16 in every column |
+| ss_hot | 125 mV | 0.451 ns | 0.415 ns | 2.170 ns | 16 in every column |
 | fs_cold | 150 mV | 0.357 ns | 0.368 ns | 1.780 ns | 16 in every column |
 | sf_hot | 240 mV | 0.256 ns | 0.284 ns | 1.301 ns | 16 in every column |
 
@@ -83,7 +84,7 @@ give 1.216 mW.
 The main job runs the whole macro at the typical corner: reset, one calibration, the checkerboard, its inverse and
 the walking one written and read back at 100 MHz, then alternating reads and writes for the supply power. It prints
 its phase and the simulated time while it runs, then its figures (errors 0 in every pattern is the main function;
-about 25 minutes of one CPU):
+about 20 minutes of one CPU):
 
 ```
 make demo
@@ -122,28 +123,27 @@ while one stands the verdict is SIGNOFF OPEN.
 
 ## Simulation cost
 
-Every simulation is single-threaded. In the CI run signoff had three CPUs (the free memory held three simulations at
-6 GB a simulation), so the times below, the wall time of each run, are close to its CPU time.
+Every simulation is single-threaded. In the CI run signoff had four CPUs (the free memory held four simulations at
+5 GB a simulation), so the times below, the wall time of each run from its deck to its raw file, are close to its
+CPU time.
 
 | Bench | Runs | Time a run | Sum |
 |---|---|---|---|
-| macro (extracted slice) | 5 corners | 21.9 (ss_hot) to 26.0 min (ss_cold) | 119.0 min |
-| bitcell | 20 samples at each of 5 corners, and 5 nominal | 0.2 min at most | 13.5 min |
-| sa_offset | 20 samples | 0.5 min at most | 9.3 min |
-| sa_crossing | 20 samples | 0.4 min at most | 8.4 min |
-| sa_trim | 5 corners | 0.3 min at most | 1.3 min |
-| planted faults (ratcol) | 2, each its row at 5 corners | | 1.4 min |
-| slice (DRC, LVS, extraction, slice_trim, fault) | 1 | | 1.4 min |
+| macro (extracted slice) | 5 corners | 16.4 (sf_hot), 16.7 (ss_hot), 18.2 (fs_cold), 19.2 (ss_cold), 19.7 min (tt, with the power window) | 90.2 min |
+| bitcell, sa_offset, sa_crossing, sa_trim | 20 samples at each of 5 corners and 5 nominal; 20; 20; 5 corners | under 0.6 min each | about 33 min |
+| planted faults (ratcol) | 2, each its row at 5 corners | | 0.9 min |
+| slice (DRC, LVS, extraction, slice_trim, fault) | 1 | | 1.3 min |
 
-.ci/run took 54 minutes of wall time and 156 CPU minutes (its user time), against the architecture's budget of 150
-CPU minutes and 20 CPU minutes a macro run, which the macro runs miss at every corner but ss_hot. The step guard's
-calibration cycles are the dearest part of a macro run: a 20 ps guard in place of 10 ps, and a 40 ps step ceiling
-in the bitcell bench, took the earlier whole run's 222 CPU minutes down to 156 with every macro figure unchanged. A
-macro run holds up to 6.2 GB (4.9 GB at ss_cold, 6.2 GB in the recalibration run, 3.4 GB with the schematic slice),
-so `make signoff` gives signoff one CPU for each 6 GB of free memory.
+.ci/run took 36.5 minutes of wall time on this 8-core machine and 130.8 CPU minutes (its user and system time),
+against the architecture's budget of 150 CPU minutes and the targets of 20 CPU minutes a macro run and 45 minutes
+of wall time. Its peak was 4.46 GB in one process. Three simulator settings brought the macro runs there from the
+earlier 21.9 to 26.0 minutes (156 CPU minutes in all): device bypass, a 2 ns step ceiling and a step-guard corner
+every 30 ps in place of 20 ps; each was checked against a whole run at tt before it was adopted (design notes,
+1.25).
 
-On a 2-core machine with 24 GB two simulations run at once: 156 CPU minutes over two CPUs give about 78 minutes of
-sign-off run, and with about 3 minutes of build and tests .ci/run should take about 81 minutes there.
+On a 2-core machine with 24 GB two simulations run at once: the 130.8 CPU minutes over two CPUs give about 65 minutes
+of sign-off run, and with about 4 minutes of build and tests .ci/run should take about 70 minutes there (target
+110). This was estimated from the figures above, not run on such a machine.
 
 ## Documents
 
