@@ -130,7 +130,10 @@ CPU time.
 | Bench | Runs | Time a run | Sum |
 |---|---|---|---|
 | macro (extracted slice) | 5 corners | 16.4 (sf_hot), 16.7 (ss_hot), 18.2 (fs_cold), 19.2 (ss_cold), 19.7 min (tt, with the power window) | 90.2 min |
-| bitcell, sa_offset, sa_crossing, sa_trim | 20 samples at each of 5 corners and 5 nominal; 20; 20; 5 corners | under 0.6 min each | about 33 min |
+| bitcell | 20 samples at each of 5 corners, and 5 nominal | 0.2 min at most | 13.8 min |
+| sa_offset | 20 samples | 0.5 min at most | 9.7 min |
+| sa_crossing | 20 samples | 0.5 min at most | 9.0 min |
+| sa_trim | 5 corners | 0.3 min at most | 1.4 min |
 | planted faults (ratcol) | 2, each its row at 5 corners | | 0.9 min |
 | slice (DRC, LVS, extraction, slice_trim, fault) | 1 | | 1.3 min |
 
