@@ -255,12 +255,12 @@ macro or the slice takes part.
        1.49 ns, guard margins 0.21 ns before SAE and 0.04 ns after the last decision. Whether each code follows its
        column's own offset was not measured: the column amplifiers' offsets in this draw are not known outside
        the run. The same draw without the step guard (make mismatch, its second run, mismatch_unguarded, on
-       commit a13af51, before device bypass and the 2 ns step ceiling) ended at the same 16 codes with 50 Q toggles during the search, checkerboard
-       errors 0, smallest split 102.3 mV and access 1.494 ns. With real offsets the guard did not move a code in
-       this draw. It stays in every run: the sign-off runs simulate matched amplifiers, whose decisions turn on
-       residuals as small as the simulator's step error, and there removing the guard moved every code
-       (design notes, calibration codes followed the simulator's steps). One draw was run; other draws were
-       not.
+       commit a13af51, before device bypass and the 2 ns step ceiling) ended at the same 16 codes with 50 Q
+       toggles during the search, checkerboard errors 0, smallest split 102.3 mV and access 1.494 ns. With
+       real offsets the guard did not move a code in this draw. It stays in every run: the sign-off runs
+       simulate matched amplifiers, whose decisions turn on residuals as small as the simulator's step error,
+       and there removing the guard moved every code (design notes, calibration codes followed the
+       simulator's steps). One draw was run; other draws were not.
    * - R24
      - make recal (RST_N asserted 1 ns into the write of word 15, supply moved from 1.8 to 1.62 V while RST_N is
        low, second calibration, every word read back; extracted slice, 10 ps guard over every corner's window)
