@@ -246,7 +246,7 @@ which was set for tt at 1.8 V, so the run failed its own guard check. A run that
 span of every corner's window.
 
 1.25 Macro runs over their CPU budget
-------------------------------------
+-------------------------------------
 
 With the extracted slice in every column the macro runs took 21.9 to 26.0 CPU minutes each in the sign-off run
 (target 20), and the whole run 156 CPU minutes (budget 150). Drawn fingers extract as separate transistors, 169 in
