@@ -109,8 +109,9 @@ picoseconds, so a decision on a few millivolts followed the step pattern: the WE
 every other cycle, set breakpoints and flipped the decisions in step with them. The macro benches now carry a
 step guard, a dummy source with a corner every 10 ps from 0.6 ns to 2.2 ns after each calibration edge (and
 every 25 ps in the reads of the access bench). With the guard both runs at tt ended at the same code in every
-column with the same 32 Q toggles: code 16 with device bypass, code 15 without it. Bypass is off in the macro
-benches since. The guard makes a macro bench about twice as slow; the README has the times.
+column with the same 32 Q toggles: code 16 with device bypass, code 15 without it. Bypass was then off in the
+macro benches until the amplifier, timer and slice of later notes were in place, when it left every code as it was
+(1.25). The guard makes a macro bench about twice as slow; the README has the times.
 
 While this was traced, the write driver was changed so that its enable device, not its data device, sits on the
 data line. The data device's inner node then no longer hangs on one data line or the other as D changes, and
@@ -250,10 +251,10 @@ span of every corner's window.
 
 With the extracted slice in every column the macro runs took 21.9 to 26.0 CPU minutes each in the sign-off run
 (target 20), and the whole run 156 CPU minutes (budget 150). Drawn fingers extract as separate transistors, 169 in
-each slice, so the extracted columns hold more devices than the schematic's multi-finger ones. Counting the time points of a whole
-run at tt showed where they go: 238 a calibration cycle, 68 a write and 76 a read. The step guard's corners cost
-most of the calibration points, because after each corner ngspice restarts at a tenth of the spacing and doubles
-its step up to the next corner. Each change of setting was run as a whole macro run at tt on the same netlist and
+each slice, so the extracted columns hold more devices than the schematic's multi-finger ones. Counting the time
+points of a whole run at tt showed where they go: 238 a calibration cycle, 68 a write and 76 a read. The step
+guard's corners cost most of the calibration points: the runs with a corner every 20, 30 and 40 ps differed by
+about four time points for each corner removed, the other cycles' points being the same. Each change of setting was run as a whole macro run at tt on the same netlist and
 stimulus and compared with the run without it (CPU seconds from /usr/bin/time; several runs shared the machine):
 
 .. list-table::
@@ -345,6 +346,6 @@ of the previous read's, so every Q bit moves; all 32 bit edges must be found, an
 before the next edge. Supply power is the mean of VDD's current over the window, times VDD.
 
 The transient steps up to 2 ns with device bypass on, except in the step guard: in every calibration cycle a dummy
-source places a corner every 30 ps over a window after the rising edge, set per corner. The run measures, in every calibration cycle, the
-margin from the window's start to SAE and from the last column's decision to the window's end, prints the
-smallest of each (guard_lead_ns, guard_tail_ns), and fails when either is negative.
+source places a corner every 30 ps over a window after the rising edge, set per corner. The run measures, in every
+calibration cycle, the margin from the window's start to SAE and from the last column's decision to the window's
+end, prints the smallest of each (guard_lead_ns, guard_tail_ns), and fails when either is negative.

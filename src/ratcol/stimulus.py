@@ -36,10 +36,9 @@ SUPPLY_RAMP_NS     = 10.0
 # the calibration cycles alone: every read decides on a designed split.
 # The window is taken after the rising edge and set per corner, because the
 # timer follows the corner; every macro run checks that each calibration
-# cycle's sense enable and decisions fall inside it. After each corner
-# ngspice restarts at a tenth of the spacing and doubles the step, so a
-# corner every 30 ps still puts steps of 3 to 15 ps through a decision;
-# 30 ps and 40 ps gave the same codes, errors and access as 20 ps at tt.
+# cycle's sense enable and decisions fall inside it. Each corner costs
+# about four time points; 30 ps and 40 ps gave the same codes, errors and
+# access as 20 ps in whole runs at tt (design notes, 1.25).
 GUARD_STEP_NS      = 0.03
 GUARD_WINDOW_NS    = {
     "tt":      (0.38, 1.20),
