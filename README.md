@@ -90,6 +90,10 @@ about 20 minutes of one CPU):
 make demo
 ```
 
+Until the real-number model is built the run prints no model_error_pct, so signoff reports the row model_agreement
+as not measured and `make demo` ends with exit status 1 after printing every other figure (a fresh clone with an
+empty HOME on commit 3cb62e1: errors 0 in every pattern, access 1.4644 ns, power 1.2163 mW, extracted slice).
+
 The tests of the measurement code, the stimuli, the sizing loop and the calibration logic run with:
 
 ```
