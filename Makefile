@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM   = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells schematics netlists rtl layout packages test signoff demo clean
+.PHONY: all cells schematics netlists rtl flow layout packages test signoff demo clean
 
 all: cells rtl
 
@@ -40,6 +40,15 @@ rtl: build/rtl/ratcol_cal.vvp
 build/rtl/ratcol_cal.vvp: rtl/ratcol_cal.sv rtl/ratcol_cal_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s ratcol_cal_cosim $^
+
+# ---------------------------------------------------------------------------
+# Calibration logic through the stock OpenROAD flow
+# ---------------------------------------------------------------------------
+# Every run starts afresh in build/flow, on two threads, and ends with the
+# figures of the flow bench.
+flow: packages
+	flow/run.sh build/flow
+	$(PYTHON) -m ratcol.flow --read --work build/flow
 
 # ---------------------------------------------------------------------------
 # Drawn column slice
