@@ -26,62 +26,133 @@ def drive_p_fingers(units):
     return max(1, int(drive_p_width(units)))
 
 
+# Drawing: side A left of x = 0 with gates outward, side B mirrored on the
+# right. Rows from the top: latch PMOS, latch NMOS, input pair and trim
+# fingers, tail, finger drivers.
+ROW_P = -300
+ROW_N = -160
+ROW_IN = 0
+ROW_TAIL = 200
+ROW_DRIVE_P = 330
+ROW_DRIVE_N = 470
+OUT_Y = -230
+X_BUS = -80
+TAIL_BUS = 80
+CORE_X = 120
+RESET_X = 280
+HOLD_X = 440
+FINGER_X = 600
+FINGER_PITCH = 150
+
+
 def build(sch):
+    sch.port_x = -1500
+    sch.wired.update({"OUTP", "OUTN", "XA", "XB", "TAIL"})
     sch.ports_from("DL DLB SAE", "in")
     sch.ports_from("OUTP OUTN", "out")
     sch.ports_from("T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 CAL", "in")
     sch.ports_from("VDD VSS")
 
-    # tail and input pair
-    sch.nmos("M_TAIL", "TAIL", "SAE", "VSS", W_TAIL, L_MIN, "tail, regenerates in 0.35 ns at ss", nf=2)
-    sch.nmos("M_INA", "XA", "DL", "TAIL", W_INPUT, L_MIN, "input pair, untrimmed 3-sigma under 40 mV", nf=4)
-    sch.nmos("M_INB", "XB", "DLB", "TAIL", W_INPUT, L_MIN, "input pair, untrimmed 3-sigma under 40 mV", nf=4)
+    # tail
+    tail = sch.nmos("M_TAIL", "TAIL", "SAE", "VSS", W_TAIL, L_MIN, "tail, regenerates in 0.35 ns at ss", nf=2,
+                    at=(-20, ROW_TAIL))
+    sch.wire("TAIL", tail["D"], (0, TAIL_BUS))
+    sch.net_label("TAIL", 0, TAIL_BUS + 40, 1)
+    sch.wire("TAIL", (0, TAIL_BUS), (0, TAIL_BUS + 40))
 
-    # cross-coupled latch
-    sch.nmos("M_LNA", "OUTN", "OUTP", "XA", W_LATCH_N, L_MIN, "latch NMOS, regeneration gain")
-    sch.nmos("M_LNB", "OUTP", "OUTN", "XB", W_LATCH_N, L_MIN, "latch NMOS, regeneration gain")
-    sch.pmos("M_LPA", "OUTN", "OUTP", "VDD", W_LATCH_P, L_MIN, "latch PMOS, restores the high side")
-    sch.pmos("M_LPB", "OUTP", "OUTN", "VDD", W_LATCH_P, L_MIN, "latch PMOS, restores the high side")
+    tail_drops = [0]
+    for side, sign in (("A", -1), ("B", 1)):
+        flip = sign > 0
+        x_node, out_own, out_other = ("XA", "OUTN", "OUTP") if side == "A" else ("XB", "OUTP", "OUTN")
+        data = "DL" if side == "A" else "DLB"
+        core = sign * (CORE_X - 20)
 
-    # reset while SAE is low
-    for name, node in (("M_RON", "OUTN"), ("M_ROP", "OUTP"), ("M_RXA", "XA"), ("M_RXB", "XB")):
-        sch.pmos(name, node, "SAE", "VDD", W_RESET, L_MIN, "reset, settles within half a cycle")
+        # input device
+        device = sch.nmos(f"M_IN{side}", x_node, data, "TAIL", W_INPUT, L_MIN,
+                          "input pair, untrimmed 3-sigma under 40 mV", nf=4, at=(sign * CORE_X, ROW_IN), flip=flip)
+        sch.wire(x_node, device["D"], (core, X_BUS))
+        sch.wire("TAIL", device["S"], (core, TAIL_BUS))
+        tail_drops.append(core)
 
-    # Capacitance on the internal nodes. A conducting finger draws its channel
-    # charge partly from the internal node as the tail falls, which opposes its
-    # current; these keep that charge small beside the current.
-    sch.nmos("M_HOLDA", "VSS", "XA", "VSS", W_HOLD, L_HOLD, "gate capacitor, trim stays current-led at sf_hot")
-    sch.nmos("M_HOLDB", "VSS", "XB", "VSS", W_HOLD, L_HOLD, "gate capacitor, trim stays current-led at sf_hot")
+        # cross-coupled latch
+        latch_n = sch.nmos(f"M_LN{side}", out_own, out_other, x_node, W_LATCH_N, L_MIN,
+                           "latch NMOS, regeneration gain", at=(sign * CORE_X, ROW_N), flip=flip)
+        latch_p = sch.pmos(f"M_LP{side}", out_own, out_other, "VDD", W_LATCH_P, L_MIN,
+                           "latch PMOS, restores the high side", at=(sign * CORE_X, ROW_P), flip=flip)
+        sch.net_label(out_other, *latch_n["G"], int(flip))
+        sch.net_label(out_other, *latch_p["G"], int(flip))
+        sch.wire(x_node, latch_n["S"], (core, X_BUS))
+        sch.wire(out_own, latch_p["D"], (core, OUT_Y), latch_n["D"])
 
-    # trim fingers, 2^k units per group
-    for k in range(5):
-        units = 2 ** k
-        sch.nmos(f"M_TA{k}", "XA", f"GA{k}", "TAIL", W_UNIT * units, L_UNIT,
-                 f"{units} trim units, step about 4 mV at tt", nf=units)
-        sch.nmos(f"M_TB{k}", "XB", f"GB{k}", "TAIL", W_UNIT * units, L_UNIT,
-                 f"{units} trim units, step about 4 mV at tt", nf=units)
+        # reset while SAE is low
+        reset_out = sch.pmos(f"M_RO{'N' if side == 'A' else 'P'}", out_own, "SAE", "VDD", W_RESET, L_MIN,
+                             "reset, settles within half a cycle", at=(sign * RESET_X, ROW_P), flip=flip)
+        reset_x = sch.pmos(f"M_RX{side}", x_node, "SAE", "VDD", W_RESET, L_MIN,
+                           "reset, settles within half a cycle", at=(sign * RESET_X, ROW_N), flip=flip)
+        reset_column = sign * (RESET_X - 20)
+        sch.wire(out_own, reset_out["D"], (reset_column, OUT_Y), (core, OUT_Y))
+        sch.wire(out_own, (reset_column, OUT_Y), (sign * (HOLD_X + 60), OUT_Y))
+        sch.net_label(out_own, sign * (HOLD_X + 60), OUT_Y, int(flip))
+        sch.wire(x_node, reset_x["D"], (reset_column, X_BUS))
 
-    # Local finger drivers. The tail's swing couples into the gates of the
-    # conducting groups, and a shared trim line sags most where the group is
-    # largest, which breaks the binary weights. Each group gets its own driver
-    # sized with it: side A inverts TB, side B inverts T.
-    for k in range(5):
-        units = 2 ** k
-        width, fingers = drive_p_width(units), drive_p_fingers(units)
-        sch.pmos(f"M_DPA{k}", f"GA{k}", f"TB{k}", "VDD", width, L_MIN,
-                 f"holds {units}-unit gates high against the tail", nf=fingers)
-        sch.nmos(f"M_DNA{k}", f"GA{k}", f"TB{k}", "VSS", W_DRIVE_N, L_MIN, "holds off gates low")
-        sch.pmos(f"M_DPB{k}", f"GB{k}", f"T{k}", "VDD", width, L_MIN,
-                 f"holds {units}-unit gates high against the tail", nf=fingers)
-        sch.nmos(f"M_DNB{k}", f"GB{k}", f"T{k}", "VSS", W_DRIVE_N, L_MIN, "holds off gates low")
+        # Capacitance on the internal nodes. A conducting finger draws its
+        # channel charge partly from the internal node as the tail falls,
+        # which opposes its current; these keep that charge small beside it.
+        hold = sch.nmos(f"M_HOLD{side}", "VSS", x_node, "VSS", W_HOLD, L_HOLD,
+                        "gate capacitor, trim stays current-led at sf_hot", at=(sign * HOLD_X, ROW_N), flip=not flip)
+        sch.wire(x_node, hold["G"], (hold["G"][0], X_BUS))
 
-    # The half-step finger sits on side B because the search keeps the last code
-    # that decides Q = 0, so the residual would otherwise lie one step on one side.
-    sch.pmos("M_CP1", "CALB", "CAL", "VDD", W_DRIVE_N, L_MIN, "minimum, drives one inverter")
-    sch.nmos("M_CN1", "CALB", "CAL", "VSS", W_DRIVE_N, L_MIN, "minimum, drives one inverter")
-    sch.pmos("M_CP2", "GC", "CALB", "VDD", drive_p_width(1), L_MIN, "holds one unit gate high against the tail")
-    sch.nmos("M_CN2", "GC", "CALB", "VSS", W_DRIVE_N, L_MIN, "holds off gate low")
-    sch.nmos("M_CAL", "XB", "GC", "TAIL", W_UNIT, L_UNIT, "one trim unit, rounds the search")
+        # trim fingers, 2^k units per group, and their local drivers. The
+        # tail's swing couples into the gates of the conducting groups, and a
+        # shared trim line sags most where the group is largest, which breaks
+        # the binary weights. Each group gets its own driver sized with it:
+        # side A inverts TB, side B inverts T.
+        drops = [core, reset_column, hold["G"][0]]
+        for k in range(5):
+            units = 2 ** k
+            x = sign * (FINGER_X + k * FINGER_PITCH)
+            gate, line = f"G{side}{k}", (f"TB{k}" if side == "A" else f"T{k}")
+            finger = sch.nmos(f"M_T{side}{k}", x_node, gate, "TAIL", W_UNIT * units, L_UNIT,
+                              f"{units} trim units, step about 4 mV at tt", nf=units, at=(x, ROW_IN), flip=flip)
+            sch.wire(x_node, finger["D"], (finger["D"][0], X_BUS))
+            sch.wire("TAIL", finger["S"], (finger["S"][0], TAIL_BUS))
+            drops.append(finger["D"][0])
+            tail_drops.append(finger["S"][0])
+            width, fingers = drive_p_width(units), drive_p_fingers(units)
+            sch.pmos(f"M_DP{side}{k}", gate, line, "VDD", width, L_MIN,
+                     f"holds {units}-unit gates high against the tail", nf=fingers, at=(x, ROW_DRIVE_P), flip=flip)
+            sch.nmos(f"M_DN{side}{k}", gate, line, "VSS", W_DRIVE_N, L_MIN, "holds off gates low",
+                     at=(x, ROW_DRIVE_N), flip=flip)
+
+        # The half-step finger sits on side B because the search keeps the
+        # last code that decides Q = 0, so the residual would otherwise lie
+        # one step on one side.
+        if side == "B":
+            x = FINGER_X + 5 * FINGER_PITCH
+            extra = sch.nmos("M_CAL", "XB", "GC", "TAIL", W_UNIT, L_UNIT, "one trim unit, rounds the search",
+                             at=(x, ROW_IN), flip=True)
+            sch.wire("XB", extra["D"], (extra["D"][0], X_BUS))
+            sch.wire("TAIL", extra["S"], (extra["S"][0], TAIL_BUS))
+            drops.append(extra["D"][0])
+            tail_drops.append(extra["S"][0])
+            sch.pmos("M_CP1", "CALB", "CAL", "VDD", W_DRIVE_N, L_MIN, "minimum, drives one inverter",
+                     at=(x + FINGER_PITCH, ROW_DRIVE_P), flip=True)
+            sch.nmos("M_CN1", "CALB", "CAL", "VSS", W_DRIVE_N, L_MIN, "minimum, drives one inverter",
+                     at=(x + FINGER_PITCH, ROW_DRIVE_N), flip=True)
+            sch.pmos("M_CP2", "GC", "CALB", "VDD", drive_p_width(1), L_MIN,
+                     "holds one unit gate high against the tail", at=(x, ROW_DRIVE_P), flip=True)
+            sch.nmos("M_CN2", "GC", "CALB", "VSS", W_DRIVE_N, L_MIN, "holds off gate low",
+                     at=(x, ROW_DRIVE_N), flip=True)
+
+        drops = sorted(set(drops), key=abs)
+        sch.wire(x_node, *[(x, X_BUS) for x in drops])
+        sch.net_label(x_node, drops[-1], X_BUS, int(flip))
+
+    tail_drops = sorted(set(tail_drops))
+    sch.wire("TAIL", *[(x, TAIL_BUS) for x in tail_drops])
+
+    sch.text("side A: DL, XA, OUTN", -700, -420)
+    sch.text("side B: DLB, XB, OUTP", 450, -420)
 
 
 if __name__ == "__main__":

@@ -349,3 +349,69 @@ The transient steps up to 2 ns with device bypass on, except in the step guard: 
 source places a corner every 30 ps over a window after the rising edge, set per corner. The run measures, in every
 calibration cycle, the margin from the window's start to SAE and from the last column's decision to the window's
 end, prints the smallest of each (guard_lead_ns, guard_tail_ns), and fails when either is negative.
+
+2.3 Latch noise from decisions under seeded noise
+-------------------------------------------------
+
+The sa_offset bench prints a second noise figure, noise_tran_uv, beside noise_uv. It is the sigma of a Gaussian
+S-curve fitted to the decisions of the amplifier under seeded transient noise, with the input held around its trip
+point, and it is measured at the latch's real bias rather than at a held DC point.
+
+The sources are sized from one noiseless decision at the trimmed code and offset, in the offset deck. For each input
+device, conducting trim group, latch NMOS and latch PMOS the bench takes gm, averaged from the device's turn-on (10 %
+of its peak gm) to the moment the output split reaches 20 mV, and sets the thermal density 4kT gamma gm with gamma = 1.
+The input pair gets a gate-voltage source of density 4kT gamma / gm in series with each data line; the others get a
+drain-to-source current source of density 4kT gamma gm, injected only from their turn-on onward. A device that is
+off makes no channel noise; a fixed current into a floating latch output would walk at random and read as noise.
+
+Each source is a piecewise-linear list of Gaussian samples, one every 20 ps, drawn by numpy from the sample's seed,
+so a run repeats. Held samples every 20 ps make a flat density up to 25 GHz (first null 50 GHz); the decision
+integrates over about 0.15 to 0.3 ns at tt and regenerates with a pole at 1/(2 pi tau), about 6 GHz with tau = 25 ps,
+so both lie well inside the band. The samples run for 1.5 times the time to the 20 mV split after each SAE edge and
+are zero elsewhere, so the simulator takes long steps through the reset. All sources share one time grid.
+
+The noise deck is the offset deck with the same instances in the same order, so it holds the same mismatch draw,
+with SAE clocked every 5 ns (1 ns high) and the split stepped between cycles. The reset needs about 3.7 ns to clear
+the last decision from the latch sides; the bench checks, among the cycles that share a split, that XA - XB and
+OUTP - OUTN before SAE agree within 0.1 mV. A probe transient of 18 decisions (six levels from -1.5 to +1.5 mV about
+the bisection's trip point) sets the centre and width, and a second transient of 35 decisions at the centre
+and +-0.75 and +-1.5 widths follows. The S-curve is fitted by maximum likelihood to all 53 decisions. All ones, all
+zeros, a clean step between two levels and a fraction of ones that falls beyond three standard errors each fail
+the run. The function (ratcol.latchnoise.transient_noise) takes a header, a netlist and a folder, so the macro and
+model benches can run it at their corner.
+
+The first run, ``signoff sim signoff/ratcol.toml sa_offset --corner tt --samples 2``, printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - code
+     - trimmed_mv
+     - noise_uv
+     - noise_tran_uv
+     - fit error (uV)
+     - S-curve centre (mV)
+   * - 1
+     - 11
+     - 1.113
+     - 3958
+     - 1789
+     - 556
+     - -1.55
+   * - 2
+     - 13
+     - 0.6445
+     - 3681
+     - 590
+     - 197
+     - -0.78
+
+The transient estimate is two to six times below the .noise estimate. Development runs on sample 1 with an earlier
+sizing (every device's gm averaged over the whole window, 64 decisions each) gave 0.81 mV with all sources, 0.11 mV
+with the input pair's gate sources alone and 1.36 mV with every source doubled, so the trim and latch drain sources
+carry most of the spread. Sample 1's probe was wide (centre -3.6 mV, width
+5.6 mV), and its sigma has a standard error of 31 %; 18 probe decisions are too few to place the second transient
+well on every sample. The bench took 78.6 CPU s for the two samples against 58.3 s before the change, 35 % more.
+The S-curve centre lies 0.1 to 0.45 mV below the bisection's offset, because the clocked latch starts each decision
+from a reset that has not fully settled the tail node.

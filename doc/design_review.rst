@@ -164,8 +164,10 @@ The findings of both reviews are given in the following table.
    * - R18
      - The .noise estimate of the latch noise (2.1 to 4.1 mV rms) is implausibly high.
      - medium
-     - Not done in this revision: the second estimate by seeded transient noise is on the pending list.
-     - None yet.
+     - sa_offset prints noise_tran_uv beside noise_uv: the sigma of an S-curve of decisions under seeded
+       noise sized from gm at the latch's own bias (design notes, section 2.3).
+     - ``signoff sim signoff/ratcol.toml sa_offset --corner tt --samples 2``: noise_tran_uv 1789 and 590
+       against noise_uv 3958 and 3681; 20 samples not run.
    * - R19
      - A fault aimed at a macro row reruns five macro transients.
      - low

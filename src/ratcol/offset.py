@@ -265,7 +265,8 @@ def environment(name):
     return text
 
 
-def measure(bench):
+def measure(bench, transient_noise=None):
+    """The bench's figures; transient_noise(code, trimmed_mv) adds the S-curve's sigma."""
     code = bench.calibrate()
     trimmed = bench.offset_mv(code)
     untrimmed = bench.offset_mv(MID_CODE, trimmed)
@@ -274,13 +275,16 @@ def measure(bench):
     step = (below - above) / (min(code + 1, LAST_CODE) - max(code - 1, 0))
     tau = bench.regeneration_s(code, trimmed + 1.0)
     noise = bench.noise_uv(code, trimmed, tau)
-    return {
+    figures = {
         "trimmed_mv": abs(trimmed),
         "untrimmed_mv": abs(untrimmed),
         "code": code,
         "step_mv": step,
         "noise_uv": noise,
     }
+    if transient_noise:
+        figures["noise_tran_uv"] = transient_noise(code, trimmed).sigma_mv * 1e3
+    return figures
 
 
 def bench_files():
@@ -342,17 +346,29 @@ def run(main_function, bench):
         sys.exit(1)
 
 
-def main():
-    folder, header, netlist = bench_files()
-    supply = environment("SIGNOFF_VDD")
+def number(name, kind=float):
+    text = environment(name)
     try:
-        supply = float(supply)
+        return kind(text)
     except ValueError as error:
-        raise MeasureError(f"SIGNOFF_VDD = {supply} is not a number") from error
+        raise MeasureError(f"{name} = {text} is not a number") from error
+
+
+def main():
+    from ratcol.latchnoise import transient_noise
+
+    folder, header, netlist = bench_files()
+    supply = number("SIGNOFF_VDD")
+    temperature = number("SIGNOFF_TEMP")
+    seed = number("SIGNOFF_SEED", int)
+
+    def scurve(code, trimmed_mv):
+        return transient_noise(header, netlist, folder, supply, temperature, code, trimmed_mv, seed,
+                               log=lambda line: print(line, file=sys.stderr))
 
     with sessions_closed() as sessions:
         sessions.append(open_session(folder, header, netlist, "offset"))
-        figures = measure(Bench(sessions[0], supply))
+        figures = measure(Bench(sessions[0], supply), scurve)
     report(figures)
 
 
