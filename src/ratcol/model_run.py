@@ -11,9 +11,8 @@ from typing import NamedTuple
 
 from ratcol import MeasureError
 
-ROOT = Path(__file__).resolve().parents[2]
-SOURCES = [ROOT / "rtl" / "ratcol_cal.sv", ROOT / "model" / "ratcol_model.sv",
-           ROOT / "model" / "ratcol_model_run.sv"]
+PACKAGE_ROOT = Path(__file__).resolve().parents[2]
+SOURCES = ["rtl/ratcol_cal.sv", "model/ratcol_model.sv", "model/ratcol_model_run.sv"]
 COLUMNS = 16
 WORDS = 16
 COMPILE_TIMEOUT_S = 120
@@ -109,13 +108,25 @@ def execute(command, folder, timeout, what):
     return result
 
 
+def project_root():
+    """The project that a run starts in, else the one holding this package.
+
+    signoff plants a fault in a copy of the project and starts each bench in
+    the copy's root, while the package may still be imported from the
+    original; the sources are taken from the copy so that the fault is seen.
+    """
+    here = Path.cwd()
+    return here if (here / SOURCES[1]).is_file() else PACKAGE_ROOT
+
+
 def compile_model(folder):
     """The runner, model and calibration RTL compiled into folder/ratcol_model.vvp."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "ratcol_model.vvp"
     partial = folder / f"ratcol_model.vvp.{os.getpid()}"
-    execute([tool("iverilog"), "-g2012", "-s", "ratcol_model_run", "-o", str(partial), *map(str, SOURCES)],
+    sources = [str(project_root() / path) for path in SOURCES]
+    execute([tool("iverilog"), "-g2012", "-s", "ratcol_model_run", "-o", str(partial), *sources],
             folder, COMPILE_TIMEOUT_S, "iverilog")
     os.replace(partial, image)
     return image

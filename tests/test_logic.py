@@ -1,0 +1,61 @@
+# ---------------------------------------------------------------------------
+# test_logic.py  logic bench and reset test of the model
+# ---------------------------------------------------------------------------
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ratcol import logic
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+FAULT = ROOT / "tests" / "faults" / "majority_vote.patch"
+
+
+def figures_of(text):
+    return {name: int(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+def project_copy(tmp_path):
+    copy = tmp_path / "project"
+    for folder in ("rtl", "model"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    return copy
+
+
+def test_clean_design_passes(tmp_path, capsys):
+    assert logic.main(["--work", str(tmp_path / "run")]) == 0
+    assert figures_of(capsys.readouterr().out) == {"failures": 0, "cal_cycles": 17, "unknown_outputs": 0}
+
+
+def test_majority_vote_fault_is_caught(tmp_path, capsys, monkeypatch):
+    copy = project_copy(tmp_path)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(FAULT)], cwd=copy, check=True)
+    monkeypatch.chdir(copy)
+    assert logic.main(["--work", str(tmp_path / "run")]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["failures"] > 0
+    assert figures["cal_cycles"] == 17
+
+
+def test_compile_error_fails(tmp_path, capsys, monkeypatch):
+    copy = project_copy(tmp_path)
+    model = copy / "model" / "ratcol_model.sv"
+    model.write_text(model.read_text().replace("endmodule", "endmodul"))
+    monkeypatch.chdir(copy)
+    assert logic.main(["--work", str(tmp_path / "run")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "iverilog" in captured.err
+
+
+def test_missing_figure_fails(tmp_path, capsys, monkeypatch):
+    copy = project_copy(tmp_path)
+    shutil.copy(CASES / "silent_tb.sv", copy / "model" / "silent_tb.sv")
+    monkeypatch.chdir(copy)
+    monkeypatch.setattr(logic, "BENCHES", {"silent_tb": {"file": "model/silent_tb.sv",
+                                                        "figures": ["unknown_outputs"]}})
+    assert logic.main(["--work", str(tmp_path / "run")]) == 1
+    assert "printed no unknown_outputs" in capsys.readouterr().err
