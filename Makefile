@@ -98,7 +98,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Runs outside the sign-off run, results recorded in doc/design_review.rst
 # ---------------------------------------------------------------------------
-.PHONY: calce late flop mismatch recal drift crossings size setuphold
+.PHONY: calce late flop mismatch recal drift crossings size setuphold yield
 calce: all layout packages
 	signoff sim signoff/ratcol.toml calce --corner tt
 
@@ -139,3 +139,15 @@ size: cells packages
 # setup and hold of A, D, WE and CE at every corner, two corners at a time
 setuphold: all packages
 	$(PYTHON) -m ratcol.setuphold --record doc/setuphold.txt
+
+# Calibration yield of the model: COUNT samples of 16 columns at each corner,
+# calibrated by the trim-search RTL, with offset, step and noise figures from
+# 20 sa_offset mismatch samples a corner. FIGURES=table.csv takes the
+# transistor figures from a table instead of simulating them, and
+# NOISE=figure names the sa_offset noise figure (default noise_tran_uv).
+COUNT ?= 500
+SEED  ?= 1
+
+yield: $(if $(FIGURES),packages,all layout packages)
+	$(PYTHON) -m ratcol.yield_run --count '$(COUNT)' --seed '$(SEED)' --record doc/yield_record.txt \
+		$(if $(FIGURES),--figures $(FIGURES)) $(if $(NOISE),--noise-figure $(NOISE))

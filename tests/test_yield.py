@@ -1,0 +1,101 @@
+# ---------------------------------------------------------------------------
+# test_yield.py  calibration yield over model samples
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from ratcol import yield_run
+
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURES = CASES / "yield_figures.csv"
+ZERO_OFFSET = CASES / "yield_zero_offset.csv"
+
+
+def run(tmp_path, *arguments):
+    record = tmp_path / "yield_record.txt"
+    status = yield_run.main(["--work", str(tmp_path / "work"), "--record", str(record), *arguments])
+    return status, record
+
+
+@pytest.mark.parametrize("option", ["--count", "--seed"])
+@pytest.mark.parametrize("value", ["0", "-3", "1.5", "many", ""])
+def test_bad_count_or_seed_is_refused(tmp_path, capsys, option, value):
+    with pytest.raises(SystemExit) as exit_status:
+        run(tmp_path, option, value, "--figures", str(FIGURES))
+    assert exit_status.value.code == 2
+    assert "must be a positive integer" in capsys.readouterr().err
+
+
+def test_zero_offset_sigma_trims_every_column(tmp_path, capsys):
+    status, record = run(tmp_path, "--count", "4", "--figures", str(ZERO_OFFSET))
+    assert status == 0
+    text = record.read_text()
+    assert "the table" in text and str(ZERO_OFFSET) in text
+    rows = [line.split() for line in capsys.readouterr().out.splitlines()[1:]]
+    assert [row[0] for row in rows] == ["tt", "ss_cold", "ss_hot", "fs_cold", "sf_hot"]
+    for row in rows:
+        within, worst, failures = float(row[-3]), float(row[-2]), int(row[-1])
+        assert within == 100.0 and failures == 0
+        # code 15 or 16, whichever the noise picks, leaves half a step
+        assert 1.0 < worst <= 2.5
+
+
+def test_wide_offsets_list_every_failure(tmp_path, capsys):
+    figures = tmp_path / "wide.csv"
+    lines = FIGURES.read_text().splitlines()
+    header = lines[0].split(",")
+    column = header.index("untrimmed_mv")
+    wide = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split(",")
+        fields[column] = "60.0"
+        wide.append(",".join(fields))
+    figures.write_text("\n".join(wide) + "\n")
+
+    status, record = run(tmp_path, "--count", "3", "--figures", str(figures))
+    assert status == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines()[1:]]
+    failures = sum(int(row[-1]) for row in rows)
+    assert failures > 0
+    listed = [line for line in record.read_text().splitlines() if " sample " in line and " column " in line]
+    assert len(listed) == failures
+    assert all(abs(float(line.split("residual")[1].split()[0])) > 4.0 for line in listed)
+    assert all(float(row[-2]) > 4.0 for row in rows)
+
+
+def test_missing_noise_figure_fails(tmp_path, capsys):
+    status, _ = run(tmp_path, "--count", "2", "--figures", str(FIGURES), "--noise-figure", "noise_pss_uv")
+    assert status == 1
+    assert "no column noise_pss_uv" in capsys.readouterr().err
+
+
+def test_missing_corner_fails(tmp_path, capsys):
+    figures = tmp_path / "short.csv"
+    figures.write_text("\n".join(line for line in FIGURES.read_text().splitlines()
+                                 if not line.startswith("sf_hot")) + "\n")
+    status, _ = run(tmp_path, "--count", "2", "--figures", str(figures))
+    assert status == 1
+    assert "no sample at sf_hot" in capsys.readouterr().err
+
+
+def test_sample_runs_are_read(tmp_path, capsys):
+    runs = tmp_path / "runs"
+    for corner in ("tt", "ss_cold", "ss_hot", "fs_cold", "sf_hot"):
+        for sample, (offset, step) in enumerate([(8.0, 3.4), (12.0, 3.6)], start=1):
+            folder = runs / corner / "spec" / "sa_offset" / f"{corner}_sample_{sample}"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(f"trimmed_mv = 1.2\nuntrimmed_mv = {offset}\ncode = 13\n"
+                                                f"step_mv = {step}\nnoise_uv = 290\nnoise_tran_uv = 320\n")
+    status, record = run(tmp_path, "--count", "2", "--runs", str(runs))
+    assert status == 0
+    assert "earlier sa_offset runs" in record.read_text()
+    rows = [line.split() for line in capsys.readouterr().out.splitlines()[1:]]
+    assert rows[0][:4] == ["tt", "2", "2", "10.20"]
+    assert rows[0][4] == "3.50"
+
+    (runs / "ss_hot" / "spec" / "sa_offset" / "ss_hot_sample_2" / "command.log").write_text(
+        "untrimmed_mv = 12.0\nstep_mv = 3.6\nnoise_uv = 290\n")
+    status, _ = run(tmp_path, "--count", "2", "--runs", str(runs))
+    assert status == 1
+    assert "no noise_tran_uv" in capsys.readouterr().err
