@@ -60,7 +60,10 @@ specification's.
 | slice_trim_range (slice configuration) | at least 40 mV | 131.2 mV (ss_hot); 150.1 to 194.8 mV at the other corners | 5 corners | met, extracted |
 | slice drc, lvs | clean, match | no marker in the kit's KLayout deck or Magic's rules; 88 devices and 20 ports match | | met |
 | sa_offset_crossing (project) | at most 4 mV | 6.52 mV, 5 of 20 samples above; three attempts in the design notes | tt process, 1.62 V/-40 C and 1.98 V/85 C | not met, in signoff/pending |
-| model_agreement, calibration_logic, logic_bench, logic_reset, flow rows | as specified | not built yet | | in signoff/pending |
+| calibration_logic | at most 48 cycles | 17 cycles, logic bench on the model with the trim-search RTL | tt (zero-delay) | met |
+| logic_bench | no failed check | 0 failures | tt (zero-delay) | met |
+| logic_reset | no unknown output after reset | 0 unknown outputs | tt (zero-delay) | met |
+| model_agreement, flow rows | as specified | not built yet | | in signoff/pending |
 
 Beside the rows, the macro run printed, at every corner: no wordline and precharge overlap, no Q toggle in a write
 cycle, no read with less than 25 mV at sense enable and no read in which an amplifier did not fire. The table below
@@ -117,6 +120,7 @@ generated record named.
 | make drift | 20 amplifier samples trimmed at 1.8 V and 27 C, read across supply and temperature | doc/drift_record.txt |
 | make setuphold | setup and hold of A, D, WE and CE at every corner on the short control-path bench | doc/setuphold.txt |
 | make size | the sense amplifier's Gaussian-process sizing loop, about 45 CPU minutes | doc/sizing_record.txt |
+| make yield | 500 model samples of 16 columns at each corner, calibrated by the trim-search RTL, with offsets, steps and noise from sa_offset | doc/yield_record.txt |
 
 ## Tools
 
@@ -159,4 +163,5 @@ of sign-off run, and with about 4 minutes of build and tests .ci/run should take
 - doc/design_notes.rst: each design failure met on the way, with its cause and fix, and the measurement methods.
 - doc/sizing_record.txt, doc/drift_record.txt, doc/setuphold.txt: generated records of make size, make drift and
   make setuphold.
+- doc/model.rst: the real-number model, its parameters and vector runner, and the logic bench and reset test.
 - doc/img/slice.png: the drawn column slice.
