@@ -197,11 +197,15 @@ module ratcol_model (
   // ===========================================================================
   // Equations
   // ===========================================================================
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
   // Split at SAE, held below the supply: the data lines cannot part further.
   function automatic real split_mv();
     real split;
     split = 1000.0 * i_cell_ua * (t_timer_ns - t_dec_ns) / c_dl_ff;
-    if (split < 0.0)          split = 0.0;
+    if (split < 0.0)            split = 0.0;
     if (split > 1000.0 * vdd_v) split = 1000.0 * vdd_v;
     return split;
   endfunction
@@ -211,8 +215,7 @@ module ratcol_model (
   // of the wrong sign, floored at LEAST_NET_V.
   function automatic real regeneration_ns(input real split, input real residual);
     real net_v;
-    net_v = (split - (residual < 0.0 ? -residual : residual)) / 1000.0;
-    if (net_v < 0.0)         net_v = -net_v;
+    net_v = magnitude(split - magnitude(residual)) / 1000.0;
     if (net_v < LEAST_NET_V) net_v = LEAST_NET_V;
     return t0_ns + tau_ns * $ln(vdd_v / net_v);
   endfunction
@@ -253,8 +256,7 @@ module ratcol_model (
   function automatic real worst_residual_mv();
     real worst = 0.0;
     for (int k = 0; k < COLUMNS; k++)
-      if ((residual_mv(k) < 0.0 ? -residual_mv(k) : residual_mv(k)) > worst)
-        worst = residual_mv(k) < 0.0 ? -residual_mv(k) : residual_mv(k);
+      if (magnitude(residual_mv(k)) > worst) worst = magnitude(residual_mv(k));
     return worst;
   endfunction
 
@@ -317,7 +319,7 @@ module ratcol_model (
     for (int k = 0; k < COLUMNS; k++) begin
       stored       = word[k];
       regeneration = regeneration_ns(split, residual_mv(k));
-      failed       = (split <= (residual_mv(k) < 0.0 ? -residual_mv(k) : residual_mv(k)))
+      failed       = (split <= magnitude(residual_mv(k)))
                      || (decide(k, stored ? split : -split, 1'b0) != stored);
       if (word[k] === 1'bx) begin
         output_word[k] = 1'bx;
