@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_yield.py  calibration yield over model samples
 # ---------------------------------------------------------------------------
+import os
 from pathlib import Path
 
 import pytest
@@ -99,3 +100,36 @@ def test_sample_runs_are_read(tmp_path, capsys):
     status, _ = run(tmp_path, "--count", "2", "--runs", str(runs))
     assert status == 1
     assert "no noise_tran_uv" in capsys.readouterr().err
+
+
+FAKE_SIGNOFF = """#!/bin/sh
+corner=$5
+out=$9
+for sample in 1 2; do
+  folder=$out/spec/sa_offset/${corner}_sample_$sample
+  mkdir -p $folder
+  printf 'untrimmed_mv = 9.0\\nstep_mv = 3.5\\nnoise_tran_uv = 300\\n' > $folder/command.log
+done
+echo "row sa_offset_trimmed, $STATUS_WORD on the schematic"
+exit $STATUS
+"""
+
+
+@pytest.mark.parametrize("status, word, passes", [(0, "met", True), (1, "missed", True), (1, "crashed", False),
+                                                  (2, "missed", False)])
+def test_simulated_figures(tmp_path, capsys, monkeypatch, status, word, passes):
+    fake = tmp_path / "bin" / "signoff"
+    fake.parent.mkdir()
+    fake.write_text(FAKE_SIGNOFF)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    monkeypatch.setenv("STATUS", str(status))
+    monkeypatch.setenv("STATUS_WORD", word)
+    monkeypatch.setattr(yield_run, "TRANSISTOR_SAMPLES", 2)
+    status_code, record = run(tmp_path, "--count", "1")
+    if passes:
+        assert status_code == 0
+        assert "sa_offset runs made here" in record.read_text()
+    else:
+        assert status_code == 1
+        assert "exited with status" in capsys.readouterr().err

@@ -91,12 +91,14 @@ def read_figures_csv(path, noise_figure):
     return samples
 
 
-def read_runs(folder, corner, noise_figure):
+def read_runs(folder, corner, noise_figure, expected=None):
     """Figures of every sa_offset sample run that signoff left for a corner."""
     runs = Path(folder) / corner / "spec" / "sa_offset"
     logs = sorted(runs.glob(f"{corner}_sample_*/command.log"))
     if not logs:
         raise MeasureError(f"{runs}: no sample run of {corner}")
+    if expected is not None and len(logs) != expected:
+        raise MeasureError(f"{runs}: {len(logs)} sample runs of {corner}, {expected} expected")
     samples = []
     for log in logs:
         figures = {name: float(value) for name, value in
@@ -119,7 +121,11 @@ def simulate(root, work, corner):
     except subprocess.TimeoutExpired:
         raise MeasureError(f"sa_offset at {corner} ran past {SIM_TIMEOUT_S} s") from None
     (Path(work) / f"sa_offset_{corner}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+
+    # signoff sim exits 1 when a row misses its limit at this corner; the
+    # figures still stand, provided every sample ran to its end.
+    missed = result.returncode == 1 and re.search(r"^row \w+, missed", result.stdout, re.MULTILINE)
+    if result.returncode != 0 and not missed:
         raise MeasureError(f"sa_offset at {corner} exited with status {result.returncode}")
 
 
@@ -256,7 +262,7 @@ def transistor_figures(arguments, root, corners, work):
         samples = {}
         for corner in corners:
             simulate(root, work, corner)
-            samples[corner] = read_runs(work, corner, arguments.noise_figure)
+            samples[corner] = read_runs(work, corner, arguments.noise_figure, TRANSISTOR_SAMPLES)
         source = (f"sa_offset runs made here, {TRANSISTOR_SAMPLES} fixed-seed mismatch samples a corner "
                   f"(signoff sim {CONFIG} sa_offset --corner CORNER --samples {TRANSISTOR_SAMPLES})")
     return {corner: statistics(samples[corner], corner, arguments.noise_figure) for corner in corners}, source
