@@ -11,6 +11,7 @@ import numpy as np
 
 from ratcol import MeasureError
 from ratcol.access import access_figures
+from ratcol.model import corner_model, model_figures
 from ratcol.offset import environment
 from ratcol.pattern import (calibration_figures, column, crossings, first_between, overlap_figures,
                             pattern_nodes, q_edges, record, section_figures)
@@ -30,6 +31,7 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", "set ngb
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|simulation interrupted", re.IGNORECASE)
 PROGRESS = re.compile(r"Reference value\s*:\s*(\S+)")
 MISMATCH_BENCHES = ("mismatch", "mismatch_unguarded")
+MODEL_BENCHES = ("macro",)
 
 
 # ---------------------------------------------------------------------------
@@ -249,6 +251,16 @@ def check_guard(figures):
         raise error
 
 
+def agreement(figures, model):
+    """The model's figures beside the transistors', and its access error."""
+    out = {"model_access_ns": round(model["access_ns"], 4), "model_split_mv": round(model["split_mv"], 2),
+           "model_read_errors": model["read_errors"], "model_cal_cycles": model["cal_cycles"]}
+    if "avg_mw" in model:
+        out["model_avg_mw"] = round(model["avg_mw"], 4)
+    out["model_error_pct"] = round(100 * abs(model["access_ns"] - figures["access_ns"]) / figures["access_ns"], 2)
+    return out
+
+
 def run_bench(bench):
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
@@ -266,10 +278,17 @@ def run_bench(bench):
         progress.write(line + "\n")
         progress.flush()
 
+    model = None
+    if bench in MODEL_BENCHES:
+        say("model: block simulations, fit and model run")
+        figures, params, run = corner_model(folder / "model", header, netlist, plan["corner"], vdd, bench)
+        model = model_figures(params, run)
     say(f"{len(plan['cycles'])} cycles, {', '.join(dict.fromkeys(c['section'] for c in plan['cycles'] if c['section']))}")
     raw = simulate(folder, write_deck(folder, plan, header, netlist), plan, say)
     say("measuring")
     figures = measure(raw, plan, vdd)
+    if model is not None:
+        figures.update(agreement(figures, model))
     say("done")
     progress.close()
     return figures
