@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM   = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells schematics netlists rtl flow layout packages test signoff demo clean
+.PHONY: all cells schematics schematic-png netlists rtl flow layout packages test signoff demo clean
 
 all: cells rtl
 
@@ -23,6 +23,11 @@ build/%.spice: cells/%.sch
 
 schematics:
 	cd cells && for cell in $(CELLS); do $(PYTHON) $$cell.py || exit 1; done
+
+# pictures of the sa and timer schematics for the documents (doc extra)
+schematic-png: cells/sa.sch cells/timer.sch
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) doc/img/schematics_png.py
 
 # ---------------------------------------------------------------------------
 # Regular levels and bench netlists typed out by scripts
