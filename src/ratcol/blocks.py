@@ -44,10 +44,10 @@ COLUMNS["write"] = ("write", 1, None)
 
 # Trim ends, found by bisection with both ends in one deck. One decision a
 # transient, because the latch needs several nanoseconds to forget the last.
-TRIM_CODES   = {"c0": (0, 40.0, 360.0), "c31": (31, -360.0, -40.0)}
+TRIM_CODES   = {"c0": (0, -400.0, 400.0), "c31": (31, -400.0, 400.0)}
 TRIM_SAE     = 1.0
 TRIM_SAMPLE  = 1.4                   # after SAE rises, while SAE is still high
-TRIM_STEPS   = 8
+TRIM_STEPS   = 10
 TRIM_STOP    = 2.5
 
 # Loads of the 15 slices that the control path drives but does not simulate,
@@ -195,8 +195,9 @@ def trim_measures():
     out += ["  destroy $curplot", "end", "setplot $home"]
     names = ["undecided"]
     for name in TRIM_CODES:
-        out += [f"let offset_{name}_mv = 500 * ($low_{name} + $high_{name})"]
-        names.append(f"offset_{name}_mv")
+        out += [f"let offset_{name}_mv = 500 * ($low_{name} + $high_{name})",
+                f"let low_{name}_mv = 1000 * $low_{name}", f"let high_{name}_mv = 1000 * $high_{name}"]
+        names += [f"offset_{name}_mv", f"low_{name}_mv", f"high_{name}_mv"]
     return out + [f"print {name}" for name in names] + ["quit"], names
 
 
@@ -372,7 +373,7 @@ RANGES = {
     "t0_ns":      (0.01, 2.0),
     "tau_ns":     (0.001, 0.5),
     "t_out_ns":   (0.02, 2.0),
-    "step_mv":    (0.5, 50.0),
+    "step_mv":    (-50.0, 50.0),     # a trim that does not move the offset still fits
 }
 
 
@@ -407,6 +408,9 @@ def fit(figures, vdd):
     # of the end it brackets; one such step is let through
     if figures["undecided"] > 1:
         raise MeasureError(f"trim ends: {figures['undecided']:g} decisions not taken in time")
+    for name, (code, low, high) in TRIM_CODES.items():
+        if figures[f"low_{name}_mv"] <= low or figures[f"high_{name}_mv"] >= high:
+            raise MeasureError(f"trim end at code {code} lies outside {low:g} to {high:g} mV")
     span = figures["offset_c0_mv"] - figures["offset_c31_mv"]
     step = checked("step_mv", span / 31)
     offset = -0.5 * (figures["offset_c0_mv"] + figures["offset_c31_mv"])
