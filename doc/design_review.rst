@@ -203,8 +203,12 @@ The findings of both reviews are given in the following table.
    * - R23
      - No planted fault moves a figure of the model.
      - medium
-     - Left to the model's revision, on the pending list.
-     - None yet.
+     - A model bench runs the model's block simulations and the model at every corner with no macro transient
+       (about 40 CPU s a corner). Its project rows hold the model's split at SAE (at least 25 mV) and its trim
+       range (at least 40 mV, from the drawn slice's trim ends). The trim slip is planted again in the sa leaf and
+       in layout/slice.tcl alike, so the drawn slice carries it: the model's trim range fell from 127.8 to
+       -2.3 mV at tt (model bench, run outside CI on the patched copy).
+     - The fault drawn_trim_slip, aimed at model_trim_range.
    * - R24
      - RST_N asserted during a write corrupts the word.
      - medium

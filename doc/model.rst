@@ -32,8 +32,8 @@ before it keeps the write out.
 Access is t_clk + t_timer + t_sa + t_out, with the wordline at t_wl = t_clk + t_dec and sense enable at
 t_sae = t_clk + t_timer. The split at sense enable is dV = I_cell (t_sae - t_wl) / C_dl, which in the units of the
 parameter file is dV_mV = 1000 i_cell_ua (t_timer_ns - t_dec_ns) / c_dl_ff; it is held between zero and VDD.
-Regeneration is t_sa = t0 + tau ln(VDD / (dV - |Vos|)), taken over the column with the largest residual offset
-|Vos|, and the read's access is that of its slowest column.
+Regeneration is t_sa = t0 + tau ln(VDD / (dV - abs(Vos))), taken over the column with the largest residual offset
+abs(Vos), and the read's access is that of its slowest column.
 
 Each amplifier decides 1 when
 
@@ -43,7 +43,7 @@ with a fresh Gaussian noise draw of rms noise_mv for every decision ($dist_norma
 In calibration both data lines sit at the precharge level and CAL adds the half-step finger, so the residual offset
 after the search is offset_mv[k] + step_mv[k] (code - 15.5). A read of a stored 1 decides with v_dl - v_dlb = +dV
 and a stored 0 with -dV. A column returns the wrong bit when its decision is wrong or when dV does not exceed its
-|Vos|; in the latter case it regenerates on the net input of the wrong sign, floored at 1 uV.
+abs(Vos); in the latter case it regenerates on the net input of the wrong sign, floored at 1 uV.
 
 Energy per cycle is e_cal_pj while CAL is high (reset included), otherwise e_write_pj, e_read_pj or e_idle_pj,
 and +power_from=N averages it from rising edge N (the first edge is 0) to the end of the run.
@@ -100,7 +100,60 @@ src/ratcol/model_run.py writes the parameter and vector files (write_params, wri
 (compile_model) and runs it (run_model), returning the figures and the list of reads. A non-zero exit, a missing
 figure or a line it cannot read raises MeasureError.
 
-3. Logic bench and reset test
+3. Parameters from block simulations
+====================================
+
+src/ratcol/blocks.py simulates the blocks of the read path at signoff's corner, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, and fits the parameters. The macro bench runs it before its own transient and the model bench
+runs it alone, so each takes its parameters at its own corner. Two ngspice runs are made, about 40 CPU seconds
+together.
+
+The path deck holds three groups of blocks in one transient:
+
+- The control path as in the macro (ctrl, rowdec, replica row, timer) with the 16 columns as their loads: on the
+  selected wordline the pass gates of 32 cells and 10 fF of wire, and on SAE, PCH_B, SEL, SEL_B, WREN and CAL the
+  input charge of one drawn slice, measured in the same deck at tt (SAE 12.6 fF a slice), 16 times, with 12 fF of
+  wire. It takes a read, a write and an idle cycle and gives t_clk (CLK to WLEN), WLEN to the wordline, t_timer
+  (WLEN to SAE) and the control path's energy in each cycle.
+- Drawn slices with their two bitline pairs of 8 cells on one wordline, driven by a wldrv. Each slice's SAE comes
+  from its own timer into the load of 15 other slices, so the edge is the macro's. One read of a stored 1 and one of
+  a stored 0 fire at different waits after the wordline, two slices decide on splits of 10 and 30 mV held by
+  sources, and one slice writes. They give the split against time, the decision time against the split, the output
+  latch's delay in both directions and each column's energy.
+- One cell reading a stored 1 onto bitlines held at the supply, for I_cell.
+
+The trim deck finds the offset of a drawn slice at codes 0 and 31 by bisection over -400 to 400 mV (10 steps, one
+decision a transient), with the same SAE edge and load. A slice's offset moved by about 160 mV from code 16 to
+either end under a fast SAE edge but about 130 mV under the macro's edge, so the edge matters here.
+
+The fit is:
+
+==============  ==================================================================================================
+Parameter       Taken as
+==============  ==================================================================================================
+t_clk_ns        CLK to WLEN at 50 %
+t_dec_ns        WLEN to the wordline at 50 %, plus the delay from there to the start of the split, from the line
+                through the two reads' splits against their waits
+t_timer_ns      WLEN to SAE at 50 %
+i_cell_ua       the cell's read current; c_dl_ff is I_cell over the slope of that line
+t0_ns, tau_ns   least squares of the decision time on ln(VDD / dV) over the held splits and the read of a 1, with
+                dV the split plus the residual offset at code 16; the read of a 0's longer decision is added to t0
+t_out_ns        the slower of the output latch's two directions (Q falling)
+offset_mv_k     minus the midpoint of the two trim ends, the same in every column (the macro's amplifiers are matched)
+step_mv_k       the span between the trim ends over 31 codes
+noise_mv        1.8 mV, the transient estimate of the sa_offset bench at tt (not a block simulation at the corner)
+e_read_pj       the control path's read cycle and 16 columns' reads; e_write_pj likewise with the write, e_idle_pj the
+                control path's idle cycle, e_cal_pj taken equal to e_read_pj
+==============  ==================================================================================================
+
+A block figure that is missing, a split or effective input that is not positive, a parameter outside its range
+(for example t_timer_ns outside 0.05 to 2 ns), a trim end at the edge of its bracket or more than one bisection step
+still undecided at its sample fails the bench with a message naming it. The model bench prints the fitted timing
+parameters, step_mv, trim_range_mv (15 steps, the shorter end), and the model's access_ns, split_mv, read_errors,
+cal_cycles and avg_mw on the macro's stimulus; the macro bench prints model_access_ns, model_split_mv, model_avg_mw
+at tt and model_error_pct, the model's access against the transistors' in percent.
+
+4. Logic bench and reset test
 =============================
 
 python3 -m ratcol.logic compiles and runs two benches on the model with fixed parameters and prints failures,

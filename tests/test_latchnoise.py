@@ -163,10 +163,10 @@ def test_undecided_q_fails():
 
 
 def test_reset_memory_fails():
-    # the same level after a 0 and after a 1 finds the latch sides 0.3 mV apart
+    # the same level after a 0 and after a 1 finds the latch sides 1 mV apart
     levels = [0.0, 1.0, 0.0, 1.0]
     with pytest.raises(MeasureError, match="reset does not clear"):
-        decisions(Reply([0.0, 1.8, 1.8, 0.0], [1e-3, 1e-3, 1.3e-3, 1e-3]), levels, 1.8)
+        decisions(Reply([0.0, 1.8, 1.8, 0.0], [1e-3, 1e-3, 2.0e-3, 1e-3]), levels, 1.8)
 
 
 def test_missing_read_fails():

@@ -18,8 +18,11 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|simulation
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$")
 
 # Control path: a read, a write and an idle cycle
-EDGES_NS    = (2.0, 12.0, 22.0)
-TSTOP_NS    = 31.0
+# The read keeps the macro's 10 ns period for its timing; the write and idle
+# cycles give only their energy and run at 5 ns to keep the deck short.
+EDGES_NS    = (2.0, 12.0, 17.0)
+PERIODS_NS  = (10.0, 5.0, 5.0)
+TSTOP_NS    = 22.0
 CYCLE_OPS   = ("read", "write", "idle")
 
 # Columns: wordline enable, sense enable and write enable from kit buffers
@@ -74,13 +77,13 @@ def pass_gates(node, count, prefix):
 def control_block():
     """ctrl, rowdec, replica row and timer as in the macro, the columns as their measured loads."""
     clock = []
-    for edge in EDGES_NS:
-        clock += [(edge, 1), (edge + 5.0, 0)]
+    for edge, period in zip(EDGES_NS, PERIODS_NS):
+        clock += [(edge, 1), (edge + period / 2, 0)]
     write_edge, idle_edge = EDGES_NS[1], EDGES_NS[2]
     out = ["", "* control path: clock branch, decoder, timer", "Vddc vddc 0 {vdd}"]
     out += source("clk", "clk", 0, clock, TSTOP_NS, CLOCK_OHMS)
-    out += source("ce", "ce", 1, [(idle_edge - 4.5, 0)], TSTOP_NS)
-    out += source("we", "we", 0, [(write_edge - 4.5, 1), (idle_edge - 4.5, 0)], TSTOP_NS)
+    out += source("ce", "ce", 1, [(idle_edge - 2.0, 0)], TSTOP_NS)
+    out += source("we", "we", 0, [(write_edge - 4.5, 1), (idle_edge - 2.0, 0)], TSTOP_NS)
     out += source("cal", "cal_a", 0, [], TSTOP_NS)
     out += ["Xbcal cal_a 0 0 vddc vddc cal sky130_fd_sc_hd__buf_4"]
     data = " ".join(["0"] * 16)
@@ -248,7 +251,7 @@ def measures():
             "let t_clk_ns = 1e9 * (twlen - tclk)", "let t_dec_ns = 1e9 * (twl - twlen)",
             "let t_timer_ns = 1e9 * (tsae - twlen)"]
     for n, op in enumerate(CYCLE_OPS):
-        start, stop = EDGES_NS[n] - 1.0, EDGES_NS[n] + 9.0
+        start, stop = EDGES_NS[n] - 1.0, EDGES_NS[n] + PERIODS_NS[n] - 1.0
         out += [f"meas tran qc_{op} integ i(vddc) from={number(start)}n to={number(stop)}n",
                 f"let e_ctrl_{op}_pj = -1e12 * qc_{op} * vsup"]
 

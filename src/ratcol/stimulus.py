@@ -38,8 +38,9 @@ SUPPLY_RAMP_NS     = 10.0
 # timer follows the corner; every macro run checks that each calibration
 # cycle's sense enable and decisions fall inside it. Each corner costs
 # about four time points; 30 ps and 40 ps gave the same codes, errors and
-# access as 20 ps in whole runs at tt (design notes, 1.25).
-GUARD_STEP_NS      = 0.03
+# access as 20 ps in whole runs at tt (design notes, 1.25). 40 ps pays for
+# the model's block simulations in the same run.
+GUARD_STEP_NS      = 0.04
 GUARD_WINDOW_NS    = {
     "tt":      (0.38, 1.20),
     "ss_cold": (0.60, 1.70),

@@ -93,9 +93,8 @@ about 20 minutes of one CPU):
 make demo
 ```
 
-Until the real-number model is built the run prints no model_error_pct, so signoff reports the row model_agreement
-as not measured and `make demo` ends with exit status 1 after printing every other figure (a fresh clone with an
-empty HOME on commit 3cb62e1: errors 0 in every pattern, access 1.4644 ns, power 1.2163 mW, extracted slice).
+Before its transient the run simulates the model's blocks at the same corner, fits the real-number model's
+parameters and runs the model on the same stimulus, so it also prints model_access_ns and model_error_pct.
 
 The tests of the measurement code, the stimuli, the sizing loop and the calibration logic run with:
 
@@ -121,11 +120,13 @@ generated record named.
 | make setuphold | setup and hold of A, D, WE and CE at every corner on the short control-path bench | doc/setuphold.txt |
 | make size | the sense amplifier's Gaussian-process sizing loop, about 45 CPU minutes | doc/sizing_record.txt |
 | make yield | 500 model samples of 16 columns at each corner, calibrated by the trim-search RTL, with offsets, steps and noise from sa_offset | doc/yield_record.txt |
+| make flow | the calibration logic behind its clock gate through the stock OpenROAD flow on sky130hd (also the flow bench of the sign-off run) | the flow bench's figures |
+| make schematic-png | PNG views of the sense amplifier's and the timer's schematics | doc/img |
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, xschem, Magic, KLayout, the SKY130 kit under
-$PDK_ROOT, Python 3.10 or newer with the packages in pyproject.toml, and `signoff`, the project's sign-off tool. Only a run of
+$PDK_ROOT, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Yosys and OpenSTA for the calibration logic's flow, Python 3.10 or newer with the packages in pyproject.toml, and `signoff`, the project's sign-off tool. Only a run of
 `signoff run` whose last line is SIGNOFF PASS is signed off. Items not met yet are listed in signoff/pending, and
 while one stands the verdict is SIGNOFF OPEN.
 
