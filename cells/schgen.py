@@ -102,7 +102,10 @@ class Schematic:
             if net not in self.wired:
                 self._label(*pins[pin], net, int((pin != "G") != bool(flip)))
         if at:
-            self.lines.append(f"T {{{name}: {note}}} {x - 150 if flip else x + 35} {y + 34} 0 0 0.16 0.16 {{}}")
+            # Mirrored devices face their neighbours across the middle, so
+            # their notes go one line lower to keep the two apart.
+            self.lines.append(f"T {{{name}: {note}}} {x - 150 if flip else x + 35} {y + (52 if flip else 34)} "
+                              "0 0 0.16 0.16 {}")
         else:
             self.lines.append(f"T {{{note}}} {x + 40} {y + 34} 0 0 0.18 0.18 {{}}")
         return pins
