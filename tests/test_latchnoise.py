@@ -112,9 +112,9 @@ def pwl_points(text):
 
 
 def test_noise_samples_are_seeded_and_sized():
-    first = noise_pwl(np.random.default_rng(5), (1e-3, 100e-12), 200, 400e-12)
-    again = noise_pwl(np.random.default_rng(5), (1e-3, 100e-12), 200, 400e-12)
-    other = noise_pwl(np.random.default_rng(6), (1e-3, 100e-12), 200, 400e-12)
+    first = noise_pwl(np.random.default_rng(5), (1e-3, 100e-12), 200, 400e-12, 5e-9)
+    again = noise_pwl(np.random.default_rng(5), (1e-3, 100e-12), 200, 400e-12, 5e-9)
+    other = noise_pwl(np.random.default_rng(6), (1e-3, 100e-12), 200, 400e-12, 5e-9)
     assert first == again
     assert first != other
     times, values = pwl_points(first)
@@ -124,7 +124,7 @@ def test_noise_samples_are_seeded_and_sized():
 
 
 def test_noise_only_after_turn_on_and_on_one_grid():
-    times, values = pwl_points(noise_pwl(np.random.default_rng(1), (1e-3, 130e-12), 3, 400e-12))
+    times, values = pwl_points(noise_pwl(np.random.default_rng(1), (1e-3, 130e-12), 3, 400e-12, 5e-9))
     phase = (times[1:] - 1e-9) % 5e-9
     assert phase.min() >= 100e-12 - 1e-15
     assert phase.max() <= 400e-12 + 1e-15
@@ -133,8 +133,8 @@ def test_noise_only_after_turn_on_and_on_one_grid():
 
 
 def test_split_drops_the_right_line():
-    _, dl = pwl_points(split_pwl([-2.0, 3.0], 1.8, "dl"))
-    _, dlb = pwl_points(split_pwl([-2.0, 3.0], 1.8, "dlb"))
+    _, dl = pwl_points(split_pwl([-2.0, 3.0], 1.8, "dl", 5e-9))
+    _, dlb = pwl_points(split_pwl([-2.0, 3.0], 1.8, "dlb", 5e-9))
     assert dl[0] == pytest.approx(1.798) and dlb[0] == pytest.approx(1.8)
     assert dl[-1] == pytest.approx(1.8) and dlb[-1] == pytest.approx(1.797)
 
@@ -154,21 +154,21 @@ class Reply:
 
 def test_decisions_read_from_q():
     levels = [0.0, 1.0, 0.0, 1.0]
-    assert decisions(Reply([0.0, 1.8, 1.8, 0.0], [1e-3] * 4), levels, 1.8) == [0, 1, 1, 0]
+    assert decisions(Reply([0.0, 1.8, 1.8, 0.0], [1e-3] * 4), levels, 1.8, 5e-9) == [0, 1, 1, 0]
 
 
 def test_undecided_q_fails():
     with pytest.raises(MeasureError, match="undecided"):
-        decisions(Reply([0.0, 0.9], [0.0, 0.0]), [0.0, 1.0], 1.8)
+        decisions(Reply([0.0, 0.9], [0.0, 0.0]), [0.0, 1.0], 1.8, 5e-9)
 
 
 def test_reset_memory_fails():
     # the same level after a 0 and after a 1 finds the latch sides 1 mV apart
     levels = [0.0, 1.0, 0.0, 1.0]
     with pytest.raises(MeasureError, match="reset does not clear"):
-        decisions(Reply([0.0, 1.8, 1.8, 0.0], [1e-3, 1e-3, 2.0e-3, 1e-3]), levels, 1.8)
+        decisions(Reply([0.0, 1.8, 1.8, 0.0], [1e-3, 1e-3, 2.0e-3, 1e-3]), levels, 1.8, 5e-9)
 
 
 def test_missing_read_fails():
     with pytest.raises(MeasureError, match="no value of q_2"):
-        decisions(Reply([0.0, 1.8], [0.0, 0.0]), [0.0, 1.0, 0.0], 1.8)
+        decisions(Reply([0.0, 1.8], [0.0, 0.0]), [0.0, 1.0, 0.0], 1.8, 5e-9)

@@ -16,7 +16,9 @@ from ratcol.offset import (BITS, LAST_CODE, Bench, check_errors, deck, open_sess
 BOLTZMANN = 1.380649e-23
 GAMMA = 1.0
 SOURCE_STEP = 20e-12
-PERIOD = 5e-9
+# Clock periods tried in turn: the latch's reset clears the last decision in
+# 5 ns at tt but not at ss_cold, where the longer period is taken.
+PERIODS = (5e-9, 10e-9, 20e-9)
 SAE_HIGH = 1.0e-9
 FIRST_EDGE = 1e-9
 EDGE = 100e-12
@@ -225,11 +227,15 @@ def source_sigmas(conduction, temperature):
 # Noise transient
 # ---------------------------------------------------------------------------
 
-def rise_times(cycles):
-    return [FIRST_EDGE + cycle * PERIOD for cycle in range(cycles)]
+class ResetMemory(MeasureError):
+    pass
 
 
-def noise_pwl(rng, source, cycles, span):
+def rise_times(cycles, period):
+    return [FIRST_EDGE + cycle * period for cycle in range(cycles)]
+
+
+def noise_pwl(rng, source, cycles, span, period):
     """Gaussian samples every SOURCE_STEP from the device's turn-on to span after
     each SAE rise, zero elsewhere."""
     sigma, start = source
@@ -237,14 +243,14 @@ def noise_pwl(rng, source, cycles, span):
     start = SOURCE_STEP * math.floor(min(max(start - SOURCE_STEP, 0.0), span - 2 * SOURCE_STEP) / SOURCE_STEP)
     steps = int(round((span - start) / SOURCE_STEP)) + 1
     points = ["0 0"]
-    for rise in rise_times(cycles):
+    for rise in rise_times(cycles, period):
         samples = sigma * rng.standard_normal(steps)
         samples[0] = samples[-1] = 0.0
         points += [f"{rise + start + j * SOURCE_STEP:.5e} {sample:.5e}" for j, sample in enumerate(samples)]
     return "pwl(" + "\n+ ".join(points) + ")"
 
 
-def split_pwl(levels_mv, supply, line):
+def split_pwl(levels_mv, supply, line, period):
     """One data line, the low line dropping by the split, moved just after each SAE fall."""
     def level(split_mv):
         drop = max(split_mv if line == "dlb" else -split_mv, 0.0) * 1e-3
@@ -252,7 +258,7 @@ def split_pwl(levels_mv, supply, line):
 
     points = [f"0 {level(levels_mv[0])}"]
     for cycle in range(1, len(levels_mv)):
-        move = FIRST_EDGE + (cycle - 1) * PERIOD + SAE_HIGH + 2 * EDGE
+        move = FIRST_EDGE + (cycle - 1) * period + SAE_HIGH + 2 * EDGE
         points += [f"{move:.5e} {level(levels_mv[cycle - 1])}", f"{move + EDGE:.5e} {level(levels_mv[cycle])}"]
     return "pwl(" + "\n+ ".join(points) + ")"
 
@@ -263,7 +269,7 @@ def replace_once(text, old, new):
     return text.replace(old, new)
 
 
-def noise_deck(header, netlist, supply, code, levels_mv, sigmas, span, seed):
+def noise_deck(header, netlist, supply, code, levels_mv, sigmas, span, seed, period):
     """The sa_offset deck, clocked, with the split stepped and the noise sources added.
 
     The instances stay those of the offset deck, in the same order, so the
@@ -275,32 +281,32 @@ def noise_deck(header, netlist, supply, code, levels_mv, sigmas, span, seed):
     text = replace_once(text, ".param code  = 16", f".param code  = {code}")
     text = replace_once(text, ".param cal   = 1", ".param cal   = 0")
     text = replace_once(text, "VDL   dl_src  0 dc {vdd - max(-split, 0)} ac 1",
-                        "VDL   dl_src  0 " + split_pwl(levels_mv, supply, "dl"))
+                        "VDL   dl_src  0 " + split_pwl(levels_mv, supply, "dl", period))
     text = replace_once(text, "VDLB  dlb_src 0 {vdd - max(split, 0)}",
-                        "VDLB  dlb_src 0 " + split_pwl(levels_mv, supply, "dlb"))
+                        "VDLB  dlb_src 0 " + split_pwl(levels_mv, supply, "dlb", period))
     text = replace_once(text, "VSAE  sae_src 0 pulse(0 {vdd} 1n 100p 100p 3n 10n)",
                         f"VSAE  sae_src 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE:.4e} {EDGE:.4e} "
-                        f"{SAE_HIGH - EDGE:.4e} {PERIOD:.4e})")
+                        f"{SAE_HIGH - EDGE:.4e} {period:.4e})")
     text = replace_once(text, "XSA   dl dlb sae", "XSA   dl_gate dlb_gate sae")
     text = replace_once(text, "XFF   vss q vss vss vdd vdd qff sky130_fd_sc_hd__dfxtp_1\n", "")
     text = replace_once(text, "CQ    q 0 10f", "CQ    q 0 11.7f")
     sources = ["", "* channel noise of the input pair, at the gates"]
-    sources.append("VNA   dl  dl_gate  " + noise_pwl(rng, sigmas["gate_a"], cycles, span))
-    sources.append("VNB   dlb dlb_gate " + noise_pwl(rng, sigmas["gate_b"], cycles, span))
+    sources.append("VNA   dl  dl_gate  " + noise_pwl(rng, sigmas["gate_a"], cycles, span, period))
+    sources.append("VNB   dlb dlb_gate " + noise_pwl(rng, sigmas["gate_b"], cycles, span, period))
     sources += ["", "* channel noise of the trim fingers and latch, drain to source"]
     for source, (_, drain, source_node) in DRAIN_SOURCES.items():
-        sources.append(f"IN_{source} {drain} {source_node} " + noise_pwl(rng, sigmas[source], cycles, span))
+        sources.append(f"IN_{source} {drain} {source_node} " + noise_pwl(rng, sigmas[source], cycles, span, period))
     return replace_once(text, ".end\n", "\n".join(sources) + "\n.end\n")
 
 
-def decisions(session, levels_mv, supply):
+def decisions(session, levels_mv, supply, period):
     """Q read before each rising SAE edge after the first, and the reset checked there.
 
     The latch sides before SAE follow the split, so the reset is judged
     among the reads taken under one level (the next cycle's).
     """
     cycles = len(levels_mv)
-    stop = FIRST_EDGE + cycles * PERIOD
+    stop = FIRST_EDGE + cycles * period
     commands = [
         "save v(q) v(outp) v(outn) v(xsa.xa) v(xsa.xb)",
         f"tran 10p {stop:.5e} 0 100p",
@@ -308,7 +314,7 @@ def decisions(session, levels_mv, supply):
         "let dout = v(outp) - v(outn)",
     ]
     for cycle in range(cycles):
-        read = FIRST_EDGE + (cycle + 1) * PERIOD - 2 * EDGE
+        read = FIRST_EDGE + (cycle + 1) * period - 2 * EDGE
         commands.append(f"meas tran q_{cycle} find v(q) at={read:.5e}")
         commands.append(f"meas tran dx_{cycle} find dx at={read:.5e}")
         commands.append(f"meas tran do_{cycle} find dout at={read:.5e}")
@@ -335,18 +341,18 @@ def decisions(session, levels_mv, supply):
         for trace in (sides, outputs):
             memory = max(memory, 1e3 * (max(trace[c] for c in same) - min(trace[c] for c in same)))
     if memory > MEMORY_LIMIT_MV:
-        raise MeasureError(f"the state before SAE moves by {memory:.3f} mV from cycle to cycle: "
+        raise ResetMemory(f"the state before SAE moves by {memory:.3f} mV from cycle to cycle: "
                            "the reset does not clear the last decision")
     return answers
 
 
-def run_noise(folder, header, netlist, supply, code, levels_mv, sigmas, span, seed, name):
+def run_noise(folder, header, netlist, supply, code, levels_mv, sigmas, span, seed, name, period):
     path = folder / f"{name}.sp"
-    path.write_text(noise_deck(header, netlist, supply, code, levels_mv, sigmas, span, seed))
+    path.write_text(noise_deck(header, netlist, supply, code, levels_mv, sigmas, span, seed, period))
     with sessions_closed() as sessions:
         sessions.append(Session(["stdbuf", "-oL", "-eL", "ngspice", "-p", str(path)], folder, f"{name}.log"))
         check_errors(sessions[0].run(["set num_threads=1"]))
-        return decisions(sessions[0], levels_mv, supply)
+        return decisions(sessions[0], levels_mv, supply, period)
 
 
 def schedule(centre_mv, offsets_mv, repeats):
@@ -387,13 +393,23 @@ def transient_noise(header, netlist, folder, supply, temperature, code, trip_mv,
         log("source sigma per sample " + " ".join(f"{key}={sigma:.3g}" for key, (sigma, _) in sigmas.items()))
 
     probe_levels = schedule(trip_mv, PROBE_OFFSETS_MV, PROBE_REPEATS)
-    probe = run_noise(folder, header, netlist, supply, code, probe_levels, sigmas, span, seed, "noise_probe")
+    for period in PERIODS:
+        try:
+            probe = run_noise(folder, header, netlist, supply, code, probe_levels, sigmas, span, seed, "noise_probe",
+                              period)
+            break
+        except ResetMemory as error:
+            if period == PERIODS[-1]:
+                raise
+            if log:
+                log(f"clock period {period * 1e9:.0f} ns: {error}")
     centre, width = rough_scale(probe_levels, probe)
     if log:
         log(f"probe: centre {centre:+.4f} mV, width {width:.4f} mV")
 
     fit_levels = schedule(centre, [width * offset for offset in FIT_OFFSETS], FIT_REPEATS)
-    answers = run_noise(folder, header, netlist, supply, code, fit_levels, sigmas, span, seed + 1, "noise_fit")
+    answers = run_noise(folder, header, netlist, supply, code, fit_levels, sigmas, span, seed + 1, "noise_fit",
+                        period)
     result = fit_scurve(probe_levels + fit_levels, probe + answers)
     if log:
         log(f"fit: sigma {result.sigma_mv:.4f} +- {result.sigma_error_mv:.4f} mV, "
