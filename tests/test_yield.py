@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ratcol import yield_run
+from ratcol import MeasureError, yield_run
 
 CASES = Path(__file__).resolve().parent / "cases"
 FIGURES = CASES / "yield_figures.csv"
@@ -133,3 +133,29 @@ def test_simulated_figures(tmp_path, capsys, monkeypatch, status, word, passes):
     else:
         assert status_code == 1
         assert "exited with status" in capsys.readouterr().err
+
+
+def test_stopped_samples_are_listed_and_left_out(tmp_path):
+    runs = tmp_path / "runs" / "tt" / "spec" / "sa_offset"
+    for sample, text in ((1, "untrimmed_mv = 9.0\nstep_mv = 3.5\nnoise_tran_uv = 300\n"),
+                         (2, "untrimmed_mv = 11.0\nstep_mv = 3.7\nnoise_tran_uv = 500\n"),
+                         (3, "sa_offset failed: the state before SAE moves by 0.905 mV\n")):
+        (runs / f"tt_sample_{sample}").mkdir(parents=True)
+        (runs / f"tt_sample_{sample}" / "command.log").write_text(text)
+    lost = []
+    samples = yield_run.read_runs(tmp_path / "runs", "tt", "noise_tran_uv", lost=lost)
+    assert [sample["untrimmed_mv"] for sample in samples] == [9.0, 11.0]
+    assert lost == [("tt", "tt_sample_3", "the state before SAE moves by 0.905 mV")]
+    with pytest.raises(MeasureError):
+        yield_run.read_runs(tmp_path / "runs", "tt", "noise_tran_uv")
+
+
+def test_too_few_ended_samples_fail(tmp_path):
+    runs = tmp_path / "runs" / "tt" / "spec" / "sa_offset"
+    for sample in range(1, 5):
+        (runs / f"tt_sample_{sample}").mkdir(parents=True)
+        text = ("sa_offset failed: all 18 decisions are 0\n" if sample > 1
+                else "untrimmed_mv = 9\nstep_mv = 3\nnoise_tran_uv = 3\n")
+        (runs / f"tt_sample_{sample}" / "command.log").write_text(text)
+    with pytest.raises(MeasureError, match="at least 2 needed"):
+        yield_run.read_runs(tmp_path / "runs", "tt", "noise_tran_uv", lost=[])

@@ -32,6 +32,7 @@ ON_FRACTION = 0.1
 PROBE_OFFSETS_MV = (-1.5, -0.5, -0.15, 0.15, 0.5, 1.5)
 FIT_OFFSETS = (-1.5, -0.75, 0.0, 0.75, 1.5)
 PROBE_REPEATS = 3
+PROBE_WIDEN = 4.0
 FIT_REPEATS = 7
 MONOTONE_SIGMAS = 3.0
 
@@ -403,7 +404,19 @@ def transient_noise(header, netlist, folder, supply, temperature, code, trip_mv,
                 raise
             if log:
                 log(f"clock period {period * 1e9:.0f} ns: {error}")
-    centre, width = rough_scale(probe_levels, probe)
+    try:
+        centre, width = rough_scale(probe_levels, probe)
+    except MeasureError as error:
+        if not str(error).startswith("all "):
+            raise
+        # The trip point of the clocked latch lay outside the probe; one wider
+        # probe around it.
+        if log:
+            log(f"probe: {error}; probing {PROBE_WIDEN:g} times wider")
+        probe_levels = schedule(trip_mv, [PROBE_WIDEN * offset for offset in PROBE_OFFSETS_MV], PROBE_REPEATS)
+        probe = run_noise(folder, header, netlist, supply, code, probe_levels, sigmas, span, seed, "noise_wide",
+                          period)
+        centre, width = rough_scale(probe_levels, probe)
     if log:
         log(f"probe: centre {centre:+.4f} mV, width {width:.4f} mV")
 

@@ -91,8 +91,13 @@ def read_figures_csv(path, noise_figure):
     return samples
 
 
-def read_runs(folder, corner, noise_figure, expected=None):
-    """Figures of every sa_offset sample run that signoff left for a corner."""
+def read_runs(folder, corner, noise_figure, expected=None, lost=None):
+    """Figures of every sa_offset sample run that signoff left for a corner.
+
+    A sample whose bench stopped with its own failure line is left out and
+    added to lost with that line; at least half the samples (and two) must
+    remain.
+    """
     runs = Path(folder) / corner / "spec" / "sa_offset"
     logs = sorted(runs.glob(f"{corner}_sample_*/command.log"))
     if not logs:
@@ -101,12 +106,21 @@ def read_runs(folder, corner, noise_figure, expected=None):
         raise MeasureError(f"{runs}: {len(logs)} sample runs of {corner}, {expected} expected")
     samples = []
     for log in logs:
-        figures = {name: float(value) for name, value in
-                   re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE)}
+        text = log.read_text()
+        failure = re.search(r"^sa_offset failed: (.*)$", text, re.MULTILINE)
+        if failure:
+            if lost is None:
+                raise MeasureError(f"{log}: {failure.group(1)}")
+            lost.append((corner, log.parent.name, failure.group(1)))
+            continue
+        figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
         missing = [name for name in ("untrimmed_mv", "step_mv", noise_figure) if name not in figures]
         if missing:
             raise MeasureError(f"{log}: no {', '.join(missing)}")
         samples.append(figures)
+    needed = max(2, len(logs) // 2)
+    if len(samples) < needed:
+        raise MeasureError(f"{runs}: {len(samples)} sample runs of {corner} ended, at least {needed} needed")
     return samples
 
 
@@ -122,9 +136,9 @@ def simulate(root, work, corner):
         raise MeasureError(f"sa_offset at {corner} ran past {SIM_TIMEOUT_S} s") from None
     (Path(work) / f"sa_offset_{corner}.log").write_text(result.stdout + result.stderr)
 
-    # signoff sim exits 1 when a row misses its limit at this corner; the
-    # figures still stand, provided every sample ran to its end.
-    missed = result.returncode == 1 and re.search(r"^row \w+, missed", result.stdout, re.MULTILINE)
+    # signoff sim exits 1 when a row misses its limit at this corner, or when
+    # a sample's bench stopped; the samples that ran to their end still stand.
+    missed = result.returncode == 1 and re.search(r"^row \w+, (missed|not measured)", result.stdout, re.MULTILINE)
     if result.returncode != 0 and not missed:
         raise MeasureError(f"sa_offset at {corner} exited with status {result.returncode}")
 
@@ -217,7 +231,7 @@ def table(results):
     return lines
 
 
-def record(results, arguments, source, root):
+def record(results, arguments, source, root, lost=()):
     lines = ["Calibration yield of the ratcol model",
              "",
              f"Run on {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC at commit {commit_of(root)}",
@@ -232,6 +246,8 @@ def record(results, arguments, source, root):
              "Runs counts the transistor samples behind each corner's figures, samples the model samples.",
              ""]
     lines += table(results)
+    lines += ["", "Transistor samples whose sa_offset run stopped, left out of the figures above:", ""]
+    lines += [f"  {corner:<8} {sample:<18} {reason}" for corner, sample, reason in lost] or ["  none"]
     lines += ["", "Failures (corner, sample, column, residual after trim):", ""]
     listed = 0
     for corner, result in results.items():
@@ -248,7 +264,7 @@ def record(results, arguments, source, root):
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
-def transistor_figures(arguments, root, corners, work):
+def transistor_figures(arguments, root, corners, work, lost):
     if arguments.figures:
         samples = read_figures_csv(arguments.figures, arguments.noise_figure)
         source = f"the table {arguments.figures}"
@@ -256,13 +272,13 @@ def transistor_figures(arguments, root, corners, work):
         if missing:
             raise MeasureError(f"{arguments.figures}: no sample at {', '.join(missing)}")
     elif arguments.runs:
-        samples = {corner: read_runs(arguments.runs, corner, arguments.noise_figure) for corner in corners}
+        samples = {corner: read_runs(arguments.runs, corner, arguments.noise_figure, lost=lost) for corner in corners}
         source = f"earlier sa_offset runs under {arguments.runs}"
     else:
         samples = {}
         for corner in corners:
             simulate(root, work, corner)
-            samples[corner] = read_runs(work, corner, arguments.noise_figure, TRANSISTOR_SAMPLES)
+            samples[corner] = read_runs(work, corner, arguments.noise_figure, TRANSISTOR_SAMPLES, lost)
         source = (f"sa_offset runs made here, {TRANSISTOR_SAMPLES} fixed-seed mismatch samples a corner "
                   f"(signoff sim {CONFIG} sa_offset --corner CORNER --samples {TRANSISTOR_SAMPLES})")
     return {corner: statistics(samples[corner], corner, arguments.noise_figure) for corner in corners}, source
@@ -275,7 +291,8 @@ def main(argv=None):
     try:
         corners = corner_names(root)
         work.mkdir(parents=True, exist_ok=True)
-        figures, source = transistor_figures(arguments, root, corners, work)
+        lost = []
+        figures, source = transistor_figures(arguments, root, corners, work, lost)
         image = compile_model(work / "model")
         results = {}
         for index, corner in enumerate(corners):
@@ -285,7 +302,7 @@ def main(argv=None):
         print(f"yield failed: {error}", file=sys.stderr)
         return 1
 
-    text = record(results, arguments, source, root)
+    text = record(results, arguments, source, root, lost)
     if arguments.record:
         Path(arguments.record).write_text(text)
     print("\n".join(table(results)))
