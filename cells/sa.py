@@ -45,8 +45,16 @@ FINGER_X = 600
 FINGER_PITCH = 150
 
 
+# netlist order of the first cut, which the mismatch samples follow
+DEVICE_ORDER = ("M_TAIL M_INA M_INB M_LNA M_LNB M_LPA M_LPB M_RON M_ROP M_RXA M_RXB M_HOLDA M_HOLDB "
+                "M_TA0 M_TB0 M_TA1 M_TB1 M_TA2 M_TB2 M_TA3 M_TB3 M_TA4 M_TB4 "
+                "M_DPA0 M_DNA0 M_DPB0 M_DNB0 M_DPA1 M_DNA1 M_DPB1 M_DNB1 M_DPA2 M_DNA2 M_DPB2 M_DNB2 "
+                "M_DPA3 M_DNA3 M_DPB3 M_DNB3 M_DPA4 M_DNA4 M_DPB4 M_DNB4 M_CP1 M_CN1 M_CP2 M_CN2 M_CAL").split()
+
+
 def build(sch):
     sch.port_x = -1500
+    sch.device_order = DEVICE_ORDER
     sch.wired.update({"OUTP", "OUTN", "XA", "XB", "TAIL"})
     sch.ports_from("DL DLB SAE", "in")
     sch.ports_from("OUTP OUTN", "out")

@@ -55,8 +55,14 @@ def nand(s, inner, outer, out, stack, p_outer, p_inner, n_top, n_bottom):
     return {"outer": (outer_x, middle), "inner": (inner_x, p_inner["G"][1]), "out": (p_inner["D"][0], middle)}
 
 
+# netlist order of the first cut, which the mismatch samples follow
+DEVICE_ORDER = ("MPG1 MPG2 MNG1 MNG2 MPD1 MND1 MPD2 MND2 MPD3 MND3 MPC0 MNC0 MPC1 MNC1 MPC2 MNC2 MPC3 MNC3 "
+                "MPC4 MNC4 MPC5 MNC5 MPW0 MNW0 MPW1 MNW1 MPW2 MNW2 MPR1 MPR2 MNR1 MNR2").split()
+
+
 def build(s):
     s.port_x = -700
+    s.device_order = DEVICE_ORDER
     s.wired.update({"TRIG", "SAEN", "SAEB", "NG", "SAEC", "SAEM", "SAE", "NR", "NTL", "WLOFF"})
     s.wired.update(f"C{stage + 1}" for stage in range(CHAIN))
     s.wired.update(f"W{stage + 1}" for stage in range(TAIL - 1))

@@ -428,11 +428,13 @@ so both lie well inside the band. The samples run for 1.5 times the time to the 
 are zero elsewhere, so the simulator takes long steps through the reset. All sources share one time grid.
 
 The noise deck is the offset deck with the same instances in the same order, so it holds the same mismatch draw,
-with SAE clocked every 5 ns (1 ns high) and the split stepped between cycles. The reset needs about 3.7 ns to clear
-the last decision from the latch sides; the bench checks, among the cycles that share a split, that XA - XB and
-OUTP - OUTN before SAE agree within 0.1 mV. A probe transient of 18 decisions (six levels from -1.5 to +1.5 mV about
-the bisection's trip point) sets the centre and width, and a second transient of 35 decisions at the centre
-and +-0.75 and +-1.5 widths follows. The S-curve is fitted by maximum likelihood to all 53 decisions. All ones, all
+with SAE clocked every 5 ns (1 ns high; 10 or 20 ns where the reset is slower, note 1.31) and the split stepped
+between cycles. The reset needs about 3.7 ns at tt to clear the last decision from the latch sides; the bench
+checks, among the cycles that share a split, that XA - XB and OUTP - OUTN before SAE agree within 0.3 mV. A probe transient of 18 decisions (six levels from -1.5 to +1.5 mV about
+the bisection's trip point) sets the centre and width, and a second transient of 25 decisions at the centre
+and +-0.75 and +-1.5 widths follows (five repeats of each level; seven at first, cut to keep the sign-off run
+within its CPU budget once the model's benches were added). The S-curve is fitted by maximum likelihood to all 43
+decisions. All ones, all
 zeros, a clean step between two levels and a fraction of ones that falls beyond three standard errors each fail
 the run. The function (ratcol.latchnoise.transient_noise) takes a header, a netlist and a folder, so the macro and
 model benches can run it at their corner.

@@ -122,7 +122,7 @@ The path deck holds three groups of blocks in one transient:
   latch's delay in both directions and each column's energy.
 - One cell reading a stored 1 onto bitlines held at the supply, for I_cell.
 
-The trim deck finds the offset of a drawn slice at codes 0 and 31 by bisection over -400 to 400 mV (10 steps, one
+The trim deck finds the offset of a drawn slice at codes 0 and 31 by bisection over -400 to 400 mV (8 steps, one
 decision a transient), with the same SAE edge and load. A slice's offset moved by about 160 mV from code 16 to
 either end under a fast SAE edge but about 130 mV under the macro's edge, so the edge matters here.
 

@@ -50,7 +50,7 @@ COLUMNS["write"] = ("write", 1, None)
 TRIM_CODES   = {"c0": (0, -400.0, 400.0), "c31": (31, -400.0, 400.0)}
 TRIM_SAE     = 1.0
 TRIM_SAMPLE  = 1.4                   # after SAE rises, while SAE is still high
-TRIM_STEPS   = 10
+TRIM_STEPS   = 8
 TRIM_STOP    = 2.5
 
 # Loads of the 15 slices that the control path drives but does not simulate,

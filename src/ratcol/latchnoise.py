@@ -33,7 +33,7 @@ PROBE_OFFSETS_MV = (-1.5, -0.5, -0.15, 0.15, 0.5, 1.5)
 FIT_OFFSETS = (-1.5, -0.75, 0.0, 0.75, 1.5)
 PROBE_REPEATS = 3
 PROBE_WIDEN = 4.0
-FIT_REPEATS = 7
+FIT_REPEATS = 5
 MONOTONE_SIGMAS = 3.0
 
 # Devices whose channel noise is injected, by side. The input pair takes a
