@@ -361,6 +361,17 @@ sa_offset run there stopped, at 0.8 to 2.2 mV. Where the check fails the deck is
 then 20 ns; two samples at ss_cold then gave 0.47 and 0.53 mV rms with the 10 ns clock. At tt the 5 ns clock
 passes and the figures are unchanged.
 
+1.32 A redrawn schematic changed every mismatch sample
+------------------------------------------------------
+
+The sense amplifier's and the timer's schematics were redrawn as topology with the same devices, nets and sizes,
+and their netlists compared equal line by line once sorted. xschem writes instances in the order of the file,
+though, and ngspice draws each device's mismatch in netlist order, so every fixed-seed sample became another draw.
+The whole sign-off run on commit 03e4dc5 gave a worst trimmed offset of 3.30 mV against 2.36 mV, untrimmed offsets
+up to 33.6 mV against 21.2 mV and sa_offset_crossing at 12.89 mV (8 of 20 samples above 4 mV) against 6.52 mV. The
+generators now write the devices in the first cut's order (cells/schgen.py, device_order), and both netlists equal
+the first cut's, order included. A check of a redrawn cell now compares the netlist unsorted.
+
 2. Measurement methods
 ======================
 
