@@ -141,7 +141,7 @@ t0_ns, tau_ns   least squares of the decision time on ln(VDD / dV) over the held
 t_out_ns        the slower of the output latch's two directions (Q falling)
 offset_mv_k     minus the midpoint of the two trim ends, the same in every column (the macro's amplifiers are matched)
 step_mv_k       the span between the trim ends over 31 codes
-noise_mv        1.3 mV, the worst of the sa_offset bench's 20 transient estimates at tt (1.28 mV), rounded
+noise_mv        2.1 mV, the worst of the sa_offset bench's 20 transient estimates at tt (2.04 mV), rounded
                 up; not a block simulation at the corner
 e_read_pj       the control path's read cycle and 16 columns' reads; e_write_pj likewise with the write, e_idle_pj the
                 control path's idle cycle, e_cal_pj taken equal to e_read_pj

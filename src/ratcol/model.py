@@ -14,10 +14,10 @@ SEED = 1
 
 # Decision noise of the amplifier, rms: the transient estimate of the
 # sa_offset bench at tt (seeded noise sources sized from .noise), worst of its
-# 20 samples (1.28 mV), rounded up. The .noise estimate beside it holds the
-# latch at a DC point where the reset devices still conduct and reads two to
-# six times as high.
-NOISE_MV = 1.3
+# 20 samples (2.04 mV), rounded up. The .noise estimate beside it holds the
+# latch at a DC point where the reset devices still conduct and reads up to
+# seventeen times as high.
+NOISE_MV = 2.1
 
 PRINTED = ["t_clk_ns", "t_dec_ns", "t_timer_ns", "i_cell_ua", "c_dl_ff", "t0_ns", "tau_ns", "t_out_ns"]
 
