@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from ratcol import MeasureError
-from ratcol.latchnoise import (SOURCE_STEP, Conduction, decisions, fit_scurve, noise_pwl, source_sigmas,
-                               split_pwl)
+from ratcol.latchnoise import (SOURCE_STEP, Conduction, ResetMemory, clocked, decisions, fit_scurve, noise_pwl,
+                               source_sigmas, split_pwl)
 
 OFFSETS = (-2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0)
 
@@ -172,3 +172,24 @@ def test_reset_memory_fails():
 def test_missing_read_fails():
     with pytest.raises(MeasureError, match="no value of q_2"):
         decisions(Reply([0.0, 1.8], [0.0, 0.0]), [0.0, 1.0, 0.0], 1.8, 5e-9)
+
+
+def test_clocked_takes_the_first_period_that_clears():
+    tried = []
+
+    def run(period):
+        tried.append(period)
+        if period < 10e-9:
+            raise ResetMemory("the reset does not clear the last decision")
+        return "answers"
+
+    assert clocked((5e-9, 10e-9, 20e-9), None, "fit", run) == ("answers", 10e-9)
+    assert tried == [5e-9, 10e-9]
+
+
+def test_clocked_fails_when_no_period_clears():
+    def run(period):
+        raise ResetMemory("the reset does not clear the last decision")
+
+    with pytest.raises(ResetMemory):
+        clocked((5e-9, 10e-9), None, "probe", run)

@@ -374,6 +374,18 @@ def rough_scale(levels_mv, answers):
         return 0.5 * (levels[step - 1] + levels[step]), 0.25 * (levels[step] - levels[step - 1])
 
 
+def clocked(periods, log, what, run):
+    """run(period) at the first period whose reset clears the last decision, and that period."""
+    for period in periods:
+        try:
+            return run(period), period
+        except ResetMemory as error:
+            if period == periods[-1]:
+                raise
+            if log:
+                log(f"{what}, clock period {period * 1e9:.0f} ns: {error}")
+
+
 def transient_noise(header, netlist, folder, supply, temperature, code, trip_mv, seed, log=None):
     """Input-referred latch noise from the spread of decisions around the trip point.
 
@@ -394,16 +406,8 @@ def transient_noise(header, netlist, folder, supply, temperature, code, trip_mv,
         log("source sigma per sample " + " ".join(f"{key}={sigma:.3g}" for key, (sigma, _) in sigmas.items()))
 
     probe_levels = schedule(trip_mv, PROBE_OFFSETS_MV, PROBE_REPEATS)
-    for period in PERIODS:
-        try:
-            probe = run_noise(folder, header, netlist, supply, code, probe_levels, sigmas, span, seed, "noise_probe",
-                              period)
-            break
-        except ResetMemory as error:
-            if period == PERIODS[-1]:
-                raise
-            if log:
-                log(f"clock period {period * 1e9:.0f} ns: {error}")
+    probe, period = clocked(PERIODS, log, "probe", lambda period: run_noise(
+        folder, header, netlist, supply, code, probe_levels, sigmas, span, seed, "noise_probe", period))
     try:
         centre, width = rough_scale(probe_levels, probe)
     except MeasureError as error:
@@ -421,8 +425,8 @@ def transient_noise(header, netlist, folder, supply, temperature, code, trip_mv,
         log(f"probe: centre {centre:+.4f} mV, width {width:.4f} mV")
 
     fit_levels = schedule(centre, [width * offset for offset in FIT_OFFSETS], FIT_REPEATS)
-    answers = run_noise(folder, header, netlist, supply, code, fit_levels, sigmas, span, seed + 1, "noise_fit",
-                        period)
+    answers, period = clocked(PERIODS[PERIODS.index(period):], log, "fit", lambda period: run_noise(
+        folder, header, netlist, supply, code, fit_levels, sigmas, span, seed + 1, "noise_fit", period))
     result = fit_scurve(probe_levels + fit_levels, probe + answers)
     if log:
         log(f"fit: sigma {result.sigma_mv:.4f} +- {result.sigma_error_mv:.4f} mV, "
