@@ -216,6 +216,23 @@ The findings of both reviews are given in the following table.
        run asserts RST_N 1 ns into the write of word 15, moves the supply, recalibrates and reads back every word.
      - make recal, recorded in section 3.
 
+   * - C4
+     - The routed calibration logic settles a new trim code about 3.1 ns before the next sense enable at the
+       slow corner, against the 4 ns that the plan allows (trim outputs 2.8 ns after the falling edge at the
+       ss_100C_1v60 Liberty corner, CLK to SAE 0.9 ns at ss_cold).
+     - low
+     - None. The trim lines need only settle before SAE; the flow bench times them against an output delay 2 ns
+       before the next rising edge (flow/constraint.sdc), which they meet with 0.24 ns of setup slack. The macro
+       runs take the logic in d_cosim with a 300 ps delay and do not see the routed delay.
+     - The flow bench (setup_slack_slow_ns).
+   * - C5
+     - Trimmed offsets beyond the limit at corners other than tt, where the specification's row does not look:
+       one of 20 samples trimmed to 4.32 mV at fs_cold in a run of the sa_offset bench during the model's work.
+     - low
+     - None in the circuit. make yield runs the 20 samples at every corner and the model's 500 samples, and
+       records the share of columns within 4 mV and every failure.
+     - make yield, recorded in doc/yield_record.txt and section 3.
+
 3. Runs outside the sign-off run
 ================================
 
@@ -267,6 +284,16 @@ macro or the slice takes part.
        simulate matched amplifiers, whose decisions turn on residuals as small as the simulator's step error,
        and there removing the guard moved every code (design notes, calibration codes followed the
        simulator's steps). One draw was run; other draws were not.
+   * - C5
+     - make yield (20 sa_offset samples at each corner, then 500 model samples of 16 columns a corner calibrated
+       by the trim-search RTL, seed 1; doc/yield_record.txt)
+     - every corner
+     - Columns within 4 mV after trim: 99.99 % at tt (one of 8,000, -4.19 mV), 100 % at ss_cold, ss_hot, fs_cold
+       and sf_hot; worst residual 3.41 to 4.19 mV. Decision noise from the transient estimate, 0.59 to 1.04 mV rms
+       (root mean square of the samples). Two of 20 transistor samples at ss_cold stopped in the noise
+       estimate and were left out (listed in the record). Among the transistor samples themselves the worst
+       trimmed offset was 2.36 mV at tt, 3.77 at ss_cold, 3.15 at ss_hot, 4.32 at fs_cold (sample 9) and 1.86 at
+       sf_hot. Only the three-vote search (V = 3) was run.
    * - R24
      - make recal (RST_N asserted 1 ns into the write of word 15, supply moved from 1.8 to 1.62 V while RST_N is
        low, second calibration, every word read back; extracted slice, 10 ps guard over every corner's window)
