@@ -166,8 +166,10 @@ The findings of both reviews are given in the following table.
      - medium
      - sa_offset prints noise_tran_uv beside noise_uv: the sigma of an S-curve of decisions under seeded
        noise sized from gm at the latch's own bias (design notes, section 2.3).
-     - ``signoff sim signoff/ratcol.toml sa_offset --corner tt --samples 2``: noise_tran_uv 1789 and 590
-       against noise_uv 3958 and 3681; 20 samples not run.
+     - The sign-off run (20 samples at tt, commit 1a9fca4): transient estimate 0.19 to 2.04 mV rms (median 0.69)
+       against the .noise estimate's 2.14 to 4.13 mV. make yield's sa_offset runs at the other corners: 0.02 to
+       1.24 mV (ss_hot), 0.10 to 0.97 (fs_cold), 0.17 to 1.08 (ss_cold, 18 of 20 samples) and 0.33 to 2.01 mV
+       (sf_hot). The model and its yield take the transient figure.
    * - R19
      - A fault aimed at a macro row reruns five macro transients.
      - low
@@ -191,8 +193,10 @@ The findings of both reviews are given in the following table.
        26.0 minutes with the guard at 20 ps (156 CPU minutes for all of .ci/run). Device bypass, a 2 ns step
        ceiling and a guard corner every 30 ps, each checked against a whole run at tt (design notes, 1.25), took
        them to 16.4 to 19.7 minutes in the CI run (130.8 CPU minutes for all of .ci/run, 36.5 minutes of wall
-       time on 8 cores), with the same codes and errors at every corner. tt, the longest with its power window,
-       keeps 0.3 minutes of the 20.
+       time on 8 cores), with the same codes and errors at every corner. The model's block simulations then added
+       30 to 40 s to every run; with the guard corner every 40 ps the runs took 16.8 to 20.0 minutes in the
+       sign-off run on commit 1a9fca4 (147.4 CPU minutes for all of .ci/run, 40.1 minutes of wall time), with
+       the same codes, errors and access as before at every corner.
      - The sign-off run's CPU per run in the README.
    * - R22
      - Two circuit faults are planted where their rows cannot see them.

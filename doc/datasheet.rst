@@ -1,0 +1,484 @@
+=================================================
+ratcol 16 x 16 SRAM macro with trimmed sensing
+=================================================
+
+1. Description
+==============
+
+ratcol is a 16-word by 16-bit single-port synchronous SRAM macro for SKY130 at 1.8 V. It serves as the line buffer
+of a column-parallel image-sensor readout. The array holds 8 rows of 32 six-transistor cells behind a 2:1 column
+mux. Every data bit has its own strong-arm latch sense amplifier, trimmed by 5-bit binary-weighted fingers beside
+each input device. After reset a successive-approximation search sets each amplifier's trim code while both
+bitlines sit at the precharge level, so the sense-enable timer fires on a bitline split of a few hundred millivolts
+or less and the read access stays short at the slow corner.
+
+- Read access 2.19 ns worst case (ss, 1.62 V, -40 C), against a limit of 4.0 ns.
+- Offset after trim 2.4 mV worst of 20 mismatch samples at tt, against a limit of 4 mV.
+- Calibration in 17 clock cycles after reset, with three votes per trim bit.
+- 1.22 mW at 100 MHz with alternating reads and writes (tt, 1.8 V, 27 C).
+
+Every figure in this datasheet names its source: "extracted" is the macro in transistors with the drawn column
+slice's capacitance extraction in all 16 columns and every other block as a schematic, "schematic" is a bench with
+no drawn block, and "model" is the real-number SystemVerilog model with parameters from block simulations at the
+same corner. Unless stated otherwise a figure comes from the whole sign-off run of section 10.
+
+2. Pins
+=======
+
+The table below gives the macro's pins.
+
+============  =========  ===============================================================================
+Pin           Direction  Function
+============  =========  ===============================================================================
+CLK           in         clock, 100 MHz, 50 % duty; inputs are taken on the rising edge
+RST_N         in         asynchronous reset, active low; calibration starts when it rises
+CE            in         chip enable, active high; ignored until CAL_DONE
+WE            in         write enable (1 writes, 0 reads); ignored until CAL_DONE
+A[3:0]        in         word address; A[3:1] selects the row and A[0] the mux input
+D[15:0]       in         write data
+Q[15:0]       out        read data, undefined until the first read after CAL_DONE
+CAL_DONE      out        high once every trim code is set
+VDD, VSS      supply     1.62 V to 1.98 V
+============  =========  ===============================================================================
+
+3. Operating conditions
+=======================
+
+The macro is specified over the conditions below. The five corners of the sign-off run span them.
+
+=========================  ==================  =====================================================
+Parameter                  Range               Note
+=========================  ==================  =====================================================
+Supply VDD                 1.62 V to 1.98 V    1.8 V typical
+Temperature                -40 C to 85 C       27 C typical
+Clock frequency            up to 100 MHz       50 % duty, 0.1 ns edges (10 to 90 %) into 50 ohm
+Input edges                0.1 ns              each input through 200 ohm
+Q load                     one flip-flop       sky130_fd_sc_hd__dfxtp_1 input and 10 fF of wire
+=========================  ==================  =====================================================
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), fs_cold (slow NMOS and fast
+PMOS, 1.62 V, -40 C) and sf_hot (fast NMOS and slow PMOS, 1.98 V, 85 C).
+
+4. Function
+===========
+
+4.1 Read and write
+------------------
+
+A, D, WE and CE are held by latches that are transparent while CLK is low and close on the rising edge. With CE
+high the selected wordline rises after the edge. A write (WE = 1) stores D in word A and leaves Q unchanged. A read
+(WE = 0) fires the sense amplifiers on a self-timed delay after the wordline, and the output latches drive Q,
+which holds until the next read. The wordline pulse ends soon after sense enable in a read and after a fixed delay
+in a write, and the precharge returns after the falling edge once the wordline is down.
+
+4.2 Calibration
+---------------
+
+Calibration runs once each time RST_N rises. The calibration logic holds CAL high: the precharge stays on, the
+wordlines and write drivers are blocked, and the timer fires every sense amplifier once a cycle whatever CE and WE
+are. For each trim bit from the most significant down, the logic sets the trial bit, takes three decisions from Q
+and keeps the bit by majority. Decisions are sampled and trim bits changed on the falling edge. One more trim unit,
+switched in by CAL, adds half a step during the search so that the residual offset is rounded rather than
+truncated. CAL_DONE rises 17 rising edges after reset release (logic bench and every macro run), and after it the
+logic's clock is gated off.
+
+4.3 Recalibration
+-----------------
+
+The trim step scales with VDD - Vt while most of the offset it cancels does not, so a code found at one supply and
+temperature leaves more offset at another. Recalibrate by pulsing RST_N once the temperature has moved by more than
+38 C from the point of the last calibration. Within that move every one of 20 mismatch samples kept its offset
+within 4 mV at any supply in the range (make drift, schematic, calibration at 1.8 V and 27 C, read from -15 C to
+65 C; doc/drift_record.txt). The worst point outside it was 5.23 mV at 1.98 V and -40 C. A reset asserted during a write lets that
+write finish, and the array keeps its contents through the recalibration (make recal, extracted, at tt).
+
+5. Timing
+=========
+
+5.1 Timing diagram
+------------------
+
+The diagram below shows a write followed by a read. Inputs must be stable from t_SU before a rising edge to t_H
+after it.
+
+::
+
+                  _________           _________           _________
+    CLK      ____|         |_________|         |_________|         |____
+                 :                   :                   :
+    A, D,    ==X=:=X=================X=:=X===============X=============
+    WE, CE     |<->|                 |<->|
+               t_SU t_H              t_SU t_H
+                 :   write word A    :   read word A'
+                 :                   :
+    Q        ====================================X======================
+                                     :<-- t_ACC -->:
+
+5.2 Timing characteristics
+--------------------------
+
+The table below gives the timing limits. The setup and hold limits hold at every corner with margin, as the
+measured figures beside them show.
+
+=====================  =====  ========  ================================================================
+Parameter              Limit  Unit      Measured worst case and source
+=====================  =====  ========  ================================================================
+t_ACC, CLK to Q        4.0    ns max    2.191 ns (ss_cold), macro, extracted; stretch 3.0 ns also met
+t_SU, setup            1.0    ns min    0.25 ns (A in a read, ss_cold), short control-path bench, schematic
+t_H, hold              0.3    ns min    0.05 ns, short control-path bench, schematic (doc/setuphold.txt)
+Clock period           10     ns min    every pattern read back at 100 MHz at every corner, extracted
+Calibration            48     cycles    17 cycles from RST_N release to CAL_DONE, every corner, extracted
+=====================  =====  ========  ================================================================
+
+6. Electrical characteristics
+=============================
+
+The table below gives the characteristics as minimum, typical (tt) and maximum over the five corners of section 3,
+each with its bench and source. The offset and noise rows come from 20 fixed-seed mismatch samples at tt, where the
+specification sets them; their typical column is the median.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 8 31
+
+   * - Characteristic
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Bench and source
+   * - Read access, CLK to the last Q bit
+     - 1.301
+     - 1.464
+     - 2.191
+     - ns
+     - macro, extracted; max at ss_cold
+   * - Smallest split at SAE over every read
+     - 117
+     - 194
+     - 240
+     - mV
+     - macro, extracted; min at ss_cold
+   * - CLK to WLEN
+     - 0.256
+     - 0.292
+     - 0.451
+     - ns
+     - macro, extracted
+   * - WLEN to SAE
+     - 0.284
+     - 0.308
+     - 0.454
+     - ns
+     - macro, extracted
+   * - Supply power, alternating reads and writes at 100 MHz
+     -
+     - 1.216
+     -
+     - mW
+     - macro, extracted; tt only (limit 1.6)
+   * - Calibration length
+     - 17
+     - 17
+     - 17
+     - cycles
+     - macro, extracted, every corner; logic bench
+   * - Read-back errors (checkerboard, inverse, walking one)
+     - 0
+     - 0
+     - 0
+     -
+     - macro, extracted, every corner
+   * - Offset after trim
+     - 0.14
+     - 1.00
+     - 2.36
+     - mV
+     - sa_offset, schematic (limit 4, stretch 2)
+   * - Offset before trim
+     - 1.29
+     - 10.9
+     - 21.2
+     - mV
+     - sa_offset, schematic
+   * - Trim step
+     - 3.73
+     - 3.98
+     - 4.84
+     - mV
+     - sa_offset, schematic
+   * - Latch noise, .noise estimate
+     - 2.14
+     - 3.24
+     - 4.13
+     - mV rms
+     - sa_offset, schematic; an estimate from .noise at a held DC point
+   * - Latch noise, transient estimate
+     - 0.19
+     - 0.69
+     - 2.04
+     - mV rms
+     - sa_offset, schematic; S-curve of 43 decisions under seeded noise sources sized from .noise
+   * - Trim range, amplifier alone (shorter end)
+     - 61.8
+     - 76.2
+     - 86.8
+     - mV
+     - sa_trim, schematic; min at sf_hot (limit 40)
+   * - Trim range, drawn slice (shorter end)
+     - 131.2
+     - 155.9
+     - 194.8
+     - mV
+     - slice_trim, extracted; min at ss_hot (limit 40)
+
+The clocked latch has no periodic noise analysis in ngspice, so both noise figures are estimates. The .noise figure
+holds the latch at a DC point where its reset devices still conduct and reads high. The transient figure injects
+seeded noise sources, sized from each dominant device's gm at the latch's own bias, and fits an S-curve to the
+decisions; its standard error is about a quarter of the figure on one sample.
+
+7. Sense amplifier and trim
+===========================
+
+Each data bit has an eleven-transistor strong-arm latch. Beside each input device sit five groups of 1, 2, 4, 8 and
+16 unit fingers switched by the trim bits, side A by T and side B by its complement, so the total width is constant
+and code c sets an imbalance of 2(c - 16) + 1 units. One more unit, switched by CAL, adds half a step during the
+search alone, so the residual offset after calibration is rounded. The input pair and the trim fingers are drawn
+common-centroid in the slice. The figure below shows the amplifier's schematic as xschem draws it (tail at the
+bottom, input pair, cross-coupled latch and reset devices above, each side's trim groups and their drivers beside
+it), with the reason for each size beside the device.
+
+.. image:: img/sa_schematic.png
+   :width: 100%
+
+The trim step measured on the amplifier alone is 3.7 to 4.8 mV at tt (sa_offset). In the drawn slice, with the
+wiring of the layout and the macro's sense-enable edge, it is larger: the model bench's trim ends give 7.5 to 10.3 mV
+a code over the corners (section 8). The plots below show the offset of the 20 samples before and after trim, and
+the trim transfer (offset against code) of the model at each corner with the amplifier's measured ends.
+
+.. image:: img/offset_trim.png
+
+.. image:: img/trim_transfer.png
+
+The calibration search of one column in the macro run at tt is shown below: the trial bit is set, three decisions
+are taken, and the bit is kept or cleared on the falling edge. The macro's amplifiers are matched in the sign-off
+runs, so the search ends at code 16; with one mismatch draw (make mismatch) the columns ended at codes 12 to 20.
+
+.. image:: img/calibration_search.png
+
+The sense-enable timer fires SAE through a NAND of the trigger and SAEN with a minimum NMOS stack, whose fall tracks
+the cell's pass gate and pull-down, and three drivers. Its schematic is below.
+
+.. image:: img/timer_schematic.png
+   :width: 100%
+
+
+8. Behavioural model
+====================
+
+model/ratcol_model.sv is a real-number SystemVerilog model of the macro with its pins, running the calibration
+logic's RTL unchanged (doc/model.rst). Access is t_clk + t_timer + t_sa + t_out, with the split at SAE
+dV = I_cell (t_sae - t_wl) / C_dl and regeneration t_sa = t0 + tau ln(VDD / (dV - Vos)); a read fails when dV does
+not exceed the residual offset. Every macro run, and the model bench alone, first simulates the read path's blocks
+at its own corner (control path with the columns' loads, drawn slices with their bitlines fired by the timer at
+set waits, a cell, and the drawn slice's trim ends), fits the parameters and runs the model on the macro's own
+stimulus. The decision noise is the worst transient estimate at tt (2.1 mV rms). The table below compares the
+model with the transistors at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 10 14 14 14 8
+
+   * - Corner
+     - Access, transistors (ns)
+     - Access, model (ns)
+     - Error (%)
+     - Split, transistors (mV)
+     - Split, model (mV)
+     - Model trim range (mV)
+     - Cal. cycles
+   * - tt
+     - 1.464
+     - 1.495
+     - 2.1
+     - 194
+     - 211
+     - 127.0
+     - 17
+   * - ss_cold
+     - 2.191
+     - 2.378
+     - 8.5
+     - 117
+     - 196
+     - 155.8
+     - 17
+   * - ss_hot
+     - 2.170
+     - 2.266
+     - 4.4
+     - 125
+     - 125
+     - 111.9
+     - 17
+   * - fs_cold
+     - 1.780
+     - 1.861
+     - 4.5
+     - 150
+     - 195
+     - 134.6
+     - 17
+   * - sf_hot
+     - 1.301
+     - 1.318
+     - 1.3
+     - 240
+     - 248
+     - 122.5
+     - 17
+
+The model's error is within the specification's 15 % at every corner (model_agreement). At tt its supply power on the
+macro's power window is 1.143 mW against the transistors' 1.216 mW.
+
+.. image:: img/access_corners.png
+
+The model reads slow at ss_cold because its output stage (t_out, taken from the slower Q edge of one drawn slice)
+is about 0.8 ns there. Its split at SAE lies above the macro's smallest, which is the least over 16 columns and
+every read. The model bench also prints the model's trim range (15 steps, the shorter end), which a project row
+holds at 40 mV, and its split at SAE, which another holds at 25 mV.
+
+The model's calibration yield (make yield, doc/yield_record.txt) draws 500 samples of 16 columns at each corner,
+with offsets, trim steps and decision noise from 20 transistor samples of the amplifier at that corner, and
+calibrates each with the trim-search RTL. The table below gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 18 16 16
+
+   * - Corner
+     - Offset sigma (mV)
+     - Step (mV)
+     - Noise (mV rms)
+     - Within 4 mV (%)
+     - Worst residual (mV)
+   * - tt
+     - 12.0
+     - 4.07 +- 0.26
+     - 0.90
+     - 99.99
+     - 4.19
+   * - ss_cold
+     - 11.1
+     - 4.23 +- 0.54
+     - 0.61
+     - 100
+     - 3.51
+   * - ss_hot
+     - 12.3
+     - 3.53 +- 0.42
+     - 0.75
+     - 100
+     - 3.41
+   * - fs_cold
+     - 11.3
+     - 4.57 +- 0.67
+     - 0.59
+     - 100
+     - 3.99
+   * - sf_hot
+     - 12.8
+     - 3.30 +- 0.25
+     - 1.04
+     - 100
+     - 3.89
+
+One column in 40,000 ended beyond 4 mV (tt, -4.19 mV). Two of the 20 transistor samples at ss_cold stopped in the
+noise estimate and were left out of that corner's figures. Among the transistor samples themselves the worst trimmed
+offset was 4.32 mV at fs_cold, above the limit that the specification holds at tt.
+
+
+9. Calibration logic and layout
+===============================
+
+The calibration logic (rtl/ratcol_cal.sv, 16 five-bit trim registers and the sequencer, with the kit clock gate
+sky130_fd_sc_hd__dlclkp_1 ahead of it as in the macro) passes its self-checking bench on the model and its reset
+test in Icarus, and goes through the stock OpenROAD flow on sky130hd at 100 MHz with a 5 % derate, early and late.
+The table below gives the results (logic and flow benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Limit
+     - Result
+     - Bench
+   * - Failed checks of the self-checking bench
+     - 0
+     - 0
+     - logic
+   * - Calibration length in the logic bench
+     - at most 48 cycles
+     - 17 cycles
+     - logic
+   * - Outputs unknown after reset (Icarus)
+     - 0
+     - 0
+     - logic
+   * - Detailed-routing violations
+     - 0
+     - 0
+     - flow
+   * - Setup slack, slow corner (ss_100C_1v60)
+     - at least 0 ns
+     - 0.238 ns
+     - flow
+   * - Hold slack, slow corner
+     - at least 0 ns
+     - 0.781 ns
+     - flow
+   * - Setup slack, fast corner (ff_n40C_1v95)
+     - at least 0 ns
+     - 1.669 ns
+     - flow
+   * - Hold slack, fast corner
+     - at least 0 ns
+     - 0.245 ns
+     - flow
+   * - Timing derate, early and late
+     - at least 5 %
+     - 5.00 %
+     - flow
+
+The flow's own LVS target fails as installed, and neither KLayout's DRC nor an LVS of the flow's GDS was run; the
+tie cell is placed without the padding that the kit's npc rule may need. At the slow Liberty corner the trim
+outputs arrive about 2.8 ns after the falling edge on which they change, so a new code settles about 3.1 ns before
+the next sense enable at ss_cold (CLK to SAE 0.9 ns), against the 4 ns that the plan allowed; the trim lines need
+only settle before SAE. The macro runs take the logic in d_cosim with a 300 ps output delay and do not see this.
+
+One data bit's column slice (two bitline pairs, precharge, mux, write driver, trimmed sense amplifier and output
+latch) is drawn in Magic on the pitch of two bitcell columns, 4.80 um by 202.13 um (970 um2), DRC and LVS clean.
+Its capacitance extraction takes the schematic's place in every bench of the macro.
+
+.. image:: img/slice.png
+   :width: 100%
+
+
+10. Runs
+========
+
+Every figure of sections 5 to 9 not marked otherwise comes from one whole sign-off run, `.ci/run` on a clean clone
+of commit 1a9fca4 with an empty HOME (signoff 1.6c, ngspice 45). It ran 317 tests, then `signoff run` on both
+configurations: SIGNOFF PASS for the slice and SIGNOFF OPEN for the macro, whose one open row, the project's
+sa_offset_crossing (6.52 mV against 4 mV, section 4.3), is on the pending list with three recorded attempts. The
+five planted faults were all caught. The run took 40.1 minutes on 8 cores and 147.4 CPU minutes. The model's
+yield, the drift record and the setup and hold figures come from the make targets named beside them.
+
+The figure below shows one read cycle of the macro run at tt: the clock, the selected wordline and SAE, column 0's
+data lines and its Q.
+
+.. image:: img/read_cycle.png
+
+The plots are drawn from that run's folder by doc/img/plots.py.
+

@@ -8,7 +8,7 @@ so the sense-enable timer can fire on a small bitline split and the read access 
 Every block is in transistors. One data bit's column slice (precharge, column mux, write driver, trimmed sense
 amplifier and output latch) is drawn in Magic, DRC and LVS clean, and its capacitance extraction takes the
 schematic's place in every bench of the macro. The rest of the periphery and the array are schematics with estimated
-wire loads.
+wire loads. The datasheet, doc/datasheet.rst, describes the macro for its users.
 
 ## Block diagram
 
@@ -32,14 +32,12 @@ wire loads.
 
 ## Results
 
-Every figure below comes from one run, the whole `signoff run` of `.ci/run` on a clean clone of commit 24eccbe
-(signoff 1.6c, ngspice 45), called "the CI run" below. Two earlier whole runs, on commit 44236c1 (10 ps step guard,
-10 ps step ceiling in the bitcell bench) and on commit 2d61a19 (20 ps guard, 1 ns ceiling, no device bypass), gave
-the same verdicts, errors and codes at every corner; the macro figures of the 2d61a19 run differ from this run's
-by at most 1 ps of access and 1 mV of split. "Extracted" means the macro with the drawn column slice's
+Every figure below comes from one run, the whole `signoff run` of `.ci/run` on a clean clone of commit 1a9fca4
+(signoff 1.6c, ngspice 45), called "the CI run" below. "Extracted" means the macro with the drawn column slice's
 capacitance extraction in all 16 columns and every other block as a schematic; "schematic" means no drawn block
-takes part. Rows marked "project" are the project's own rows in signoff/ratcol.toml; the rest are the
-specification's.
+takes part; "model" means the real-number model with parameters from block simulations at the same corner. Rows
+marked "project" are the project's own rows in signoff/ratcol.toml; the rest are the specification's. The
+datasheet gives the same figures with their minimum, typical and maximum over the corners.
 
 | Row | Limit | Figure (worst case) | Where | Status |
 |---|---|---|---|---|
@@ -55,7 +53,7 @@ specification's.
 | sa_offset_trimmed | at most 4 mV | 2.36 mV, worst of 20 mismatch samples (codes 11 to 21, step 3.7 to 4.8 mV) | tt | met, schematic |
 | sa_offset_trimmed_stretch | at most 2 mV | 2.36 mV, 3 of 20 samples above | tt | missed (stretch, gates nothing) |
 | sa_offset_untrimmed | printed | 21.2 mV, worst of 20 samples | tt | printed |
-| sa_noise | printed | 2.1 to 4.1 mV rms over 20 samples: an estimate from .noise, which errs high (design notes, section 2.1) | tt | printed |
+| sa_noise | printed | 2.1 to 4.1 mV rms over 20 samples: an estimate from .noise, which errs high (design notes, section 2.1); the transient estimate beside it, noise_tran_uv, 0.19 to 2.04 mV rms | tt | printed |
 | sa_trim_range | at least 40 mV | 61.8 mV (sf_hot); 65.3 to 86.8 mV at the other corners | 5 corners | met, schematic |
 | slice_trim_range (slice configuration) | at least 40 mV | 131.2 mV (ss_hot); 150.1 to 194.8 mV at the other corners | 5 corners | met, extracted |
 | slice drc, lvs | clean, match | no marker in the kit's KLayout deck or Magic's rules; 88 devices and 20 ports match | | met |
@@ -63,19 +61,29 @@ specification's.
 | calibration_logic | at most 48 cycles | 17 cycles, logic bench on the model with the trim-search RTL | tt (zero-delay) | met |
 | logic_bench | no failed check | 0 failures | tt (zero-delay) | met |
 | logic_reset | no unknown output after reset | 0 unknown outputs | tt (zero-delay) | met |
-| model_agreement, flow rows | as specified | not built yet | | in signoff/pending |
+| model_agreement | within 15 % | 8.52 % (ss_cold); 1.30 to 4.54 % at the other corners | 5 corners | met, model against extracted |
+| model_split (project) | at least 25 mV | 125 mV (ss_hot); 195 to 248 mV at the other corners | 5 corners | met, model |
+| model_trim_range (project) | at least 40 mV | 111.9 mV (ss_hot); 122.5 to 155.8 mV at the other corners | 5 corners | met, model from the drawn slice's trim ends |
+| flow_route_violations | 0 | 0 | flow's own corners | met |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.238 ns, 0.781 ns (ss_100C_1v60) | | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 1.669 ns, 0.245 ns (ff_n40C_1v95) | | met |
+| flow_derate | at least 5 % | 5.00 %, read back from the timing run | | met |
+
+The five planted faults were caught in the CI run: trim_complement by sa_trim_range (-0.10 mV at sf_hot),
+write_data_swap by bitcell_write_nominal (4 failed writes at every corner), drawn_trim_slip by model_trim_range
+(-3.0 mV at tt), majority_vote by logic_bench (112 failed checks) and input_contact by the slice's LVS.
 
 Beside the rows, the macro run printed, at every corner: no wordline and precharge overlap, no Q toggle in a write
 cycle, no read with less than 25 mV at sense enable and no read in which an amplifier did not fire. The table below
 gives the figures that the timer sets, from the same run (extracted).
 
-| Corner | Smallest split at SAE | CLK to WLEN | WLEN to SAE | Access | Codes |
-|---|---|---|---|---|---|
-| tt | 194 mV | 0.292 ns | 0.309 ns | 1.465 ns | 16 in every column |
-| ss_cold | 117 mV | 0.442 ns | 0.454 ns | 2.191 ns | 16 in every column |
-| ss_hot | 125 mV | 0.451 ns | 0.415 ns | 2.170 ns | 16 in every column |
-| fs_cold | 150 mV | 0.357 ns | 0.368 ns | 1.780 ns | 16 in every column |
-| sf_hot | 240 mV | 0.256 ns | 0.284 ns | 1.301 ns | 16 in every column |
+| Corner | Smallest split at SAE | CLK to WLEN | WLEN to SAE | Access | Model's access | Codes |
+|---|---|---|---|---|---|---|
+| tt | 194 mV | 0.292 ns | 0.308 ns | 1.464 ns | 1.495 ns (2.1 %) | 16 in every column |
+| ss_cold | 117 mV | 0.442 ns | 0.454 ns | 2.191 ns | 2.378 ns (8.5 %) | 16 in every column |
+| ss_hot | 125 mV | 0.451 ns | 0.415 ns | 2.170 ns | 2.266 ns (4.4 %) | 16 in every column |
+| fs_cold | 150 mV | 0.357 ns | 0.368 ns | 1.780 ns | 1.861 ns (4.5 %) | 16 in every column |
+| sf_hot | 240 mV | 0.256 ns | 0.284 ns | 1.301 ns | 1.318 ns (1.3 %) | 16 in every column |
 
 The macro's amplifiers are matched in these runs, so every column ends at the same code (design review, R15, for a
 run with mismatch). Before the timer was set for a designed split, the first cut fired on a 1.4 V split (1.67 V at
@@ -132,37 +140,43 @@ while one stands the verdict is SIGNOFF OPEN.
 
 ## Simulation cost
 
-Every simulation is single-threaded. In the CI run signoff had four CPUs (the free memory held four simulations at
-5 GB a simulation), so the times below, the wall time of each run from its deck to its raw file, are close to its
-CPU time.
+Every simulation is single-threaded (the flow runs on two threads). In the CI run signoff had four CPUs (the free
+memory held four simulations at 5 GB a simulation), so the times below, the wall time of each run from its first
+deck to its last file, are close to its CPU time.
 
 | Bench | Runs | Time a run | Sum |
 |---|---|---|---|
-| macro (extracted slice) | 5 corners | 16.4 (sf_hot), 16.7 (ss_hot), 18.2 (fs_cold), 19.2 (ss_cold), 19.7 min (tt, with the power window) | 90.2 min |
-| bitcell | 20 samples at each of 5 corners, and 5 nominal | 0.2 min at most | 13.8 min |
-| sa_offset | 20 samples | 0.5 min at most | 9.7 min |
-| sa_crossing | 20 samples | 0.5 min at most | 9.0 min |
+| macro (model blocks, then the extracted macro) | 5 corners | 16.8 (ss_hot), 17.8 (sf_hot), 18.9 (fs_cold), 19.8 (ss_cold), 20.0 min (tt, with the power window); the model's blocks took 30 to 40 s of each | 93.6 min |
+| bitcell | 20 samples at each of 5 corners, and 5 nominal | 0.2 min at most | 14.5 min |
+| sa_offset (with the transient noise estimate) | 20 samples | 0.7 min at most | 12.8 min |
+| sa_crossing | 20 samples | 0.6 min at most | 9.7 min |
+| model | 5 corners | 0.65 min at most | 2.6 min |
 | sa_trim | 5 corners | 0.3 min at most | 1.4 min |
-| planted faults (ratcol) | 2, each its row at 5 corners | | 0.9 min |
+| flow | 1 | 3.2 min | 3.2 min |
+| logic | 1 | under 1 s | |
+| planted faults (ratcol) | 4, each its row at every corner it holds | | 2.8 min |
 | slice (DRC, LVS, extraction, slice_trim, fault) | 1 | | 1.3 min |
 
-.ci/run took 36.5 minutes of wall time on this 8-core machine and 130.8 CPU minutes (its user and system time),
-against the architecture's budget of 150 CPU minutes and the targets of 20 CPU minutes a macro run and 45 minutes
-of wall time. Its peak was 4.46 GB in one process. Three simulator settings brought the macro runs there from the
-earlier 21.9 to 26.0 minutes (156 CPU minutes in all): device bypass, a 2 ns step ceiling and a step-guard corner
-every 30 ps in place of 20 ps; each was checked against a whole run at tt before it was adopted (design notes,
-1.25).
+.ci/run took 40.1 minutes of wall time on this 8-core machine and 147.4 CPU minutes (its user and system time,
+build and 317 tests included), against the architecture's budget of 150 CPU minutes. Its peak was 4.46 GB in one
+process. The model's block simulations in every macro run were paid for by a step-guard corner every 40 ps in place
+of 30 ps (design notes, 1.25); the transient noise estimate and the model's trim bisection were shortened to keep
+the whole within budget (design notes, 2.3 and the model's document).
 
-On a 2-core machine with 24 GB two simulations run at once: the 130.8 CPU minutes over two CPUs give about 65 minutes
-of sign-off run, and with about 4 minutes of build and tests .ci/run should take about 70 minutes there (target
-110). This was estimated from the figures above, not run on such a machine.
+On a 2-core machine with 24 GB two simulations run at once: the 147.4 CPU minutes over two CPUs give about 74 minutes,
+and .ci/run should take about 76 minutes there (target 110, limit 120). This was estimated from the figures above,
+not run on such a machine.
 
 ## Documents
 
+- doc/datasheet.rst: the macro's datasheet, with its pins, timing, characteristics over the corners, calibration and
+  recalibration rule, model agreement, logic flow, layout and main curves.
 - doc/design_review.rst: the review findings, their fixes and the benches that cover them, with the results of the
   runs outside the sign-off run.
 - doc/design_notes.rst: each design failure met on the way, with its cause and fix, and the measurement methods.
-- doc/sizing_record.txt, doc/drift_record.txt, doc/setuphold.txt: generated records of make size, make drift and
-  make setuphold.
-- doc/model.rst: the real-number model, its parameters and vector runner, and the logic bench and reset test.
-- doc/img/slice.png: the drawn column slice.
+- doc/sizing_record.txt, doc/drift_record.txt, doc/setuphold.txt, doc/yield_record.txt: generated records of make
+  size, make drift, make setuphold and make yield.
+- doc/model.rst: the real-number model, its parameters from block simulations, its vector runner, and the logic
+  bench and reset test.
+- doc/img: the drawn column slice (slice_png.py), the sense amplifier's and the timer's schematics
+  (schematics_png.py) and the datasheet's plots (plots.py), each beside the script that generates it.
