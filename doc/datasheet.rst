@@ -89,8 +89,12 @@ The trim step scales with VDD - Vt while most of the offset it cancels does not,
 temperature leaves more offset at another. Recalibrate by pulsing RST_N once the temperature has moved by more than
 38 C from the point of the last calibration. Within that move every one of 20 mismatch samples kept its offset
 within 4 mV at any supply in the range (make drift, schematic, calibration at 1.8 V and 27 C, read from -15 C to
-65 C; doc/drift_record.txt). The worst point outside it was 5.23 mV at 1.98 V and -40 C. A reset asserted during a write lets that
-write finish, and the array keeps its contents through the recalibration (make recal, extracted, at tt).
+65 C, in the drift record). The worst point outside it was 5.23 mV at 1.98 V and -40 C. A code set at one corner of
+the range and read at the opposite one (1.62 V and -40 C against 1.98 V and 85 C) left up to 6.52 mV, with 5 of 20
+samples above 4 mV (sa_crossing, schematic), so a calibration does not carry across the whole range.
+
+A reset asserted during a write lets that write finish, and the array keeps its contents through the
+recalibration (make recal, extracted, at tt).
 
 5. Timing
 =========
@@ -125,7 +129,7 @@ Parameter              Limit  Unit      Measured worst case and source
 =====================  =====  ========  ================================================================
 t_ACC, CLK to Q        4.0    ns max    2.191 ns (ss_cold), macro, extracted; stretch 3.0 ns also met
 t_SU, setup            1.0    ns min    0.25 ns (A in a read, ss_cold), short control-path bench, schematic
-t_H, hold              0.3    ns min    0.05 ns, short control-path bench, schematic (doc/setuphold.txt)
+t_H, hold              0.3    ns min    0.05 ns, short control-path bench, schematic (the setup and hold record)
 Clock period           10     ns min    every pattern read back at 100 MHz at every corner, extracted
 Calibration            48     cycles    17 cycles from RST_N release to CAL_DONE, every corner, extracted
 =====================  =====  ========  ================================================================
@@ -252,7 +256,7 @@ it), with the reason for each size beside the device.
    :width: 100%
 
 The trim step measured on the amplifier alone is 3.7 to 4.8 mV at tt (sa_offset). In the drawn slice, with the
-wiring of the layout and the macro's sense-enable edge, it is larger: the model bench's trim ends give 7.5 to 10.3 mV
+wiring of the layout and the macro's sense-enable edge, it is larger: the model bench's trim ends give 7.5 to 10.4 mV
 a code over the corners (section 8). The plots below show the offset of the 20 samples before and after trim, and
 the trim transfer (offset against code) of the model at each corner with the amplifier's measured ends.
 
@@ -277,7 +281,7 @@ the cell's pass gate and pull-down, and three drivers. Its schematic is below.
 ====================
 
 model/ratcol_model.sv is a real-number SystemVerilog model of the macro with its pins, running the calibration
-logic's RTL unchanged (doc/model.rst). Access is t_clk + t_timer + t_sa + t_out, with the split at SAE
+logic's RTL unchanged (the model's document). Access is t_clk + t_timer + t_sa + t_out, with the split at SAE
 dV = I_cell (t_sae - t_wl) / C_dl and regeneration t_sa = t0 + tau ln(VDD / (dV - Vos)); a read fails when dV does
 not exceed the residual offset. Every macro run, and the model bench alone, first simulates the read path's blocks
 at its own corner (control path with the columns' loads, drawn slices with their bitlines fired by the timer at
@@ -348,7 +352,7 @@ is about 0.8 ns there. Its split at SAE lies above the macro's smallest, which i
 every read. The model bench also prints the model's trim range (15 steps, the shorter end), which a project row
 holds at 40 mV, and its split at SAE, which another holds at 25 mV.
 
-The model's calibration yield (make yield, doc/yield_record.txt) draws 500 samples of 16 columns at each corner,
+The model's calibration yield (make yield, the yield record) draws 500 samples of 16 columns at each corner,
 with offsets, trim steps and decision noise from 20 transistor samples of the amplifier at that corner, and
 calibrates each with the trim-search RTL. The table below gives the result.
 
@@ -468,8 +472,8 @@ Its capacitance extraction takes the schematic's place in every bench of the mac
 10. Runs
 ========
 
-Every figure of sections 5 to 9 not marked otherwise comes from one whole sign-off run, `.ci/run` on a clean clone
-of commit 1a9fca4 with an empty HOME (signoff 1.6c, ngspice 45). It ran 317 tests, then `signoff run` on both
+Every figure of sections 5 to 9 not marked otherwise comes from one whole sign-off run, ``.ci/run`` on a clean clone
+of commit 1a9fca4 with an empty HOME (signoff 1.6c, ngspice 45). It ran 317 tests, then ``signoff run`` on both
 configurations: SIGNOFF PASS for the slice and SIGNOFF OPEN for the macro, whose one open row, the project's
 sa_offset_crossing (6.52 mV against 4 mV, section 4.3), is on the pending list with three recorded attempts. The
 five planted faults were all caught. The run took 40.1 minutes on 8 cores and 147.4 CPU minutes. The model's

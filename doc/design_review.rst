@@ -226,7 +226,7 @@ The findings of both reviews are given in the following table.
        ss_100C_1v60 Liberty corner, CLK to SAE 0.9 ns at ss_cold).
      - low
      - None. The trim lines need only settle before SAE; the flow bench times them against an output delay 2 ns
-       before the next rising edge (flow/constraint.sdc), which they meet with 0.24 ns of setup slack. The macro
+       before the next rising edge in the flow's constraints, which they meet with 0.24 ns of setup slack. The macro
        runs take the logic in d_cosim with a 300 ps delay and do not see the routed delay.
      - The flow bench (setup_slack_slow_ns).
    * - C5
