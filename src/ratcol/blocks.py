@@ -9,12 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from ratcol import MeasureError
+from ratcol.levels import FAILURE, SPICEINIT, level_copies
 from ratcol.stimulus import CLOCK_OHMS, SOURCE_OHMS, number, pwl
 
-ROOT = Path(__file__).resolve().parents[2]
 LEVELS = ("slice", "rowdec")
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", "set ngbehavior=hsa"]
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|simulation interrupted", re.IGNORECASE)
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$")
 
 # Control path: a read, a write and an idle cycle
@@ -290,16 +288,7 @@ def measures():
 
 def includes(header, netlist, folder):
     """Header, signoff's netlist and the levels that it does not give."""
-    given = set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE))
-    given = {name.lower() for name in given}
-    paths = [header, netlist]
-    for level in LEVELS:
-        if level in given:
-            continue
-        copy = folder / f"{level}.sp"
-        copy.write_text((ROOT / "netlist" / f"{level}.sp").read_text().replace("$ROOT", str(ROOT)))
-        paths.append(copy)
-    return [f".include {path}" for path in paths]
+    return [f".include {path}" for path in [header, netlist] + level_copies(folder, netlist, LEVELS)]
 
 
 def decks(header, netlist, folder):

@@ -11,13 +11,13 @@ import numpy as np
 
 from ratcol import MeasureError
 from ratcol.access import access_figures
+from ratcol.levels import FAILURE, ROOT, SPICEINIT, level_copies
 from ratcol.model import corner_model, model_figures
 from ratcol.offset import environment
 from ratcol.pattern import (calibration_figures, column, crossings, first_between, overlap_figures,
                             pattern_nodes, q_edges, record, section_figures)
 from ratcol.stimulus import BENCHES, BITS, PERIOD_NS, build_plan, deck, plan_text, read_plan
 
-ROOT = Path(__file__).resolve().parents[2]
 LEVELS = ("slice", "column", "rowdec", "ratcol")
 TOP = ROOT / "benches" / "macro.sp"
 RAW = "macro.raw"
@@ -25,10 +25,6 @@ PATTERNS = ("checkerboard", "inverse", "walking")
 PROGRESS_NS = 100.0
 TOTALS = ("word_errors", "missed_reads", "weak_reads", "write_q_toggles", "overlap_cycles")
 
-# Settings signoff gives its own decks. Without ngbehavior=hsa the macro's
-# netlist takes minutes to expand.
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", "set ngbehavior=hsa"]
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|simulation interrupted", re.IGNORECASE)
 PROGRESS = re.compile(r"Reference value\s*:\s*(\S+)")
 MISMATCH_BENCHES = ("mismatch", "mismatch_unguarded")
 MODEL_BENCHES = ("macro",)
@@ -37,10 +33,6 @@ MODEL_BENCHES = ("macro",)
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
-def defined_subcircuits(netlist):
-    return set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE))
-
-
 def mismatch_header(header, folder):
     """A copy of the corner's header with the kit's mismatch switched on, drawn from the header's seed.
 
@@ -57,22 +49,10 @@ def mismatch_header(header, folder):
 
 
 def write_deck(folder, plan, header, netlist):
-    """The run's deck and sources in folder; levels that signoff already gives are not included again.
-
-    A level drawn and extracted (the slice) comes in signoff's netlist, so its
-    schematic here would hide the extraction.
-    """
-    given = {name.lower() for name in defined_subcircuits(netlist)}
+    """The run's deck and sources in folder; levels that signoff already gives are not included again."""
     if plan["bench"] in MISMATCH_BENCHES:
         header = mismatch_header(header, folder)
-    includes = [header, netlist]
-    for level in LEVELS:
-        if level in given:
-            continue
-        text = (ROOT / "netlist" / f"{level}.sp").read_text()
-        copy = folder / f"{level}.sp"
-        copy.write_text(text.replace("$ROOT", str(ROOT)))
-        includes.append(copy)
+    includes = [header, netlist] + level_copies(folder, netlist, LEVELS)
     (folder / "stimulus.sp").write_text(deck(plan))
     (folder / "plan.json").write_text(plan_text(plan))
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
