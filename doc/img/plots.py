@@ -18,7 +18,7 @@ from matplotlib.ticker import MaxNLocator
 import numpy as np
 
 from ratcol import MeasureError
-from ratcol.pattern import TRIM_BITS, clock_rises, column, crossings, first_between, load
+from ratcol.pattern import TRIM_BITS, calibration_window, clock_rises, column, crossings, load
 
 CORNERS        = ["tt", "ss_cold", "ss_hot", "fs_cold", "sf_hot"]
 SAMPLES        = 20
@@ -251,13 +251,10 @@ def calibration_search(run, out):
     plan, time, waves = run.macro_record("tt", ["clk", "rst_n", "cal_done", "q0"] + trims)
 
     level = 0.5 * float(np.max(waves["clk"]))
-    releases = crossings(time, waves["rst_n"], level, 1)
-    if not releases.size:
-        raise PlotError("macro.raw at tt: RST_N never rises")
-    release = releases[-1]
-    done = first_between(crossings(time, waves["cal_done"], level, 1), release, np.inf)
-    if done is None:
-        raise PlotError("macro.raw at tt: CAL_DONE never rises after reset release")
+    try:
+        release, done = calibration_window(time, waves, level)
+    except MeasureError as error:
+        raise PlotError(f"macro.raw at tt: {error}") from None
 
     # The trim bits of one code change a few picoseconds apart, so the code is
     # read at each rising edge, where it has settled, rather than traced.

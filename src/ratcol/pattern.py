@@ -158,7 +158,8 @@ def overlap_figures(time, waves, level, rises, ends):
     return {"overlap_cycles": cycles, "overlap_ns": round(float(longest), 4)}
 
 
-def calibration_figures(time, waves, level, q_crossings):
+def calibration_window(time, waves, level):
+    """The last reset release and the CAL_DONE rise after it."""
     # the last reset counts, so a recalibration run reports its second search
     release = crossings(time, waves["rst_n"], level, 1)
     if not release.size:
@@ -167,6 +168,11 @@ def calibration_figures(time, waves, level, q_crossings):
     done = first_between(crossings(time, waves["cal_done"], level, 1), release, np.inf)
     if done is None:
         raise MeasureError("CAL_DONE never rises after reset release")
+    return release, done
+
+
+def calibration_figures(time, waves, level, q_crossings):
+    release, done = calibration_window(time, waves, level)
     figures = {"cal_cycles": count_between(crossings(time, waves["clk"], level, 1), release, done),
                "cal_q_toggles": sum(count_between(times, release, done) for times in q_crossings)}
     for bit in range(BITS):
