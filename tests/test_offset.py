@@ -155,3 +155,86 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_DIR"):
         offset.main()
+
+
+# amplifier inside the slice, split read off the bitlines
+
+class FakeSlice:
+    """Answers the slice bench's transients: a step moves the bitlines by
+    ratio times its size on top of the split the precharge's release leaves."""
+
+    def __init__(self, offset_mv, ratio=0.065, baseline_mv=1.2, garble=False):
+        self.offset_mv = offset_mv
+        self.ratio = ratio
+        self.baseline_mv = baseline_mv
+        self.garble = garble
+        self.state = {"code": 16, "step": 0.0, "cal": 1}
+
+    def run(self, commands):
+        for line in commands:
+            match = re.fullmatch(r"alterparam (\w+) = (\S+)", line)
+            if match:
+                self.state[match.group(1)] = float(match.group(2))
+        seen = self.baseline_mv + self.ratio * self.state["step"] * 1e3
+        q = SUPPLY if seen - self.baseline_mv > self.offset_mv else 0.0
+        if self.garble:
+            return f"qend = {q:e}\nvsup = {SUPPLY:e}\n"
+        return f"qend = {q:e}\nvsup = {SUPPLY:e}\nseen = {seen * 1e-3:e}\n"
+
+
+def slice_offset(offset_mv, **kwargs):
+    from ratcol.offset import SliceBench
+    return SliceBench(FakeSlice(offset_mv, **kwargs), SUPPLY, ("a", "b")).offset_mv(16)
+
+
+@pytest.mark.parametrize("offset_mv", [-7.3, 2.9])
+def test_slice_offset_in_the_split_read(offset_mv):
+    assert slice_offset(offset_mv) == pytest.approx(offset_mv, abs=0.1)
+
+
+def test_slice_offset_independent_of_the_coupling():
+    # a coupling twice or half the first guess gives the same split
+    assert slice_offset(4.0, ratio=0.4) == pytest.approx(4.0, abs=0.1)
+    assert slice_offset(4.0, ratio=0.1) == pytest.approx(4.0, abs=0.1)
+
+
+def test_slice_release_split_stays_in_the_offset():
+    # the release's own split is taken off what is read, not added to it
+    assert slice_offset(3.0, baseline_mv=5.0) == pytest.approx(3.0, abs=0.1)
+    assert slice_offset(3.0, baseline_mv=-5.0) == pytest.approx(3.0, abs=0.1)
+
+
+def test_slice_without_split_reading_fails():
+    with pytest.raises(MeasureError, match="no value of seen"):
+        slice_offset(3.0, garble=True)
+
+
+def test_slice_step_that_moves_nothing_fails():
+    with pytest.raises(MeasureError, match="moved the bitlines"):
+        slice_offset(3.0, ratio=1e-4)
+
+
+def test_internal_nodes_of_extraction_and_schematic():
+    from ratcol.offset import internal_nodes
+    extracted = ".subckt slice BL0 BLB0\nX1 xsa_xa dl xsa_tail VSS nfet\nX2 xsa_xb dlb xsa_tail VSS nfet\n.ends\n"
+    schematic = ".subckt slice BL0 BLB0\nXsa DL DLB SAE OUTP OUTN sa\n.ends\n"
+    assert internal_nodes(extracted) == ("xsl.xsa_xa", "xsl.xsa_xb")
+    assert internal_nodes(schematic) == ("xsl.xsa.xa", "xsl.xsa.xb")
+    with pytest.raises(MeasureError, match="no slice"):
+        internal_nodes(".subckt sa DL DLB\n.ends\n")
+
+
+@pytest.mark.parametrize("ports, missing", [
+    ("BL0 BLB0 BL1 BLB1 PCH_B SEL SEL_B D DB WREN SAE T4 T3 T2 T1 T0 CAL Q VDD VSS", None),
+    ("DL DLB PCH_B SEL SEL_B D DB WREN SAE T4 T3 T2 T1 T0 CAL Q VDD VSS", "BL0, BLB0, BL1, BLB1"),
+    ("BL0 BLB0 BL1 BLB1 PCH_B SEL SEL_B D DB WREN SAE CAL Q VDD VSS", "T4, T3, T2, T1, T0"),
+])
+def test_slice_ports(ports, missing):
+    from ratcol.offset import check_slice_ports
+    words = ports.split()
+    text = f".subckt slice {' '.join(words[:8])}\n+ {' '.join(words[8:])}\n.ends\n"
+    if missing is None:
+        check_slice_ports(text)
+    else:
+        with pytest.raises(MeasureError, match=f"no port {missing}"):
+            check_slice_ports(text)

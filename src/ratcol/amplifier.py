@@ -58,7 +58,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ratcol import MeasureError
-from ratcol.offset import Bench, Session, check_errors, deck, trim_lines, value
+from ratcol.offset import Bench, Session, amplifier_deck as deck, check_errors, trim_lines, value
 from ratcol.sizing import Variable
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -30,7 +30,7 @@ Figures:
 import re
 
 from ratcol import MeasureError
-from ratcol.offset import Bench, bench_files, open_session, report, run, sessions_closed
+from ratcol.offset import bench_files, open_slice, report, run, sessions_closed
 
 ENDS = {"low": (1.62, -40.0), "high": (1.98, 85.0)}
 
@@ -49,7 +49,7 @@ def open_end(name, folder, header_text, netlist):
     supply, temp = ENDS[name]
     header = folder / f"header_{name}.spice"
     header.write_text(end_header(header_text, supply, temp))
-    return Bench(open_session(folder, header, netlist, f"crossing_{name}"), supply)
+    return open_slice(folder, header, netlist, f"crossing_{name}", supply)
 
 
 def measure(low, high):

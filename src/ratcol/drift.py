@@ -22,7 +22,7 @@ from pathlib import Path
 
 from ratcol import MeasureError
 from ratcol.crossing import end_header
-from ratcol.offset import Bench, bench_files, open_session, report, run, sessions_closed
+from ratcol.offset import bench_files, open_slice, report, run, sessions_closed
 
 TRIM_POINT = (1.8, 27.0)
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -38,7 +38,7 @@ def open_point(folder, header_text, netlist, supply, temp):
     name = point_name(supply, temp)
     header = folder / f"header_{name}.spice"
     header.write_text(end_header(header_text, supply, temp))
-    return Bench(open_session(folder, header, netlist, f"drift_{name}"), supply)
+    return open_slice(folder, header, netlist, f"drift_{name}", supply)
 
 
 def measure(trim, point):

@@ -10,8 +10,8 @@ from scipy.optimize import minimize
 from scipy.stats import norm
 
 from ratcol import MeasureError
-from ratcol.offset import (BITS, LAST_CODE, Bench, check_errors, deck, open_session, sessions_closed,
-                           value, Session)
+from ratcol.offset import (BITS, LAST_CODE, Bench, amplifier_deck, bench_files, check_errors, number,
+                           open_session, report, run, sessions_closed, value, Session)
 
 BOLTZMANN = 1.380649e-23
 GAMMA = 1.0
@@ -278,7 +278,7 @@ def noise_deck(header, netlist, supply, code, levels_mv, sigmas, span, seed, per
     """
     rng = np.random.default_rng(seed)
     cycles = len(levels_mv)
-    text = deck(header, netlist)
+    text = amplifier_deck(header, netlist)
     text = replace_once(text, ".param code  = 16", f".param code  = {code}")
     text = replace_once(text, ".param cal   = 1", ".param cal   = 0")
     text = replace_once(text, "VDL   dl_src  0 dc {vdd - max(-split, 0)} ac 1",
@@ -394,7 +394,7 @@ def transient_noise(header, netlist, folder, supply, temperature, code, trip_mv,
     """
     folder = Path(folder)
     with sessions_closed() as sessions:
-        sessions.append(open_session(folder, header, netlist, "noise_size"))
+        sessions.append(open_session(folder, header, netlist, "noise_size", amplifier_deck))
         conduction, decided = measure_gm(Bench(sessions[0], supply), code, trip_mv)
     sigmas = source_sigmas(conduction, temperature)
     span = SOURCE_STEP * math.ceil(max(1.5 * decided, 10 * SOURCE_STEP) / SOURCE_STEP)
@@ -432,3 +432,26 @@ def transient_noise(header, netlist, folder, supply, temperature, code, trip_mv,
         log(f"fit: sigma {result.sigma_mv:.4f} +- {result.sigma_error_mv:.4f} mV, "
             f"centre {result.centre_mv:+.4f} mV from {result.decisions} decisions")
     return result
+
+
+# ---------------------------------------------------------------------------
+# Bench on the amplifier leaf
+# ---------------------------------------------------------------------------
+
+def main():
+    import sys
+
+    folder, header, netlist = bench_files()
+    supply = number("SIGNOFF_VDD")
+    with sessions_closed() as sessions:
+        sessions.append(open_session(folder, header, netlist, "noise_trim", amplifier_deck))
+        bench = Bench(sessions[0], supply)
+        code = bench.calibrate()
+        trimmed = bench.offset_mv(code)
+    result = transient_noise(header, netlist, folder, supply, number("SIGNOFF_TEMP"), code, trimmed,
+                             number("SIGNOFF_SEED", int), log=lambda line: print(line, file=sys.stderr))
+    report({"code": code, "trimmed_mv": abs(trimmed), "noise_tran_uv": result.sigma_mv * 1e3})
+
+
+if __name__ == "__main__":
+    run(main, "sa_noise")
