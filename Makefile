@@ -158,7 +158,7 @@ setuphold: all packages
 # calibrated by the trim-search RTL, with offset, step and noise figures from
 # 20 sa_offset mismatch samples a corner. FIGURES=table.csv takes the
 # transistor figures from a table instead of simulating them, and
-# NOISE=figure names the sa_offset noise figure (default noise_tran_uv).
+# NOISE=figure names the sa_offset noise figure (default noise_uv).
 COUNT ?= 500
 SEED  ?= 1
 

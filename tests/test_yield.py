@@ -96,10 +96,10 @@ def test_sample_runs_are_read(tmp_path, capsys):
     assert rows[0][4] == "3.50"
 
     (runs / "ss_hot" / "spec" / "sa_offset" / "ss_hot_sample_2" / "command.log").write_text(
-        "untrimmed_mv = 12.0\nstep_mv = 3.6\nnoise_uv = 290\n")
+        "untrimmed_mv = 12.0\nstep_mv = 3.6\nnoise_tran_uv = 320\n")
     status, _ = run(tmp_path, "--count", "2", "--runs", str(runs))
     assert status == 1
-    assert "no noise_tran_uv" in capsys.readouterr().err
+    assert "no noise_uv" in capsys.readouterr().err
 
 
 FAKE_SIGNOFF = """#!/bin/sh
@@ -108,7 +108,7 @@ out=$9
 for sample in 1 2; do
   folder=$out/spec/sa_offset/${corner}_sample_$sample
   mkdir -p $folder
-  printf 'untrimmed_mv = 9.0\\nstep_mv = 3.5\\nnoise_tran_uv = 300\\n' > $folder/command.log
+  printf 'untrimmed_mv = 9.0\\nstep_mv = 3.5\\nnoise_uv = 300\\n' > $folder/command.log
 done
 echo "row sa_offset_trimmed, $STATUS_WORD on the schematic"
 exit $STATUS

@@ -23,7 +23,8 @@ TRANSISTOR_SAMPLES = 20
 RESET_LINES = 2
 CALIBRATION_LINES = 20
 SIM_TIMEOUT_S = 7200
-DEFAULT_NOISE_FIGURE = "noise_tran_uv"
+# The .noise estimate of the amplifier inside the drawn slice; it errs high
+DEFAULT_NOISE_FIGURE = "noise_uv"
 CONFIG = "signoff/ratcol.toml"
 LIMITS = "signoff/ratcol.limits.toml"
 
