@@ -86,11 +86,13 @@ def build(s):
     mpd1 = s.pmos("MPD1", "SAEC", "SAEB", "VDD", 0.84, 0.15, "predriver, fanout 3", at=(x, y))
     mnd1 = s.nmos("MND1", "SAEC", "SAEB", "VSS", 0.42, 0.15, "predriver, fanout 3", at=(x, y + DROP_N))
     x += PITCH
-    mpd2 = s.pmos("MPD2", "SAEM", "SAEC", "VDD", 2.0, 0.15, "predriver, fanout 3", at=(x, y))
-    mnd2 = s.nmos("MND2", "SAEM", "SAEC", "VSS", 1.0, 0.15, "predriver, fanout 3", at=(x, y + DROP_N))
+    mpd2 = s.pmos("MPD2", "SAEM", "SAEC", "VDD", 4.0, 0.15, "predriver, fanout 4", at=(x, y))
+    mnd2 = s.nmos("MND2", "SAEM", "SAEC", "VSS", 2.0, 0.15, "predriver, fanout 4", at=(x, y + DROP_N))
     x += PITCH
-    mpd3 = s.pmos("MPD3", "SAE", "SAEM", "VDD", 6.0, 0.15, "16 amplifier tails and 80 fF of wire in 0.15 ns", at=(x, y))
-    mnd3 = s.nmos("MND3", "SAE", "SAEM", "VSS", 3.0, 0.15, "releases the latches before precharge", at=(x, y + DROP_N))
+    mpd3 = s.pmos("MPD3", "SAE", "SAEM", "VDD", 20.0, 0.15, "16 amplifiers' SAE gates and wire, 0.13 ns edge at ss_cold",
+                  nf=4, at=(x, y))
+    mnd3 = s.nmos("MND3", "SAE", "SAEM", "VSS", 6.0, 0.15, "releases the latches before precharge", nf=2,
+                  at=(x, y + DROP_N))
 
     entry, saec = inverter(s, "SAEB", "SAEC", mpd1, mnd1)
     s.wire("SAEB", gate["out"], (SAEB_TAP, gate["out"][1]), entry)

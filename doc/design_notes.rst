@@ -372,6 +372,45 @@ up to 33.6 mV against 21.2 mV and sa_offset_crossing at 12.89 mV (8 of 20 sample
 generators now write the devices in the first cut's order (cells/schgen.py, device_order), and both netlists equal
 the first cut's, order included. A check of a redrawn cell now compares the netlist unsorted.
 
+1.33 The trimmed offset was signed off on the amplifier alone
+--------------------------------------------------------------
+
+sa_offset and sa_crossing simulated the amplifier leaf between 2 kohm sources, so the trimmed offset that was
+signed off (2.36 mV worst of 20 at tt) was not the drawn column's. Both benches now simulate the amplifier inside
+the drawn slice's extraction as it sits in a read: pair 0 selected, the precharge released, the split stepped onto
+one floating bitline, and SAE fired by the timer into the load of 16 amplifiers. The search runs under calibration
+conditions (precharge on, CAL high). Their first runs on the drawn slice of commit d034ccb, at tt with 20
+fixed-seed samples, gave the figures below (extracted).
+
+- sa_offset: trimmed offset 9.11 mV worst, 12 of 20 samples above 4 mV. The residual lay between -9.1 and +2.9 mV
+  (mean -5.0 mV), so calibration ended about two thirds of a step away from the read's zero. The step was 6.1 to
+  11.9 mV, the untrimmed offset up to 34.8 mV, and the input pair pulled both bitlines down by 513 mV in every read.
+- sa_crossing: 83.0 mV worst, 18 of 20 samples above 4 mV. At 1.98 V and 85 C a read of sample 20 showed OUTP
+  rising 113 mV further than OUTN while SAE rose, through the reset devices' unequal coupling to SAE in the drawing,
+  which the calibration (precharge on) does not see in the same way.
+
+The schematic slice, with the same bench, gave 3.40 mV worst at tt with the residual centred (-3.4 to +3.3 mV),
+so the bias came from the drawing's unbalanced nodes. The slice is redrawn as a matched core (see 1.35).
+
+1.34 The trim step of the slice does not follow the trim unit's length
+----------------------------------------------------------------------
+
+In the slice the trim step is about twice the amplifier's alone (7.5 mV at tt, 11.4 mV at ss_cold and 7.2 mV at
+sf_hot on the schematic slice, nominal devices), because the input pair's kick lowers both bitlines by 0.4 to
+0.6 V while SAE rises and the pair's transconductance falls with them, while the trim units keep their gate drive.
+Half a step at ss_cold is above the 4 mV limit. Three changes were tried on the schematic slice with the sa_offset
+bench (nominal devices, tt, ss_cold, fs_cold and sf_hot), each with every other size as built.
+
+- A smaller input pair, 5 um and 4 um: the kick fell to 400 and 342 mV at tt, but the step rose to 10.0 and
+  12.6 mV at tt and 14.6 and 17.8 mV at ss_cold, because the pair's transconductance fell faster than the kick.
+- Longer trim units, 1.0 um and 1.3 um: the step at sf_hot fell to 1.2 mV and then reversed (-1.2 mV), because a
+  conducting unit's channel charge opposes its current more at the hot corner (1.8).
+- Units of 0.7 um and 0.8 um: the step at ss_cold and fs_cold came to 9.5 and 10.4 mV (0.7 um) and 7.9 and 8.6 mV
+  (0.8 um), while at sf_hot it fell to 5.4 and 1.6 mV between codes 15 and 16.
+
+None of them brings the step under 5 mV at every corner with the range held, so the sizes stay as built for the
+redrawn slice, and the trimmed offset at ss_cold and fs_cold stays open (signoff/pending).
+
 2. Measurement methods
 ======================
 

@@ -238,3 +238,30 @@ def test_slice_ports(ports, missing):
     else:
         with pytest.raises(MeasureError, match=f"no port {missing}"):
             check_slice_ports(text)
+
+
+class TimingReply:
+    def __init__(self, reply):
+        self.reply = reply
+
+    def run(self, commands):
+        return self.reply
+
+
+def test_read_timing_known_answer():
+    from ratcol.offset import SliceBench
+    reply = "sae_low = 1.20e-09\nsae_mid = 1.26e-09\nsae_high = 1.33e-09\ndecided = 1.55e-09\n"
+    timing = SliceBench(TimingReply(reply), SUPPLY, ("a", "b")).read_timing(16, 25.0)
+    assert timing["sae_edge_ns"] == pytest.approx(0.13)
+    assert timing["decision_ns"] == pytest.approx(0.29)
+
+
+@pytest.mark.parametrize("reply, words", [
+    ("sae_low = 1.33e-09\nsae_mid = 1.26e-09\nsae_high = 1.20e-09\ndecided = 1.55e-09\n", "must both be positive"),
+    ("sae_low = 1.20e-09\nsae_mid = 1.26e-09\nsae_high = 1.33e-09\ndecided = 1.1e-09\n", "must both be positive"),
+    ("sae_low = 1.20e-09\nsae_mid = 1.26e-09\nsae_high = 1.33e-09\n", "no value of decided"),
+])
+def test_read_timing_bad_reply_fails(reply, words):
+    from ratcol.offset import SliceBench
+    with pytest.raises(MeasureError, match=words):
+        SliceBench(TimingReply(reply), SUPPLY, ("a", "b")).read_timing(16, 25.0)

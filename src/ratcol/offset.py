@@ -24,6 +24,7 @@ RATIO_GUESS = 0.2
 RATIO_RANGE = (0.02, 1.0)
 SAE_START = 0.1
 SLICE_STOP_NS = 4
+TIMING_SPLIT_MV = 25.0
 MARK = "@@ratcol-offset-done@@"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -459,6 +460,31 @@ class SliceBench(Bench):
         self.kick_mv = (value(text, "line_start") - value(text, "line_low")) * 1e3
         return tau
 
+    def read_timing(self, code, split_mv):
+        """SAE's edge, 10 to 90 %, and SAE at 50 % to the latch outputs half a supply apart."""
+        text = self.session.run([
+            f"alterparam code = {code}",
+            f"alterparam step = {self.step_v(split_mv):.6e}",
+            "alterparam split = 0",
+            "alterparam cal = 0",
+            "alterparam hold = 0",
+            "reset",
+            f"tran 10p {SLICE_STOP_NS}n",
+            "let spread = abs(v(xsl.outp) - v(xsl.outn))",
+            f"meas tran sae_low when v(sae)={0.1 * self.supply:.4f} rise=1",
+            f"meas tran sae_mid when v(sae)={0.5 * self.supply:.4f} rise=1",
+            f"meas tran sae_high when v(sae)={0.9 * self.supply:.4f} rise=1",
+            f"meas tran decided when spread={0.5 * self.supply:.4f} rise=1",
+            "print sae_low sae_mid sae_high decided",
+            "destroy all",
+        ])
+        check_errors(text)
+        edge = value(text, "sae_high") - value(text, "sae_low")
+        decision = value(text, "decided") - value(text, "sae_mid")
+        if edge <= 0 or decision <= 0:
+            raise MeasureError(f"SAE edge {edge:.3e} s and decision {decision:.3e} s must both be positive")
+        return {"sae_edge_ns": edge * 1e9, "decision_ns": decision * 1e9}
+
     def noise_uv(self, code, split_mv, tau):
         side_a, side_b = self.nodes
         stop = 1 / (4 * tau)
@@ -540,8 +566,9 @@ def measure(bench, transient_noise=None):
         "step_mv": step,
         "noise_uv": noise,
     }
-    if getattr(bench, "kick_mv", None) is not None:
+    if hasattr(bench, "read_timing"):
         figures["kick_mv"] = bench.kick_mv
+        figures.update(bench.read_timing(code, trimmed + TIMING_SPLIT_MV))
     if transient_noise:
         figures["noise_tran_uv"] = transient_noise(code, trimmed).sigma_mv * 1e3
     return figures
