@@ -265,3 +265,18 @@ def test_read_timing_bad_reply_fails(reply, words):
     from ratcol.offset import SliceBench
     with pytest.raises(MeasureError, match=words):
         SliceBench(TimingReply(reply), SUPPLY, ("a", "b")).read_timing(16, 25.0)
+
+
+def test_slice_undecided_at_the_flip_point_ends_the_search():
+    from ratcol.offset import SliceBench
+
+    class Undecided(FakeSlice):
+        def run(self, commands):
+            reply = super().run(commands)
+            seen = self.ratio * self.state["step"] * 1e3
+            if self.state["cal"] == 0 and self.state["step"] != 0 and abs(seen - self.offset_mv) < 0.3:
+                reply = re.sub(r"qend = \S+", f"qend = {SUPPLY / 2:e}", reply)
+            return reply
+
+    offset = SliceBench(Undecided(2.0), SUPPLY, ("a", "b")).offset_mv(16)
+    assert offset == pytest.approx(2.0, abs=0.3)

@@ -312,7 +312,15 @@ class Bench:
             half *= 2
         while high - low > resolution:
             middle = 0.5 * (low + high)
-            if self.decide(code, middle, 0):
+            try:
+                answer = self.decide(code, middle, 0)
+            except MeasureError as error:
+                # Q still undecided at the end of the transient puts the
+                # split on the flip point, inside the bracket.
+                if "undecided" not in str(error):
+                    raise
+                return self.seen_mv(code, middle)
+            if answer:
                 high = middle
             else:
                 low = middle
@@ -404,14 +412,14 @@ class SliceBench(Bench):
             self.baseline = value(text, "seen") * 1e3
         step = self.step_v(split_mv)
         text = self.transient(code, step, 0)
-        answer = decision(text)
+        check_errors(text)
         seen = value(text, "seen") * 1e3 - self.baseline
         if self.ratio is None and abs(step) > 1e-3:
             self.ratio = seen * 1e-3 / step
             if not RATIO_RANGE[0] < self.ratio < RATIO_RANGE[1]:
                 raise MeasureError(f"a step of {step:.3f} V moved the bitlines by {seen:.2f} mV")
         self.seen[(code, split_mv)] = seen
-        return answer
+        return decision(text)
 
     def transient(self, code, step, cal):
         """The reply to one transient with the step given in volts."""
@@ -444,7 +452,7 @@ class SliceBench(Bench):
             "alterparam cal = 0",
             "alterparam hold = 0",
             "reset",
-            f"tran 2p {SLICE_STOP_NS}n",
+            f"tran 5p {SLICE_STOP_NS}n",
             "let spread = abs(v(xsl.outp) - v(xsl.outn))",
             "meas tran grow_start when spread=0.02 rise=1",
             "meas tran grow_end when spread=0.2 rise=1",
@@ -495,7 +503,12 @@ class SliceBench(Bench):
             "alterparam cal = 0",
             "alterparam hold = 1",
             "reset",
-            f"dc vsaeb 0 {self.supply:.4f} 0.002",
+            f"dc vsaeb 0 {self.supply:.4f} 0.02",
+            f"let level = {HELD_LEVEL}*v(vdd)[0]",
+            f"meas dc sae_coarse when v({side_a})=$&level fall=1",
+            "let sae_from = sae_coarse - 0.03",
+            "let sae_to = sae_coarse + 0.03",
+            "dc vsaeb $&sae_from $&sae_to 0.001",
             f"let level = {HELD_LEVEL}*v(vdd)[0]",
             f"meas dc sae_level when v({side_a})=$&level fall=1",
             "alter vsaeb dc = $&sae_level",
