@@ -1,454 +1,668 @@
 # ---------------------------------------------------------------------------
-# slice.tcl  column slice layout for Magic
+# slice.tcl  hand-drawn column slice layout for Magic
 # ---------------------------------------------------------------------------
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl
 
-# Every device is a row of fingers: vertical gates joined by a poly bar above
-# the diffusion, sources to a local-interconnect comb below and drains to one
-# above. Each pin lands on metal 1 and runs sideways to its net's metal 2
-# track; VSS and VDD are metal 1 rails on the left and right edges, so the
-# slices tile mirrored. Where two devices share a row they mirror each other
-# about the slice's centre line, and the nets of the left one take the left
-# tracks and those of the right one the right tracks.
+# The slice is mirrored about x = 2.4 wherever side A (DL, XA, OUTN) and side
+# B (DLB, XB, OUTP) meet, with side A on the left. VSS runs on a metal-3
+# rail along the left edge and VDD along the right edge. Bands from the
+# bottom: trim drivers and complements, the sense amplifier in its guard
+# ring, the output latch, the write driver, the column mux and the
+# precharge, whose bitlines leave at the top edge.
 
-set width    4.8
-set rail     0.17
-set pitch    0.4
-set tracks   10
-set outdir   build/layout
+set width  4.8
+set outdir build/layout
 
-# ---------------------------------------------------------------------------
-# Floorplan, bottom to top
-# ---------------------------------------------------------------------------
-# A device is {type W L nf drain gate source}, W a finger's width and type
-# n, p or h (the kit inverter's high-threshold PMOS). A row holds one device,
-# or two mirrored about the centre.
+# device sizes (um), as in the leaf schematics
+set w_input    2.0
+set l_min      0.15
+set w_unit     0.42
+set l_unit     0.6
+set w_tail     1.5
+set w_latch_n  1.5
+set w_latch_p  1.0
+set w_reset    0.5
+set w_hold     4.0
+set l_hold     1.0
+set w_drive_n  0.42
+set w_inv_n    0.65
+set w_inv_p    1.0
 
-set rows {
-    {{n 1.0  0.15 1 QBL   SET   VSS}  {n 1.0  0.15 1 QL    RESET VSS}}
-    {{n 0.42 0.15 1 QL    QBL   VSS}}
-    {{n 0.42 0.15 1 QBL   QL    VSS}}
-    {{n 0.42 0.15 1 SET   OUTN  VSS}  {n 0.42 0.15 1 RESET OUTP VSS}}
-    {{n 1.0  0.15 1 Q     QBL   VSS}}
-
-    {{p 2.0  0.15 1 Q     QBL   VDD}}
-    {{p 1.0  0.15 1 SET   OUTN  VDD}  {p 1.0  0.15 1 RESET OUTP VDD}}
-    {{p 0.42 0.15 1 QBL   QL    VDD}}
-    {{p 0.42 0.15 1 QL    QBL   VDD}}
-    {{p 1.0  0.15 1 OUTN  OUTP  VDD}}
-    {{p 1.0  0.15 1 OUTP  OUTN  VDD}}
-    {{p 0.5  0.15 1 OUTN  SAE   VDD}  {p 0.5  0.15 1 OUTP SAE  VDD}}
-    {{p 0.5  0.15 1 XA    SAE   VDD}  {p 0.5  0.15 1 XB   SAE  VDD}}
-
-    {{n 1.5  0.15 1 OUTN  OUTP  XA}}
-    {{n 1.5  0.15 1 OUTP  OUTN  XB}}
-    {{n 4.0  1.0  1 VSS   XA    VSS}  {n 4.0  1.0  1 VSS  XB   VSS}}
-    {{n 1.5  0.15 2 TAIL  SAE   VSS}}
-}
-
-# trim groups: complement, finger drivers, then the fingers of both sides;
-# the calibration finger and its drivers go with bit 0
-foreach bit {0 1 2 3 4} fingers {1 2 4 8 16} {
-    lappend rows [list [list n 0.65 0.15 1 TB$bit T$bit VSS]]
-    lappend rows [list [list n 0.42 0.15 1 GA$bit TB$bit VSS] [list n 0.42 0.15 1 GB$bit T$bit VSS]]
-    if {$bit == 0} {
-        lappend rows {{n 0.42 0.15 1 CALB CAL  VSS}}
-        lappend rows {{n 0.42 0.15 1 GC   CALB VSS}}
-    }
-    lappend rows [list [list h 1.0 0.15 1 TB$bit T$bit VDD]]
-    if {$bit == 0} {
-        lappend rows {{p 0.42 0.15 1 CALB CAL  VDD}}
-        lappend rows {{p 0.5  0.15 1 GC   CALB VDD}}
-    }
-    set total [expr {$bit == 0 ? 1 : 1 << ($bit - 1)}]
-    set finger [expr {$bit == 0 ? 0.5 : 1.0}]
-    while {$total > 0} {
-        set nf [expr {min($total, 4)}]
-        lappend rows [list [list p $finger 0.15 $nf GA$bit TB$bit VDD] [list p $finger 0.15 $nf GB$bit T$bit VDD]]
-        incr total -$nf
-    }
-    for {set left $fingers} {$left > 0} {incr left -2} {
-        set nf [expr {min($left, 2)}]
-        lappend rows [list [list n 0.42 0.6 $nf XA GA$bit TAIL] [list n 0.42 0.6 $nf XB GB$bit TAIL]]
-    }
-    if {$bit == 0} {
-        lappend rows {{n 0.42 0.6 1 XB GC TAIL}}
-    }
-}
-
-# input pair, ABBA from bottom to top, sharing the tail
-lappend rows {{n 2.0 0.15 2 XA DL  TAIL}}
-lappend rows {{n 2.0 0.15 2 XB DLB TAIL}}
-lappend rows {{n 2.0 0.15 2 XB DLB TAIL}}
-lappend rows {{n 2.0 0.15 2 XA DL  TAIL}}
-
-# write driver and column mux
-lappend rows {{n 2.0 0.15 1 NL DB   VSS}   {n 2.0 0.15 1 NR  D     VSS}}
-lappend rows {{n 2.0 0.15 1 DL WREN NL}    {n 2.0 0.15 1 DLB WREN  NR}}
-lappend rows {{n 1.0 0.15 1 DL SEL_B BL0}  {n 1.0 0.15 1 DLB SEL_B BLB0}}
-lappend rows {{n 1.0 0.15 1 DL SEL   BL1}  {n 1.0 0.15 1 DLB SEL   BLB1}}
-
-# column mux and precharge
-lappend rows {{p 1.0  0.15 1 DL  SEL   BL0}  {p 1.0 0.15 1 DLB  SEL   BLB0}}
-lappend rows {{p 1.0  0.15 1 DL  SEL_B BL1}  {p 1.0 0.15 1 DLB  SEL_B BLB1}}
-lappend rows {{p 1.0  0.15 1 BL0 PCH_B VDD}  {p 1.0 0.15 1 BLB0 PCH_B VDD}}
-lappend rows {{p 0.84 0.15 1 BL0 PCH_B BLB0}}
-lappend rows {{p 1.0  0.15 1 BL1 PCH_B VDD}  {p 1.0 0.15 1 BLB1 PCH_B VDD}}
-lappend rows {{p 0.84 0.15 1 BL1 PCH_B BLB1}}
-
-set ports {BL0 BLB0 BL1 BLB1 PCH_B SEL SEL_B D DB WREN SAE T4 T3 T2 T1 T0 CAL Q VDD VSS}
+# band bases (um from the bottom edge)
+set ring_base  20.145
 
 # ---------------------------------------------------------------------------
-# Drawing helpers
+# Drawing procedures
 # ---------------------------------------------------------------------------
 
 proc um {value} {
     return [format %.3fum [expr {round($value * 200) / 200.0}]]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+# a rectangle, y from the current band's base
+proc r {layer x1 y1 x2 y2} {
+    global base
+    box values [um [expr {min($x1, $x2)}]] [um [expr {$base + min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {$base + max($y1, $y2)}]]
     paint $layer
 }
 
-# shapes in a device's own x, mirrored for the left device of a row
-set origin 0
-set mirror 0
-set extent 0
-
-proc put {layer x1 y1 x2 y2} {
-    global origin mirror extent
-    if {$mirror} {
-        rect $layer [expr {$origin + $extent - $x2}] $y1 [expr {$origin + $extent - $x1}] $y2
-    } else {
-        rect $layer [expr {$origin + $x1}] $y1 [expr {$origin + $x2}] $y2
-    }
-}
-
-proc at {x} {
-    global origin mirror extent
-    return [expr {$mirror ? $origin + $extent - $x : $origin + $x}]
-}
-
-# a pin: net, the x range its contact may take, and its height
-set pins {}
-proc pin {net x1 x2 y} {
-    global pins
-    set a [at $x1]
-    set b [at $x2]
-    lappend pins [list $net [expr {min($a, $b)}] [expr {max($a, $b)}] $y]
-}
-
-proc span {type w l nf} {
-    return [expr {0.25 + $nf * ($l + 0.28)}]
-}
-
-# ---------------------------------------------------------------------------
-# One device row
-# ---------------------------------------------------------------------------
-# The source comb sits 0.36 below the diffusion, the gate pad 0.325 above it
-# and the drain comb 0.725 above it, so that every pin is 0.4 from the next.
-
-proc device {spec y} {
-    global extent
-    lassign $spec type w l nf drain gate source
-    set diff   [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-    set cont   [expr {$type eq "n" ? "ndc" : "pdc"}]
-    set fet    [dict get {n nfet p pfet h pfethvt} $type]
-    set pitch  [expr {$l + 0.28}]
-    set extent [span $type $w $l $nf]
-    set top    [expr {$y + $w}]
-
-    put $diff 0 $y $extent $top
-
-    # gates and bar
+# one transistor: diffusion from x, y with w up, nf gates of length l, every
+# source and drain contacted by a local-interconnect column
+proc fet {kind x y w l nf} {
+    set diff  [dict get {n ndiff p pdiff h pdiff} $kind]
+    set gate  [dict get {n nfet p pfet h pfethvt} $kind]
+    set cont  [dict get {n ndc p pdc h pdc} $kind]
+    set pitch [expr {$l + 0.28}]
+    set top   [expr {$y + $w}]
+    r $diff $x $y [expr {$x + 0.25 + $nf * $pitch}] $top
     for {set i 0} {$i < $nf} {incr i} {
-        set x [expr {0.04 + 0.17 + 0.055 + $i * $pitch}]
-        put poly $x [expr {$y - 0.13}] [expr {$x + $l}] [expr {$top + 0.16}]
-        put $fet $x $y [expr {$x + $l}] $top
+        set g [expr {$x + 0.265 + $i * $pitch}]
+        r poly $g [expr {$y - 0.13}] [expr {$g + $l}] [expr {$top + 0.13}]
+        r $gate $g $y [expr {$g + $l}] $top
     }
-    put poly -0.01 [expr {$top + 0.16}] [expr {0.04 + 0.17 + 0.055 + ($nf - 1) * $pitch + $l}] [expr {$top + 0.49}]
-    put pc 0.04 [expr {$top + 0.24}] 0.21 [expr {$top + 0.41}]
-    put li -0.04 [expr {$top + 0.23}] 0.29 [expr {$top + 0.42}]
-    pin $gate 0.125 0.125 [expr {$top + 0.325}]
-
-    # source and drain columns
-    set columns(s) {}
-    set columns(d) {}
     for {set i 0} {$i <= $nf} {incr i} {
-        set x [expr {0.04 + $i * $pitch}]
-        put $cont $x [expr {$y + 0.06}] [expr {$x + 0.17}] [expr {$top - 0.06}]
-        if {$i % 2 == 0} {
-            put li $x [expr {$y - 0.36}] [expr {$x + 0.17}] [expr {$top + 0.02}]
-            lappend columns(s) [expr {$x + 0.085}]
-        } else {
-            put li $x [expr {$y - 0.02}] [expr {$x + 0.17}] [expr {$top + 0.81}]
-            lappend columns(d) [expr {$x + 0.085}]
-        }
+        set c [expr {$x + 0.04 + $i * $pitch}]
+        r li $c [expr {$y - 0.02}] [expr {$c + 0.17}] [expr {$top + 0.02}]
+        r $cont $c [expr {$y + 0.06}] [expr {$c + 0.17}] [expr {$top - 0.06}]
     }
-    set a [lindex $columns(s) 0]
-    set b [lindex $columns(s) end]
-    put li [expr {$a - 0.085}] [expr {$y - 0.36}] [expr {$b + 0.085}] [expr {$y - 0.19}]
-    pin $source $a $b [expr {$y - 0.275}]
-    set a [lindex $columns(d) 0]
-    set b [lindex $columns(d) end]
-    put li [expr {$a - 0.085}] [expr {$top + 0.64}] [expr {$b + 0.085}] [expr {$top + 0.81}]
-    pin $drain $a $b [expr {$top + 0.725}]
 }
 
-proc tap {type y} {
-    global width origin mirror
-    set origin [expr {$width / 2 - 0.205}]
-    set mirror 0
-    set diff [expr {$type eq "n" ? "psd" : "nsd"}]
-    set cont [expr {$type eq "n" ? "psc" : "nsc"}]
-    put $diff 0 $y 0.41 [expr {$y + 0.41}]
-    put $cont 0.12 [expr {$y + 0.12}] 0.29 [expr {$y + 0.29}]
-    put li 0.04 [expr {$y + 0.12}] 0.37 [expr {$y + 0.29}]
-    pin [expr {$type eq "n" ? "VSS" : "VDD"}] 0.205 0.205 [expr {$y + 0.205}]
+# poly contact with its pad; the local interconnect runs along x or y
+proc pc {x y {along y}} {
+    r poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    r pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    if {$along eq "x"} {
+        r li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    } else {
+        r li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    }
 }
 
-# ---------------------------------------------------------------------------
-# Devices
-# ---------------------------------------------------------------------------
+# contacts and vias, each with its landing pads
+proc mc {x y} {
+    r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    r metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+
+proc v1 {x y} {
+    r metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    r metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc v2 {x y} {
+    r metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    r metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc v3 {x y} {
+    r metal3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    r metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc ct {x y} {
+    r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# local interconnect up to metal 1 and on to metal 2
+proc up1 {x y} { mc $x $y; v1 $x $y }
+
+# a substrate or well tap strip, y at its bottom, with its metal-1 strap
+proc tap {kind x1 x2 y} {
+    set diff [dict get {p psd n nsd} $kind]
+    set cont [dict get {p psc n nsc} $kind]
+    r $diff $x1 $y $x2 [expr {$y + 0.41}]
+    r $cont [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y + 0.29}]
+    r li [expr {$x1 + 0.04}] [expr {$y + 0.12}] [expr {$x2 - 0.04}] [expr {$y + 0.29}]
+}
 
 drc off
 snap internal
 load slice
 
-set base 0.4
-set wells {}
-set side [dict create]
-set partner [dict create]
-set tapped [dict create n -100 p -100]
+# ---------------------------------------------------------------------------
+# Trim drivers and complements
+# ---------------------------------------------------------------------------
+# Five tiers, one trim bit each, with N and P devices on shared vertical
+# gates. In every tier side A's driver stands at the left edge and side B's
+# mirrored at the right; the complement inverter of the bit sits beside
+# side B's driver and shares its gate bar, and its output crosses to side
+# A's gate on metal 1 along the tier's gate channel. Each driver output
+# leaves on its own metal-2 track (bit 4 on metal 3) straight up into the
+# ring, where the tracks land on the finger gates. Tiers alternate so that
+# wells and taps are shared: bit 0 (with CAL's first inverter), bit 1 (with
+# the inverter that drives the CAL finger), bit 3, bit 4, bit 2.
 
-proc place {row} {
-    global base width origin mirror wells side partner tapped
-    set y [expr {$base + 0.36}]
-    if {[lindex $row 0] eq "tap"} {
-        set type [lindex $row 1]
-        tap $type $y
-        dict set tapped $type $y
-        set height 0.41
+set base 0
+
+# tap rows, their straps and ties to the rails, wells
+tap n 0.18 4.62 0.18
+tap p 0.14 1.0 3.43
+tap p 2.35 4.66 3.43
+tap n 0.18 4.62 6.68
+tap p 0.14 4.66 10.93
+tap n 0.18 4.62 15.845
+foreach y {0.385 3.635 6.885 11.135 16.05} {
+    r metal1 0.16 [expr {$y - 0.115}] 4.64 [expr {$y + 0.115}]
+}
+r mcon 0.35 0.30 4.45 0.47
+r mcon 0.30 3.55 0.84 3.72
+r mcon 2.55 3.55 4.50 3.72
+r mcon 0.35 6.80 4.45 6.97
+r mcon 0.30 11.05 4.50 11.22
+r mcon 0.35 15.965 4.45 16.135
+foreach y {0.385 6.885 16.05} { v1 4.50 $y; v2 4.50 $y }
+foreach y {3.635 11.135} { v1 0.30 $y; v2 0.30 $y }
+r nwell 0 0 4.8 2.06
+r nwell 0 5.15 4.8 9.56
+r nwell 0 12.65 4.8 18.72
+
+# bit 0, with CAL's first inverter (P below, N above)
+fet p 0.18 0.86 0.5 $l_min 1
+fet n 0.18 2.74 $w_drive_n $l_min 1
+fet p 1.13 0.86 0.42 $l_min 1
+fet n 1.13 2.74 0.42 $l_min 1
+fet h 2.99 0.86 $w_inv_p $l_min 1
+fet n 2.99 2.51 $w_inv_n $l_min 1
+fet p 3.94 0.86 0.5 $l_min 1
+fet n 3.94 2.74 $w_drive_n $l_min 1
+r poly 0.445 1.36 0.595 2.74
+r poly 1.395 1.28 1.545 2.74
+r poly 3.255 1.86 3.405 2.51
+r poly 4.205 1.36 4.355 2.74
+r poly 0.17 2.025 0.595 2.355
+r poly 1.12 2.025 1.545 2.355
+r poly 3.255 2.025 4.355 2.355
+pc 0.305 2.19 x
+pc 1.255 2.19 x
+pc 3.545 2.19 x
+r li 0.65 1.36 0.82 2.74
+r li 1.60 1.28 1.77 2.74
+r li 3.03 1.86 3.20 2.51
+r li 3.98 1.36 4.15 2.74
+foreach x {0.22 1.17 3.46 4.41} { r li $x 0.47 [expr {$x + 0.17}] 0.86 }
+foreach x {0.22 3.46 4.41} { r li $x 3.16 [expr {$x + 0.17}] 3.55 }
+r li 1.17 3.16 1.34 4.13
+ct 1.255 3.635
+
+# TB0 crosses on metal 2, over CAL's pad
+foreach x {0.305 1.255 3.115 3.545} { mc $x 2.19 }
+v1 0.305 2.19
+v1 3.115 2.19
+r metal2 0.305 2.12 3.115 2.26
+
+# GA0, GB0 out
+mc 0.735 2.95
+mc 4.065 2.95
+r metal1 0.59 2.79 2.09 3.11
+r metal1 2.71 2.79 4.21 3.11
+v1 1.96 2.95
+v1 2.84 2.95
+
+# bit 1, with the CAL finger's inverter (N below, P above); its gate pad
+# sits in a gap of the tap row below, where CALB arrives
+fet n 0.18 4.11 $w_drive_n $l_min 1
+fet p 0.18 5.41 1.0 $l_min 1
+fet n 1.13 4.11 0.42 $l_min 1
+fet p 1.13 5.91 0.5 $l_min 1
+fet n 2.99 4.11 $w_inv_n $l_min 1
+fet h 2.99 5.41 $w_inv_p $l_min 1
+fet n 3.94 4.11 $w_drive_n $l_min 1
+fet p 3.94 5.41 1.0 $l_min 1
+r poly 0.445 4.53 0.595 5.41
+r poly 1.395 4.53 1.545 5.91
+r poly 3.255 4.76 3.405 5.41
+r poly 4.205 4.53 4.355 5.41
+r poly 0.17 4.915 0.595 5.245
+r poly 3.255 4.915 4.355 5.245
+pc 0.305 5.08 x
+pc 3.545 5.08 x
+r poly 1.395 3.585 1.545 3.98
+r poly 1.395 3.585 2.135 3.915
+pc 2.0 3.75 x
+r li 1.60 3.14 1.77 3.835
+r li 1.60 3.665 2.165 3.835
+r li 0.65 4.53 0.82 5.41
+r li 1.60 4.53 1.77 5.91
+r li 3.03 4.76 3.20 5.41
+r li 3.98 4.53 4.15 5.41
+foreach x {0.22 3.46 4.41} { r li $x 3.72 [expr {$x + 0.17}] 4.11 }
+foreach x {0.22 1.17 3.46 4.41} { r li $x 6.41 [expr {$x + 0.17}] 6.80 }
+foreach x {0.305 3.115 3.545} { mc $x 5.08 }
+r metal1 0.16 4.965 3.26 5.195
+
+# GA1, GB1, GC out
+mc 0.735 5.9
+v1 0.74 5.9
+mc 4.065 5.9
+v1 4.06 5.9
+mc 1.685 6.16
+r metal1 1.54 6.0 2.53 6.32
+v1 2.40 6.16
+
+# bit 3 (P below, N above)
+fet p 0.18 7.36 2.0 $l_min 2
+fet n 0.18 10.24 $w_drive_n $l_min 1
+fet h 2.56 7.36 $w_inv_p $l_min 1
+fet n 2.56 10.01 $w_inv_n $l_min 1
+fet p 3.51 7.36 2.0 $l_min 2
+fet n 3.94 10.24 $w_drive_n $l_min 1
+r poly 0.445 9.36 0.595 10.24
+r poly 0.875 9.36 1.025 9.855
+r poly 2.825 8.36 2.975 10.01
+r poly 3.775 9.36 3.925 9.855
+r poly 4.205 9.36 4.355 10.24
+r poly 0.17 9.525 1.025 9.855
+r poly 2.825 9.525 4.355 9.855
+pc 0.305 9.69 x
+pc 3.115 9.69 x
+r li 0.65 9.36 0.82 10.24
+r li 2.60 8.36 2.77 10.01
+r li 3.98 9.36 4.15 10.24
+foreach x {0.22 1.08 3.03 3.55 4.41} { r li $x 6.97 [expr {$x + 0.17}] 7.36 }
+foreach x {0.22 3.03 4.41} { r li $x 10.66 [expr {$x + 0.17}] 11.05 }
+foreach x {0.305 2.685 3.115} { mc $x 9.69 }
+r metal1 0.16 9.575 2.83 9.805
+
+# GA3, GB3 out
+mc 0.735 10.45
+mc 4.065 10.45
+r metal1 0.59 10.29 1.21 10.61
+r metal1 3.59 10.29 4.21 10.61
+v1 1.08 10.45
+v1 3.72 10.45
+
+# bit 4 (N below, P above), three fingers of 2.665 a side
+fet n 0.18 11.61 $w_drive_n $l_min 1
+fet p 0.18 12.91 2.665 $l_min 3
+fet n 2.13 11.61 $w_inv_n $l_min 1
+fet h 2.13 14.575 $w_inv_p $l_min 1
+fet n 3.94 11.61 $w_drive_n $l_min 1
+fet p 3.08 12.91 2.665 $l_min 3
+r poly 0.445 12.03 0.595 12.91
+r poly 0.875 12.415 1.025 12.91
+r poly 1.305 12.415 1.455 12.91
+r poly 2.395 12.26 2.545 14.575
+r poly 3.345 12.415 3.495 12.91
+r poly 3.775 12.415 3.925 12.91
+r poly 4.205 12.03 4.355 12.91
+r poly 0.17 12.415 1.455 12.745
+r poly 2.395 12.415 4.355 12.745
+pc 0.305 12.58 x
+pc 2.685 12.58 x
+r li 0.65 12.03 0.82 12.91
+r li 2.17 12.26 2.34 14.575
+r li 3.98 12.03 4.15 12.91
+foreach x {0.22 2.60 4.41} { r li $x 11.22 [expr {$x + 0.17}] 11.61 }
+foreach x {0.22 1.08 2.60 3.55 4.41} { r li $x 15.575 [expr {$x + 0.17}] 15.965 }
+foreach x {0.305 2.255 2.685} { mc $x 12.58 }
+r metal1 0.16 12.465 2.40 12.695
+
+# GA4, GB4 out on metal 3
+foreach x {0.735 1.595 3.205 4.065} { mc $x 14.2 }
+r metal1 0.59 14.04 1.74 14.36
+r metal1 3.06 14.04 4.21 14.36
+foreach x {1.45 3.35} { v1 $x 14.2; v2 $x 14.2 }
+r metal3 0.915 14.035 1.615 14.365
+r metal3 3.185 14.035 3.885 14.365
+r metal3 0.915 14.035 1.245 [expr {$ring_base - 0.5}]
+r metal3 3.555 14.035 3.885 [expr {$ring_base - 0.5}]
+
+# bit 2 (P below, N above)
+fet p 0.18 16.525 2.0 $l_min 1
+fet n 0.18 19.405 $w_drive_n $l_min 1
+fet h 2.99 16.525 $w_inv_p $l_min 1
+fet n 2.99 19.175 $w_inv_n $l_min 1
+fet p 3.94 16.525 2.0 $l_min 1
+fet n 3.94 19.405 $w_drive_n $l_min 1
+r poly 0.445 18.525 0.595 19.405
+r poly 3.255 17.525 3.405 19.175
+r poly 4.205 18.525 4.355 19.405
+r poly 0.17 18.69 0.595 19.02
+r poly 3.255 18.69 4.355 19.02
+pc 0.305 18.855 x
+pc 3.545 18.855 x
+r li 0.65 18.525 0.82 19.405
+r li 3.03 17.525 3.20 19.175
+r li 3.98 18.525 4.15 19.405
+foreach x {0.22 3.46 4.41} { r li $x 16.135 [expr {$x + 0.17}] 16.525 }
+foreach x {0.22 3.46 4.41} { r li $x 19.825 [expr {$x + 0.17}] [expr {$ring_base + 0.05}] }
+foreach x {0.305 3.115 3.545} { mc $x 18.855 }
+r metal1 0.16 18.74 3.26 18.97
+
+# GA2, GB2 out
+mc 0.735 19.615
+mc 4.065 19.615
+r metal1 0.27 19.455 0.88 19.775
+r metal1 3.92 19.455 4.53 19.775
+v1 0.40 19.615
+v1 4.40 19.615
+
+# output tracks up to the ring
+set top [expr {$ring_base - 0.5}]
+r metal2 0.33 19.615 0.47 $top
+r metal2 0.67 5.9 0.81 $top
+r metal2 1.01 10.45 1.15 $top
+r metal2 1.89 2.95 2.03 $top
+r metal2 2.33 6.16 2.47 $top
+r metal2 2.77 2.95 2.91 $top
+r metal2 3.65 10.45 3.79 $top
+r metal2 3.99 5.9 4.13 $top
+r metal2 4.33 19.615 4.47 $top
+
+# ---------------------------------------------------------------------------
+# Sense amplifier inside its guard ring
+# ---------------------------------------------------------------------------
+# From the bottom: trim fingers, tail, input pair, hold capacitors, latch.
+# Everything is mirrored about x = 2.4 with side A on the left.
+
+set base $ring_base
+
+# guard ring
+r psd 0 -0.05 4.8 0.24
+r psd 0 34.0 4.8 34.29
+r psd 0 -0.05 0.245 34.29
+r psd 4.555 -0.05 4.8 34.29
+r li 0.06 0.01 4.74 0.18
+r li 0.06 34.06 4.74 34.23
+r li 0.04 0.01 0.21 34.23
+r li 4.59 0.01 4.76 34.23
+r psc 0.5 0.01 4.3 0.18
+r psc 0.5 34.06 4.3 34.23
+r psc 0.04 0.5 0.21 33.8
+r psc 4.59 0.5 4.76 33.8
+
+# ---------------------------------------------------------------------------
+# Trim fingers
+# ---------------------------------------------------------------------------
+# Sixteen rows of four 0.42/0.6 units, T XA T XB T from the left, so the
+# units left of the centre are side A and the rest side B. The gates are
+# vertical poly columns shared by the rows of one weight: g1 and g4 hold
+# bit 4 in rows 1-8 and bit 3 in rows 9-16, g2 and g3 hold bit 4, then bit
+# 2, bit 1, an empty slot (the calibration unit on side B) and bit 0.
+
+set rows {13.04 12.35 11.66 10.97 10.28 9.59 8.90 8.21 7.32 6.63 5.94 5.25 4.03 3.34 2.12 0.90}
+foreach y $rows {
+    if {$y == 2.12} {
+        r ndiff 0.515 $y 1.645 [expr {$y + 0.42}]
+        r ndiff 2.275 $y 4.285 [expr {$y + 0.42}]
     } else {
-        set type [lindex $row 0 0]
-        set height 0
-        if {[llength $row] == 1} {
-            set spec [lindex $row 0]
-            set origin [expr {max(0.475, ($width - [span {*}[lrange $spec 0 3]]) / 2)}]
-            set mirror 0
-            device $spec $y
-            set height [lindex $spec 1]
-        } else {
-            lassign $row left right
-            foreach spec [list $left $right] flip {1 0} name {left right} {
-                set mirror $flip
-                set size [span {*}[lrange $spec 0 3]]
-                set origin [expr {$flip ? $width / 2 - 0.15 - $size : $width / 2 + 0.15}]
-                device $spec $y
-                set height [expr {max($height, [lindex $spec 1])}]
-                foreach net [lrange $spec 4 6] {
-                    dict lappend side $net $name
-                }
-            }
-            foreach a [lrange $left 4 6] b [lrange $right 4 6] {
-                set role [lsearch [lrange $right 4 6] $a]
-                if {$role >= 0 && [lindex $left [expr {4 + $role}]] ne $a} {
-                    puts stderr "slice: $a has different roles in the two halves of a row"
-                    exit 1
-                }
-                if {$a ne $b} {
-                    dict lappend partner $a $b
-                    dict lappend partner $b $a
-                }
-            }
-        }
+        r ndiff 0.515 $y 4.285 [expr {$y + 0.42}]
     }
-    if {$type ne "n"} {
-        lappend wells [list [expr {$y - 0.3}] [expr {$y + $height + 0.5}]]
-    }
-    set base [expr {$y + $height + 1.04}]
-}
-
-# a tap within 12 um of every device, for latch-up
-foreach row $rows {
-    if {[lindex $row 0] ne "tap"} {
-        set type [string map {h p} [lindex $row 0 0]]
-        if {$base - [dict get $tapped $type] > 12} {
-            place [list tap $type]
-        }
-    }
-    place $row
-}
-set height [expr {$base + 0.3}]
-
-# one n-well over each run of p rows
-set runs {}
-foreach well $wells {
-    lassign $well bottom top
-    if {[llength $runs] && [lindex $runs end 1] >= $bottom - 1.0} {
-        lset runs end 1 $top
-    } else {
-        lappend runs $well
-    }
-}
-foreach run $runs {
-    rect nwell 0 [lindex $run 0] $width [lindex $run 1]
-}
-
-# ---------------------------------------------------------------------------
-# Tracks
-# ---------------------------------------------------------------------------
-# Nets are taken in order of their lowest pin, each on the first free track
-# of its side. A net met on both sides of one row takes any track, because
-# its two pins there are at one height and join. Nets on no side take the
-# middle tracks first, every other one, to keep the output latch's nodes
-# apart. The nets of the two mirrored devices of a row take mirrored tracks
-# over the same length, so that the sides' wiring matches.
-
-set low [dict create]
-set high [dict create]
-foreach p $pins {
-    lassign $p net x1 x2 y
-    if {$net in {VDD VSS}} continue
-    if {![dict exists $low $net] || $y < [dict get $low $net]} { dict set low $net $y }
-    if {![dict exists $high $net] || $y > [dict get $high $net]} { dict set high $net $y }
-}
-dict for {net others} $partner {
-    set other [lsort -unique $others]
-    if {[llength $other] != 1} {
-        puts stderr "slice: $net mirrors more than one net ($other)"
-        exit 1
-    }
-    dict set partner $net $other
-    foreach name [list $net $other] {
-        dict set low $name [expr {min([dict get $low $net], [dict get $low $other])}]
-        dict set high $name [expr {max([dict get $high $net], [dict get $high $other])}]
+    foreach c {0.555 1.435 2.315 3.195 4.075} {
+        r li $c [expr {$y - 0.02}] [expr {$c + 0.17}] [expr {$y + 0.44}]
+        r ndc $c [expr {$y + 0.06}] [expr {$c + 0.17}] [expr {$y + 0.36}]
+        ct [expr {$c + 0.085}] [expr {$y + 0.21}]
     }
 }
 
-set order [lsort -real -index 1 [lmap net [dict keys $low] {list $net [dict get $low $net]}]]
-set free [lrepeat $tracks -100.0]
-set track [dict create]
-set last [expr {$tracks - 1}]
-foreach item $order {
-    set net [lindex $item 0]
-    if {[dict exists $track $net]} continue
-    set sides [expr {[dict exists $side $net] ? [lsort -unique [dict get $side $net]] : {}}]
-    set other [expr {[dict exists $partner $net] ? [dict get $partner $net] : ""}]
-    if {$other ne ""} {
-        set choice {0 1 2 3}
-    } elseif {$sides eq "left"} {
-        set choice {0 1 2 3}
-    } elseif {$sides eq "right"} {
-        set choice {9 8 7 6}
-    } else {
-        set choice {4 6 2 8 0 5 3 7 1 9}
+# gate columns, one segment per weight
+foreach {x1 x2 segments} {
+    0.78 1.38 {8.08 13.92  0.44 7.87}
+    1.66 2.26 {8.08 13.92  4.79 7.87  2.88 4.58  0.44 1.45}
+    2.54 3.14 {8.08 13.92  4.79 7.87  2.88 4.58  1.66 2.67  0.44 1.45}
+    3.42 4.02 {8.08 13.92  0.44 7.87}
+} {
+    foreach {y1 y2} $segments {
+        r poly $x1 $y1 $x2 $y2
     }
-    set start [expr {[dict get $low $net] - 0.6}]
-    set found -1
-    foreach k $choice {
-        if {[lindex $free $k] < $start && ($other eq "" || [lindex $free [expr {$last - $k}]] < $start)} {
-            set found $k
-            break
-        }
-    }
-    if {$found < 0} {
-        puts stderr "slice: no free track for $net at y [dict get $low $net]"
-        exit 1
-    }
-    if {$other ne ""} {
-        if {$sides eq "right"} {
-            set found [expr {$last - $found}]
-        }
-        dict set track $other [expr {$last - $found}]
-        lset free [expr {$last - $found}] [dict get $high $net]
-    }
-    dict set track $net $found
-    lset free $found [dict get $high $net]
 }
-foreach k [lsort -integer -unique [dict values $track]] {
-    set names [lmap {net t} $track {expr {$t == $k ? "$net [format %.1f-%.1f [dict get $low $net] [dict get $high $net]]" : [continue]}}]
-    puts "slice: track $k  [join $names {, }]"
+r poly 0.78 13.59 2.26 13.92
+r poly 2.54 13.59 4.02 13.92
+foreach y $rows {
+    foreach {x1 x2} {0.78 1.38 1.66 2.26 2.54 3.14 3.42 4.02} {
+        if {$y == 2.12 && $x1 == 1.66} continue
+        r nfet $x1 $y $x2 [expr {$y + 0.42}]
+    }
 }
 
-proc trackx {k} {
-    return [expr {$::width / 2 - ($::tracks - 1) / 2.0 * $::pitch + $k * $::pitch}]
+# source and drain columns: tail, XA, tail, XB, tail
+foreach x {0.64 1.52 2.40 3.28 4.16} {
+    r metal1 [expr {$x - 0.115}] 0.965 [expr {$x + 0.115}] 13.605
 }
+r metal1 0.525 13.605 0.755 14.40
+r metal1 4.045 13.605 4.275 14.40
+r metal1 2.285 13.605 2.515 15.845
+r metal1 1.405 13.605 1.635 14.815
+r metal1 3.165 13.605 3.395 14.815
 
-# pins and stubs
-foreach p $pins {
-    lassign $p net x1 x2 y
-    set lo [expr {max($x1, 0.455)}]
-    set hi [expr {min($x2, $width - 0.455)}]
-    if {$net eq "VSS"} {
-        set goal 0
-    } elseif {$net eq "VDD"} {
-        set goal $width
-    } else {
-        set goal [trackx [dict get $track $net]]
-    }
-    set x [expr {min(max($goal, $lo), $hi)}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    if {$net in {VDD VSS}} {
-        rect metal1 [expr {min($x - 0.145, $goal)}] [expr {$y - 0.13}] [expr {max($x + 0.145, $goal)}] [expr {$y + 0.13}]
-        continue
-    }
-    rect metal1 [expr {min($x - 0.145, $goal - 0.16)}] [expr {$y - 0.13}] [expr {max($x + 0.145, $goal + 0.16)}] [expr {$y + 0.13}]
-    rect via1 [expr {$goal - 0.13}] [expr {$y - 0.13}] [expr {$goal + 0.13}] [expr {$y + 0.13}]
-    rect metal2 [expr {$goal - 0.13}] [expr {$y - 0.16}] [expr {$goal + 0.13}] [expr {$y + 0.16}]
+# gate pads: bit 4 above row 1, bit 2, bit 1 and the calibration unit in
+# their cut gaps, bit 3 and bit 0 below row 16
+foreach {x y} {1.08 13.755  3.72 13.755  1.96 4.955  2.84 4.955  1.96 3.045  2.84 3.045
+               2.84 1.825  1.08 0.605  1.96 0.605  2.84 0.605  3.72 0.605} {
+    pc $x $y
+    up1 $x $y
 }
+v2 1.08 13.755
+v2 3.72 13.755
 
-dict for {net k} $track {
-    set x [trackx $k]
-    rect metal2 [expr {$x - 0.13}] [expr {[dict get $low $net] - 0.16}] [expr {$x + 0.13}] [expr {[dict get $high $net] + 0.16}]
-}
-
-rect metal1 0 0 $rail $height
-rect metal1 [expr {$width - $rail}] 0 $width $height
+# trim lines from the drivers below; bit 4 on metal 3
+r metal2 1.01 -0.5 1.15 0.605
+r metal2 1.89 -0.5 2.03 0.605
+r metal2 2.77 -0.5 2.91 0.605
+r metal2 3.65 -0.5 3.79 0.605
+r metal2 0.67 -0.5 0.81 3.115
+r metal2 0.67 2.975 1.96 3.115
+r metal2 0.33 -0.5 0.47 5.025
+r metal2 0.33 4.885 1.96 5.025
+r metal2 3.99 -0.5 4.13 3.115
+r metal2 2.84 2.975 4.13 3.115
+r metal2 4.33 -0.5 4.47 5.025
+r metal2 2.84 4.885 4.47 5.025
+r metal2 2.33 -0.5 2.47 1.07
+r metal2 2.33 0.93 2.91 1.07
+r metal2 2.77 0.93 2.91 1.825
+r metal3 0.915 -0.5 1.245 13.92
+r metal3 3.555 -0.5 3.885 13.92
 
 # ---------------------------------------------------------------------------
-# Port labels
+# Tail
+# ---------------------------------------------------------------------------
+# The trim fingers' tail columns meet on a metal-2 bar; XA and XB step out
+# to x = 0.64 and 4.16 to pass the pair.
+
+v1 0.64 14.24
+v1 2.40 14.24
+v1 4.16 14.24
+r metal2 0.51 14.08 4.29 14.40
+r metal1 0.525 14.585 1.635 14.815
+r metal1 3.165 14.585 4.275 14.815
+
+fet n 1.845 15.41 1.5 0.15 2
+r poly 1.495 14.95 2.69 15.28
+pc 1.63 15.115
+up1 1.63 15.115
+v2 1.63 15.115
+r metal3 1.45 14.78 1.81 15.45
+v3 1.63 15.115
+r metal4 1.465 14.95 2.565 15.28
+mc 2.40 15.70
+
+# tail sources to the VSS rail, and the ring beside them
+up1 1.97 16.61
+up1 2.83 16.61
+r metal2 0.005 16.45 2.96 16.77
+v2 0.30 16.61
+mc 0.145 16.61
+v1 0.145 16.61
+
+# ---------------------------------------------------------------------------
+# Input pair
+# ---------------------------------------------------------------------------
+# Two rows of six 2/0.15 fingers, T T XA T XB T T and its mirror, so A is
+# left in the upper row and right in the lower one. The end fingers are
+# dummies with gate, source and drain on the tail. The gates meet in the
+# channel between the rows; DL crosses it on metal 3 and DLB on metal 2.
+
+fet n 0.985 18.05 2.0 0.15 6
+fet n 0.985 21.45 2.0 0.15 6
+
+# tail: columns run through the channel, and meet the tail below
+foreach x {1.025 1.455 2.315 3.175 3.605} {
+    r li $x 16.89 [expr {$x + 0.17}] 23.47
+}
+foreach x {1.11 1.54 2.40 3.26 3.69} {
+    up1 $x 17.07
+}
+r metal2 0.98 16.91 3.82 17.23
+
+# lower row drains, crossed over to their sides
+r li 2.745 17.405 2.915 18.07
+r li 1.885 17.775 2.055 18.07
+ct 2.83 17.49
+ct 1.97 17.86
+r metal1 0.525 17.375 2.975 17.605
+r metal1 1.825 17.745 4.275 17.975
+
+# upper row drains
+ct 1.97 23.15
+ct 2.83 23.15
+r metal1 0.525 23.035 2.115 23.265
+r metal1 2.685 23.035 4.275 23.265
+
+# gate bars in the channel
+foreach x {1.68 2.11 2.54 2.97} {
+    r poly $x 20.05 [expr {$x + 0.15}] 20.51
+    r poly $x 20.99 [expr {$x + 0.15}] 21.45
+}
+r poly 1.68 20.18 2.26 20.51
+r poly 2.54 20.18 3.12 20.51
+r poly 1.68 20.99 2.26 21.32
+r poly 2.54 20.99 3.12 21.32
+foreach x {1.25 3.40} {
+    r poly $x 20.05 [expr {$x + 0.15}] 21.45
+}
+foreach {x y} {1.97 21.155  2.83 21.155  1.97 20.345  2.83 20.345} {
+    pc $x $y x
+    up1 $x $y
+}
+pc 1.325 20.75 x
+pc 3.475 20.75 x
+r li 1.025 20.665 1.625 20.835
+r li 3.175 20.665 3.775 20.835
+
+# DL to the upper left and lower right gates, DLB to the other two
+v2 1.97 21.155
+v2 2.83 20.345
+v2 2.83 21.155
+r metal3 1.805 20.18 2.135 24.765
+r metal3 1.805 20.18 2.995 20.51
+r metal3 2.665 20.99 2.995 24.765
+r metal2 2.76 20.68 2.90 21.155
+r metal2 1.90 20.68 2.90 20.82
+r metal2 1.90 20.345 2.04 20.82
+
+# ---------------------------------------------------------------------------
+# Hold capacitors
 # ---------------------------------------------------------------------------
 
-foreach net $ports {
-    if {$net eq "VSS"} {
-        box values [um 0] [um 0] [um $rail] [um $height]
-        label VSS c metal1
-    } elseif {$net eq "VDD"} {
-        box values [um [expr {$width - $rail}]] [um 0] [um $width] [um $height]
-        label VDD c metal1
-    } else {
-        set x [trackx [dict get $track $net]]
-        box values [um [expr {$x - 0.07}]] [um [dict get $low $net]] [um [expr {$x + 0.07}]] [um [dict get $high $net]]
-        label $net c metal2
-    }
+fet n 0.995 24.25 4.0 1.0 2
+r poly 1.26 23.79 2.26 24.25
+r poly 2.54 23.79 3.54 24.25
+pc 1.76 23.955
+pc 3.04 23.955
+ct 1.76 23.955
+ct 3.04 23.955
+r metal1 0.525 23.84 1.905 24.07
+r metal1 2.895 23.84 4.275 24.07
+foreach x {1.12 2.40 3.68} {
+    ct $x 27.95
 }
+r metal1 0.975 27.835 3.825 28.065
+v1 1.12 27.95
+r metal2 0.005 27.79 1.25 28.11
+v2 0.30 27.95
+mc 0.145 27.95
+v1 0.145 27.95
 
 # ---------------------------------------------------------------------------
-# Check and write
+# Latch
 # ---------------------------------------------------------------------------
+# Two inverters, NMOS below and PMOS above, on shared gate columns. Each
+# gate steps outwards to a pad and crosses to the far output on metal 2.
 
-select top cell
-puts "slice: [format %.2f $width] um by [format %.2f $height] um, [llength $pins] pins"
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-if {![string is integer -strict $errors]} {
-    puts stderr "slice: no DRC count from Magic ($errors)"
-    exit 1
-}
-puts "slice: $errors DRC errors in Magic"
-if {$errors > 0} {
-    foreach {rule boxes} [drc listall why] {
-        puts "  $rule: [llength $boxes] [lrange $boxes 0 2]"
-    }
+fet n 1.41 28.75 1.5 0.15 1
+fet n 2.71 28.75 1.5 0.15 1
+fet p 1.41 31.35 1.0 0.15 1
+fet p 2.71 31.35 1.0 0.15 1
+r poly 1.675 30.25 1.825 31.35
+r poly 2.975 30.25 3.125 31.35
+
+ct 1.535 29.5
+ct 3.265 29.5
+r metal1 0.525 29.385 1.68 29.615
+r metal1 3.12 29.385 4.275 29.615
+foreach y {29.5 31.85 33.10} {
+    ct 1.965 $y
+    ct 2.835 $y
 }
 
-file mkdir $outdir
-cd $outdir
-save slice
-gds write slice
-quit -noprompt
+r poly 1.015 30.435 1.825 30.765
+pc 1.15 30.60
+up1 1.15 30.60
+v1 2.835 30.60
+r metal2 1.08 30.53 2.905 30.67
+r poly 2.975 30.895 3.785 31.225
+pc 3.65 31.06
+up1 3.65 31.06
+v1 1.965 31.06
+r metal2 1.895 30.99 3.72 31.13
+
+# reset devices, all gates on SAE
+fet p 0.98 32.85 0.5 0.15 2
+fet p 2.71 32.85 0.5 0.15 2
+r poly 1.245 33.48 3.555 33.81
+pc 2.40 33.645 x
+up1 2.40 33.645
+v2 2.40 33.645
+r metal3 2.235 33.20 2.565 33.93
+v3 2.40 33.645
+r metal4 2.235 14.95 2.565 33.81
+
+ct 1.105 33.10
+ct 3.695 33.10
+r metal1 0.525 32.985 1.25 33.215
+r metal1 3.55 32.985 4.275 33.215
+r li 1.45 32.37 1.62 32.83
+r li 3.18 32.37 3.35 32.83
+
+# supply of the PMOS and their well
+up1 1.535 31.85
+up1 3.265 31.85
+r nsd 0.85 31.45 1.14 32.25
+r nsc 0.91 31.57 1.08 32.13
+r li 0.91 31.49 1.08 32.21
+r li 0.91 31.765 1.62 31.935
+r nsd 3.66 31.45 3.95 32.25
+r nsc 3.72 31.57 3.89 32.13
+r li 3.72 31.49 3.89 32.21
+r li 3.18 31.765 3.89 31.935
+r metal2 1.405 31.69 4.64 32.01
+v2 4.50 31.85
+r nwell 0.67 30.59 4.13 33.53
+
+# XA and XB columns, outputs up to the output latch
+r metal1 0.525 14.585 0.755 33.215
+r metal1 4.045 14.585 4.275 33.215
+r metal1 1.85 29.3 2.08 36.0
+r metal1 2.72 29.3 2.95 36.0
+
+# ring to VSS at its top left corner
+mc 0.145 34.145
+v1 0.145 34.145
+v2 0.30 34.145
+r metal2 0.005 33.96 0.44 34.33
+
+# DL and DLB step in to the pair
+r metal3 1.375 24.435 2.135 24.765
+r metal3 2.665 24.435 3.425 24.765
+r metal3 1.375 24.435 1.705 36.0
+r metal3 3.095 24.435 3.425 36.0
+
+# rails
+set base 0
+r metal3 0 0 0.6 60
+r metal3 4.2 0 4.8 60
