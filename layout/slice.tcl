@@ -662,7 +662,345 @@ r metal3 2.665 24.435 3.425 24.765
 r metal3 1.375 24.435 1.705 36.0
 r metal3 3.095 24.435 3.425 36.0
 
-# rails
+# sense enable from its strap above the ring down the spine
 set base 0
-r metal3 0 0 0.6 60
-r metal3 4.2 0 4.8 60
+r metal4 2.235 [expr {$ring_base + 33.8}] 2.565 57.18
+r metal4 0 56.88 4.8 57.18
+
+# ---------------------------------------------------------------------------
+# Output latch
+# ---------------------------------------------------------------------------
+# Two tiers above the ring. The lower one holds the input inverters, one on
+# each latch output and mirrored, with the set and reset pull-downs beside
+# them; the upper one the holding pair and the Q driver. QBL and QL climb
+# between the tiers on metal 2.
+
+# input inverters and pull-downs (N below, P above)
+fet n 0.18 54.705 0.42 $l_min 1
+fet p 0.18 56.355 1.0 $l_min 1
+fet n 1.13 54.705 1.0 $l_min 1
+fet n 2.99 54.705 1.0 $l_min 1
+fet n 3.94 54.705 0.42 $l_min 1
+fet p 3.94 56.355 1.0 $l_min 1
+r poly 0.445 55.125 0.595 56.355
+r poly 1.395 55.705 1.545 56.19
+r poly 3.255 55.705 3.405 56.19
+r poly 4.205 55.125 4.355 56.355
+r poly 0.17 55.86 0.595 56.19
+r poly 1.395 55.86 1.82 56.19
+r poly 2.98 55.86 3.405 56.19
+r poly 4.205 55.86 4.63 56.19
+pc 0.305 56.025 x
+pc 1.685 56.025 x
+pc 3.115 56.025 x
+pc 4.495 56.025 x
+r li 0.65 55.125 0.82 56.355
+r li 3.98 55.125 4.15 56.355
+r li 0.65 55.94 1.85 56.11
+r li 2.95 55.94 4.15 56.11
+foreach x {0.22 1.60 3.03 4.41} { r li $x 54.375 [expr {$x + 0.17}] 54.705 }
+foreach x {0.22 4.41} { r li $x 57.355 [expr {$x + 0.17}] 57.745 }
+
+# OUTN and OUTP to the inverter gates, mirrored
+mc 0.305 56.025
+mc 4.495 56.025
+r metal1 0.16 55.91 2.08 56.14
+r metal1 2.72 55.91 4.64 56.14
+
+# QBL and QL up
+mc 1.255 55.2
+mc 3.545 55.2
+v1 1.255 55.2
+v1 3.545 55.2
+r metal2 1.185 55.2 1.325 57.07
+r metal2 1.185 56.93 1.755 57.07
+r metal2 1.615 56.93 1.755 58.515
+r metal2 3.475 55.2 3.615 57.07
+r metal2 3.045 56.93 3.615 57.07
+r metal2 3.045 56.93 3.185 60.635
+
+# n-well tap shared with the upper tier
+tap n 0.18 4.62 57.625
+r metal1 0.16 57.715 4.64 57.945
+r mcon 0.35 57.745 4.45 57.915
+v1 4.50 57.83
+v2 4.50 57.83
+r nwell 0 56.175 4.8 60.5
+
+# holding pair and Q driver (P below, N above)
+fet p 1.13 58.305 0.42 $l_min 1
+fet n 1.13 61.535 0.42 $l_min 1
+fet p 2.99 58.305 0.42 $l_min 1
+fet n 2.99 61.535 0.42 $l_min 1
+fet p 3.94 58.305 2.0 $l_min 1
+fet n 3.94 60.955 1.0 $l_min 1
+r poly 1.395 58.725 1.545 61.535
+r poly 3.255 58.725 3.405 61.535
+r poly 4.205 60.305 4.355 60.955
+r poly 1.12 60.47 1.545 60.80
+r poly 3.255 60.47 4.355 60.80
+pc 1.255 60.635 x
+pc 3.545 60.635 x
+r li 1.60 58.725 1.77 61.535
+r li 3.03 58.725 3.20 61.535
+r li 4.41 60.305 4.58 60.955
+foreach x {1.17 3.46 3.98} { r li $x 57.83 [expr {$x + 0.17}] 58.305 }
+foreach x {1.17 3.46 3.98} { r li $x 61.955 [expr {$x + 0.17}] 62.345 }
+
+# QBL to the holding inverter and the driver; QL back across on metal 2
+mc 1.685 58.515
+v1 1.685 58.515
+mc 3.115 58.515
+v1 3.115 58.515
+mc 1.685 60.635
+mc 3.545 60.635
+r metal1 1.54 60.52 3.69 60.75
+mc 1.255 60.635
+v1 1.255 60.635
+r metal2 1.255 60.565 3.185 60.705
+
+# Q
+mc 4.495 59.6
+
+# ---------------------------------------------------------------------------
+# Write driver
+# ---------------------------------------------------------------------------
+# Each data line is pulled through WREN then D or DB, the enable device on
+# the data line, the two stacks mirrored.
+
+tap p 0.14 4.66 62.225
+r metal1 0.16 62.315 4.64 62.545
+r mcon 0.30 62.345 4.50 62.515
+v1 0.30 62.43
+v2 0.30 62.43
+
+fet n 0.18 62.905 2.0 $l_min 2
+fet n 3.51 62.905 2.0 $l_min 2
+r poly 0.445 65.035 0.595 65.205
+r poly 0.875 65.035 3.925 65.37
+r poly 4.205 65.035 4.355 65.205
+pc 0.52 65.205 x
+pc 2.40 65.205 x
+pc 4.28 65.205 x
+foreach x {0.22 4.41} { r li $x 62.515 [expr {$x + 0.17}] 62.905 }
+foreach x {0.52 2.40 4.28} { mc $x 65.205 }
+mc 1.165 64.3
+mc 3.635 64.3
+r metal1 1.02 64.14 1.67 64.46
+r metal1 3.13 64.14 3.78 64.46
+v1 1.54 64.3
+v2 1.54 64.3
+v1 3.26 64.3
+v2 3.26 64.3
+
+# data lines from the mux to the amplifier's inputs
+r metal3 1.375 [expr {$ring_base + 35.0}] 1.705 67.465
+r metal3 3.095 [expr {$ring_base + 35.0}] 3.425 68.465
+
+# ---------------------------------------------------------------------------
+# Column mux
+# ---------------------------------------------------------------------------
+# One row per select line: SEL_B gates the lower row (pair 0's NMOS, pair
+# 1's PMOS) and SEL the upper row (pair 0's PMOS, pair 1's NMOS), each on
+# one poly bar across the slice, so each select line meets both lines of a
+# pair in the same way. The well steps across between the rows. Each
+# column's two devices are mirrored about the column's centre, under their
+# bitlines.
+
+# lower row, SEL_B
+fet n 0.34 66.045 1.0 $l_min 1
+fet n 1.38 66.045 1.0 $l_min 1
+fet p 2.74 66.045 1.0 $l_min 1
+fet p 3.78 66.045 1.0 $l_min 1
+r poly 0 65.66 4.8 65.83
+foreach x {0.605 1.645 3.005 4.045} { r poly $x 65.83 [expr {$x + 0.15}] 65.915 }
+pc 2.40 65.745 x
+mc 2.40 65.745
+
+# upper row, SEL
+fet p 0.34 68.565 1.0 $l_min 1
+fet p 1.38 68.565 1.0 $l_min 1
+fet n 2.74 68.565 1.0 $l_min 1
+fet n 3.78 68.565 1.0 $l_min 1
+r poly 0 69.81 4.8 69.98
+foreach x {0.605 1.645 3.005 4.045} { r poly $x 69.695 [expr {$x + 0.15}] 69.81 }
+pc 2.40 69.895 x
+mc 2.40 69.895
+
+# drains and sources through both rows
+foreach x {0.38 0.81 1.42 1.85 2.78 3.21 3.82 4.25} { r li $x 67.045 [expr {$x + 0.17}] 68.565 }
+r nwell 2.4 65.865 4.8 68.225
+r nwell 0 67.385 4.8 68.225
+r nwell 0 67.385 2.4 69.905
+
+# well tap between the rows
+r nsd 2.2 67.6 2.6 68.01
+r nsc 2.315 67.72 2.485 67.89
+r li 2.23 67.72 2.57 67.89
+mc 2.40 67.805
+r metal1 2.40 67.69 4.64 67.92
+v1 4.635 67.805
+v2 4.635 67.805
+
+# DL below the tap line, DLB above it
+foreach x {0.465 2.865} { mc $x 67.30 }
+r metal1 0.32 67.14 3.01 67.46
+v1 1.54 67.30
+v2 1.54 67.30
+foreach x {1.935 4.335} { mc $x 68.30 }
+r metal1 1.79 68.14 4.48 68.46
+v1 3.26 68.30
+v2 3.26 68.30
+
+# bitline drops
+foreach {xc xv x3} {0.895 0.85 0.80  1.505 1.55 1.60  3.295 3.25 3.20  3.905 3.95 4.00} {
+    mc $xc 69.0
+    v1 $xv 69.0
+    v2 $x3 69.0
+}
+
+# ---------------------------------------------------------------------------
+# Precharge
+# ---------------------------------------------------------------------------
+# Pull-ups below, the equalizer above, PCH_B on one bar between them.
+
+set base 70.33
+fet p 0.645 0 1.0 $l_min 2
+fet p 3.045 0 1.0 $l_min 2
+fet p 0.86 1.65 0.84 $l_min 1
+fet p 3.26 1.65 0.84 $l_min 1
+foreach x {0.91 1.34 3.31 3.74} { r poly $x 1.13 [expr {$x + 0.15}] 1.245 }
+foreach x {1.125 3.525} { r poly $x 1.415 [expr {$x + 0.15}] 1.52 }
+r poly 0 1.245 4.8 1.415
+pc 2.40 1.33 x
+mc 2.40 1.33
+r nwell 0 -0.425 4.8 3.35
+
+# bitlines to both devices, VDD strap to the rail
+foreach {xc xv x3} {0.77 0.785 0.80  1.63 1.615 1.60  3.17 3.185 3.20  4.03 4.015 4.00} {
+    mc $xc 0.235
+    v1 $xv 0.235
+    v2 $x3 0.235
+}
+foreach {xc xv x3} {0.985 0.85 0.80  1.415 1.55 1.60  3.385 3.25 3.20  3.815 3.95 4.00} {
+    mc $xc 2.07
+    v1 $xv 2.07
+    v2 $x3 2.07
+}
+foreach x {1.2 3.6} { mc $x 0.735 }
+r metal1 1.055 0.62 4.64 0.85
+v1 4.635 0.735
+v2 4.635 0.735
+
+tap n 0.18 4.62 2.76
+r metal1 0.16 2.85 4.64 3.08
+r mcon 0.35 2.88 4.45 3.05
+v1 4.635 2.965
+v2 4.635 2.965
+
+# bitlines to the top edge
+set base 0
+set height 73.68
+foreach x {0.80 1.60 3.20 4.00} {
+    r metal3 [expr {$x - 0.15}] 68.835 [expr {$x + 0.15}] $height
+}
+
+# ---------------------------------------------------------------------------
+# Rails
+# ---------------------------------------------------------------------------
+# Full width up to the write driver, narrowed beside the bitlines.
+
+r metal3 0 0 0.6 65.5
+r metal3 4.2 0 4.8 65.5
+r metal3 0 65.5 0.33 $height
+r metal3 4.47 65.5 4.8 $height
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+set base 0
+foreach {name layer x1 y1 x2 y2} [list \
+    BL0   metal3 0.65  73.3   0.95  $height \
+    BLB0  metal3 1.45  73.3   1.75  $height \
+    BL1   metal3 3.05  73.3   3.35  $height \
+    BLB1  metal3 3.85  73.3   4.15  $height \
+    PCH_B metal1 2.30  71.60  2.50  71.72 \
+    SEL   metal1 2.30  69.835 2.50  69.955 \
+    SEL_B metal1 2.30  65.685 2.50  65.805 \
+    WREN  metal1 2.30  65.145 2.50  65.265 \
+    D     metal1 4.18  65.145 4.38  65.265 \
+    DB    metal1 0.42  65.145 0.62  65.265 \
+    Q     metal1 4.395 59.54  4.595 59.66 \
+    SAE   metal4 0     56.88  4.8   57.18 \
+    T4    metal1 2.585 12.52  2.785 12.64 \
+    T3    metal1 3.015 9.63   3.215 9.75 \
+    T2    metal1 3.445 18.795 3.645 18.915 \
+    T1    metal1 3.445 5.02   3.645 5.14 \
+    T0    metal1 3.445 2.13   3.645 2.25 \
+    CAL   metal1 1.155 2.13   1.355 2.25 \
+    VDD   metal3 4.5   0      4.8   $height \
+    VSS   metal3 0     0      0.3   $height] {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+
+# ---------------------------------------------------------------------------
+# Figures, check and write
+# ---------------------------------------------------------------------------
+# Worst supply path: the farthest end of a tap strap, along the strap to
+# its via stack, through the stack, then down the rail to the nearer of
+# the slice's top and bottom edges (sheet and via resistances from the
+# kit's Magic extraction rules). The source contacts' local interconnect
+# is not counted.
+
+set sheet_m1 0.125
+set sheet_m3 0.047
+set via_stack [expr {4.5 + 3.41}]
+proc rail_ohm {y} {
+    global height sheet_m3
+    set wide [expr {min($y, 65.5)}]
+    set narrow [expr {max($y - 65.5, 0)}]
+    set down [expr {$sheet_m3 * ($wide / 0.6 + $narrow / 0.33)}]
+    set up [expr {$sheet_m3 * ((65.5 - $wide) / 0.6 + ($height - 65.5 - $narrow) / 0.33)}]
+    return [expr {min($down, $up)}]
+}
+set worst 0
+foreach {y x_far x_stack} {0.385 0.16 4.50  3.635 4.64 0.30  6.885 0.16 4.50  11.135 4.64 0.30  16.05 0.16 4.50
+                           57.83 0.16 4.50  62.43 4.64 0.30  67.805 2.40 4.635  71.065 1.055 4.635  73.295 0.16 4.635} {
+    set ohm [expr {$sheet_m1 * abs($x_far - $x_stack) / 0.23 + $via_stack + [rail_ohm $y]}]
+    set worst [expr {max($worst, $ohm)}]
+}
+set worst [expr {max($worst, [rail_ohm [expr {$height / 2}]])}]
+
+# input pair centroids from the finger centres of the two pair rows
+set fingers {1.755 2.185 2.615 3.045}
+set a_x [expr {([lindex $fingers 0] + [lindex $fingers 1] + [lindex $fingers 2] + [lindex $fingers 3]) / 4.0}]
+set b_x $a_x
+
+select top cell
+puts [format "slice: %.2f um by %.2f um" $width $height]
+puts "slice: bitlines at x 0.80 and 1.60 (BL0, BLB0) and 3.20 and 4.00 (BL1, BLB1), pitch 2.4 um"
+puts [format "slice: input pair centroids A (%.3f, %.3f) and B (%.3f, %.3f)" $a_x [expr {$ring_base + 20.75}] $b_x [expr {$ring_base + 20.75}]]
+puts [format "slice: worst supply path %.1f Ohm to the slice's edge" $worst]
+
+drc style drc(full)
+drc on
+drc check
+drc catchup
+set errors [drc list count total]
+if {![string is integer -strict $errors]} {
+    puts stderr "slice: no DRC count from Magic ($errors)"
+    exit 1
+}
+puts "slice: $errors DRC errors in Magic"
+if {$errors > 0} {
+    foreach {rule boxes} [drc listall why] {
+        puts "  $rule: [llength $boxes] [lrange $boxes 0 2]"
+    }
+}
+
+file mkdir $outdir
+cd $outdir
+save slice
+gds write slice
+quit -noprompt
