@@ -472,19 +472,21 @@ r metal1 0.525 14.585 1.635 14.815
 r metal1 3.165 14.585 4.275 14.815
 
 fet n 1.845 15.41 1.5 0.15 2
-r poly 1.495 14.95 2.69 15.28
-pc 1.63 15.115
-up1 1.63 15.115
-v2 1.63 15.115
-r metal3 1.45 14.78 1.81 15.45
-v3 1.63 15.115
-r metal4 1.465 14.95 2.565 15.28
+r poly 1.495 14.95 3.305 15.28
+foreach x {1.63 3.17} {
+    pc $x 15.115
+    up1 $x 15.115
+    v2 $x 15.115
+    r metal3 [expr {$x - 0.18}] 14.78 [expr {$x + 0.18}] 15.45
+    v3 $x 15.115
+}
+r metal4 0 14.95 4.80 15.28
 mc 2.40 15.70
 
 # tail sources to the VSS rail, and the ring beside them
 up1 1.97 16.61
 up1 2.83 16.61
-r metal2 0.005 16.45 2.96 16.77
+r metal2 0.005 16.45 4.795 16.77
 v2 0.30 16.61
 mc 0.145 16.61
 v1 0.145 16.61
@@ -509,13 +511,24 @@ foreach x {1.11 1.54 2.40 3.26 3.69} {
 }
 r metal2 0.98 16.91 3.82 17.23
 
-# lower row drains, crossed over to their sides
-r li 2.745 17.405 2.915 18.07
-r li 1.885 17.775 2.055 18.07
-ct 2.83 17.49
-ct 1.97 17.86
-r metal1 0.525 17.375 2.975 17.605
-r metal1 1.825 17.745 4.275 17.975
+# lower row drains, crossed over to their sides: each runs half its way
+# next to the tail bar, XB bridging on metal 2 where they cross
+r li 2.745 17.845 2.915 18.07
+r li 1.885 17.845 2.055 18.07
+ct 2.83 17.93
+ct 1.97 17.93
+r metal1 2.53 17.815 2.975 18.045
+r metal1 2.53 17.43 2.67 18.045
+r metal1 0.525 17.43 2.67 17.66
+r metal1 1.825 17.815 2.36 18.045
+r metal1 2.81 17.43 4.275 17.66
+foreach {x y} {2.20 17.93  2.97 17.545} {
+    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    r metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    r metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+r metal2 2.13 17.545 2.27 17.93
+r metal2 2.13 17.475 3.04 17.615
 
 # upper row drains
 ct 1.97 23.15
@@ -573,7 +586,7 @@ foreach x {1.12 2.40 3.68} {
 }
 r metal1 0.975 27.835 3.825 28.065
 v1 1.12 27.95
-r metal2 0.005 27.79 1.25 28.11
+r metal2 0.005 27.79 4.795 28.11
 v2 0.30 27.95
 mc 0.145 27.95
 v1 0.145 27.95
@@ -620,7 +633,7 @@ up1 2.40 33.645
 v2 2.40 33.645
 r metal3 2.235 33.20 2.565 33.93
 v3 2.40 33.645
-r metal4 2.235 14.95 2.565 33.81
+r metal4 0 33.48 4.80 33.81
 
 ct 1.105 33.10
 ct 3.695 33.10
@@ -640,7 +653,7 @@ r nsd 3.66 31.45 3.95 32.25
 r nsc 3.72 31.57 3.89 32.13
 r li 3.72 31.49 3.89 32.21
 r li 3.18 31.765 3.89 31.935
-r metal2 1.405 31.69 4.64 32.01
+r metal2 0.16 31.69 4.64 32.01
 v2 4.50 31.85
 r nwell 0.67 30.59 4.13 33.53
 
@@ -655,6 +668,7 @@ mc 0.145 34.145
 v1 0.145 34.145
 v2 0.30 34.145
 r metal2 0.005 33.96 0.44 34.33
+r metal2 4.36 33.96 4.795 34.33
 
 # DL and DLB step in to the pair
 r metal3 1.375 24.435 2.135 24.765
@@ -664,7 +678,8 @@ r metal3 3.095 24.435 3.425 36.0
 
 # sense enable from its strap above the ring down the spine
 set base 0
-r metal4 2.235 [expr {$ring_base + 33.8}] 2.565 57.18
+r metal4 0 [expr {$ring_base + 14.95}] 0.30 57.18
+r metal4 4.50 [expr {$ring_base + 14.95}] 4.80 57.18
 r metal4 0 56.88 4.8 57.18
 
 # ---------------------------------------------------------------------------
@@ -794,8 +809,12 @@ v1 3.26 64.3
 v2 3.26 64.3
 
 # data lines from the mux to the amplifier's inputs
-r metal3 1.375 [expr {$ring_base + 35.0}] 1.705 67.465
-r metal3 3.095 [expr {$ring_base + 35.0}] 3.425 68.465
+r metal3 1.375 [expr {$ring_base + 35.0}] 1.705 65.33
+r metal3 1.035 65.0 1.705 65.33
+r metal3 1.035 65.0 1.365 67.565
+r metal3 3.095 [expr {$ring_base + 35.0}] 3.425 65.33
+r metal3 3.095 65.0 3.765 65.33
+r metal3 3.435 65.0 3.765 67.565
 
 # ---------------------------------------------------------------------------
 # Column mux
@@ -814,8 +833,10 @@ fet p 2.74 66.045 1.0 $l_min 1
 fet p 3.78 66.045 1.0 $l_min 1
 r poly 0 65.66 4.8 65.83
 foreach x {0.605 1.645 3.005 4.045} { r poly $x 65.83 [expr {$x + 0.15}] 65.915 }
-pc 2.40 65.745 x
-mc 2.40 65.745
+foreach x {1.2 3.6} {
+    pc $x 65.745 x
+    mc $x 65.745
+}
 
 # upper row, SEL
 fet p 0.34 68.565 1.0 $l_min 1
@@ -824,8 +845,10 @@ fet n 2.74 68.565 1.0 $l_min 1
 fet n 3.78 68.565 1.0 $l_min 1
 r poly 0 69.81 4.8 69.98
 foreach x {0.605 1.645 3.005 4.045} { r poly $x 69.695 [expr {$x + 0.15}] 69.81 }
-pc 2.40 69.895 x
-mc 2.40 69.895
+foreach x {1.2 3.6} {
+    pc $x 69.895 x
+    mc $x 69.895
+}
 
 # drains and sources through both rows
 foreach x {0.38 0.81 1.42 1.85 2.78 3.21 3.82 4.25} { r li $x 67.045 [expr {$x + 0.17}] 68.565 }
@@ -833,24 +856,29 @@ r nwell 2.4 65.865 4.8 68.225
 r nwell 0 67.385 4.8 68.225
 r nwell 0 67.385 2.4 69.905
 
-# well tap between the rows
-r nsd 2.2 67.6 2.6 68.01
-r nsc 2.315 67.72 2.485 67.89
-r li 2.23 67.72 2.57 67.89
-mc 2.40 67.805
-r metal1 2.40 67.69 4.64 67.92
-v1 4.635 67.805
-v2 4.635 67.805
-
-# DL below the tap line, DLB above it
-foreach x {0.465 2.865} { mc $x 67.30 }
-r metal1 0.32 67.14 3.01 67.46
-v1 1.54 67.30
-v2 1.54 67.30
-foreach x {1.935 4.335} { mc $x 68.30 }
-r metal1 1.79 68.14 4.48 68.46
-v1 3.26 68.30
-v2 3.26 68.30
+# DL and DLB swap levels at the centre, so that each runs half its length
+# beside either row; DLB hops over DL's jog on metal 2
+mc 0.465 67.40
+mc 4.335 67.40
+mc 2.865 68.22
+mc 1.935 68.22
+r metal1 0.32 67.285 2.47 67.515
+r metal1 2.33 67.285 2.47 68.335
+r metal1 2.33 68.105 3.01 68.335
+r metal1 2.61 67.285 4.48 67.515
+r metal1 2.70 67.285 2.84 67.935
+r metal1 1.96 67.675 2.10 68.335
+r metal1 1.79 68.105 2.19 68.335
+foreach x {2.03 2.77} {
+    r via1 [expr {$x - 0.13}] 67.675 [expr {$x + 0.13}] 67.935
+    r metal1 [expr {$x - 0.16}] 67.675 [expr {$x + 0.16}] 67.935
+    r metal2 [expr {$x - 0.16}] 67.675 [expr {$x + 0.16}] 67.935
+}
+r metal2 1.87 67.735 2.93 67.875
+v1 1.2 67.40
+v2 1.2 67.40
+v1 3.6 67.40
+v2 3.6 67.40
 
 # bitline drops
 foreach {xc xv x3} {0.895 0.85 0.80  1.505 1.55 1.60  3.295 3.25 3.20  3.905 3.95 4.00} {
@@ -864,17 +892,19 @@ foreach {xc xv x3} {0.895 0.85 0.80  1.505 1.55 1.60  3.295 3.25 3.20  3.905 3.9
 # ---------------------------------------------------------------------------
 # Pull-ups below, the equalizer above, PCH_B on one bar between them.
 
-set base 70.33
+set base 70.40
 fet p 0.645 0 1.0 $l_min 2
 fet p 3.045 0 1.0 $l_min 2
 fet p 0.86 1.65 0.84 $l_min 1
 fet p 3.26 1.65 0.84 $l_min 1
 foreach x {0.91 1.34 3.31 3.74} { r poly $x 1.13 [expr {$x + 0.15}] 1.245 }
 foreach x {1.125 3.525} { r poly $x 1.415 [expr {$x + 0.15}] 1.52 }
-r poly 0 1.245 4.8 1.415
-pc 2.40 1.33 x
-mc 2.40 1.33
-r nwell 0 -0.425 4.8 3.35
+r poly 0 1.165 4.8 1.495
+foreach x {1.2 3.6} {
+    pc $x 1.33 x
+    mc $x 1.33
+}
+r nwell 0 -0.495 4.8 3.35
 
 # bitlines to both devices, VDD strap to the rail
 foreach {xc xv x3} {0.77 0.785 0.80  1.63 1.615 1.60  3.17 3.185 3.20  4.03 4.015 4.00} {
@@ -888,7 +918,9 @@ foreach {xc xv x3} {0.985 0.85 0.80  1.415 1.55 1.60  3.385 3.25 3.20  3.815 3.9
     v2 $x3 2.07
 }
 foreach x {1.2 3.6} { mc $x 0.735 }
-r metal1 1.055 0.62 4.64 0.85
+r metal1 0.16 0.62 4.64 0.85
+v1 2.40 0.735
+v2 2.40 0.735
 v1 4.635 0.735
 v2 4.635 0.735
 
@@ -900,18 +932,25 @@ v2 4.635 2.965
 
 # bitlines to the top edge
 set base 0
-set height 73.68
+set height 73.75
 foreach x {0.80 1.60 3.20 4.00} {
     r metal3 [expr {$x - 0.15}] 68.835 [expr {$x + 0.15}] $height
 }
+
+# VDD between the pairs mirrors the rails about each pair's centre
+r metal3 2.07 65.5 2.73 $height
 
 # ---------------------------------------------------------------------------
 # Rails
 # ---------------------------------------------------------------------------
 # Full width up to the write driver, narrowed beside the bitlines.
 
-r metal3 0 0 0.6 65.5
-r metal3 4.2 0 4.8 65.5
+r metal3 0 0 0.6 $ring_base
+r metal3 4.2 0 4.8 $ring_base
+r metal3 0 $ring_base 0.45 [expr {$ring_base + 34.29}]
+r metal3 4.35 $ring_base 4.8 [expr {$ring_base + 34.29}]
+r metal3 0 [expr {$ring_base + 34.29}] 0.6 65.5
+r metal3 4.2 [expr {$ring_base + 34.29}] 4.8 65.5
 r metal3 0 65.5 0.33 $height
 r metal3 4.47 65.5 4.8 $height
 # ---------------------------------------------------------------------------
@@ -920,13 +959,13 @@ r metal3 4.47 65.5 4.8 $height
 
 set base 0
 foreach {name layer x1 y1 x2 y2} [list \
-    BL0   metal3 0.65  73.3   0.95  $height \
-    BLB0  metal3 1.45  73.3   1.75  $height \
-    BL1   metal3 3.05  73.3   3.35  $height \
-    BLB1  metal3 3.85  73.3   4.15  $height \
-    PCH_B metal1 2.30  71.60  2.50  71.72 \
-    SEL   metal1 2.30  69.835 2.50  69.955 \
-    SEL_B metal1 2.30  65.685 2.50  65.805 \
+    BL0   metal3 0.65  73.4   0.95  $height \
+    BLB0  metal3 1.45  73.4   1.75  $height \
+    BL1   metal3 3.05  73.4   3.35  $height \
+    BLB1  metal3 3.85  73.4   4.15  $height \
+    PCH_B metal1 1.10  71.67  1.30  71.79 \
+    SEL   metal1 1.10  69.835 1.30  69.955 \
+    SEL_B metal1 1.10  65.685 1.30  65.805 \
     WREN  metal1 2.30  65.145 2.50  65.265 \
     D     metal1 4.18  65.145 4.38  65.265 \
     DB    metal1 0.42  65.145 0.62  65.265 \
@@ -966,7 +1005,7 @@ proc rail_ohm {y} {
 }
 set worst 0
 foreach {y x_far x_stack} {0.385 0.16 4.50  3.635 4.64 0.30  6.885 0.16 4.50  11.135 4.64 0.30  16.05 0.16 4.50
-                           57.83 0.16 4.50  62.43 4.64 0.30  67.805 2.40 4.635  71.065 1.055 4.635  73.295 0.16 4.635} {
+                           57.83 0.16 4.50  62.43 4.64 0.30  71.135 0.16 2.40  73.365 0.16 4.635} {
     set ohm [expr {$sheet_m1 * abs($x_far - $x_stack) / 0.23 + $via_stack + [rail_ohm $y]}]
     set worst [expr {max($worst, $ohm)}]
 }
