@@ -419,13 +419,20 @@ foreach y $rows {
     }
 }
 
-# source and drain columns: tail, XA, tail, XB, tail
-foreach x {0.64 1.52 2.40 3.28 4.16} {
+# XA and XB collect their rows on metal 1. The tail does so on metal 1
+# only below the gate pads; above them it climbs on metal 2, so that XA
+# and XB do not run beside it on one layer.
+foreach x {1.52 3.28} {
     r metal1 [expr {$x - 0.115}] 0.965 [expr {$x + 0.115}] 13.605
 }
-r metal1 0.525 13.605 0.755 14.40
-r metal1 4.045 13.605 4.275 14.40
-r metal1 2.285 13.605 2.515 15.845
+foreach x {0.64 2.40 4.16} {
+    r metal1 [expr {$x - 0.115}] 0.965 [expr {$x + 0.115}] 5.62
+    r metal2 [expr {$x - 0.07}] 5.46 [expr {$x + 0.07}] 14.24
+    foreach y {5.46 6.15 6.84 7.53 8.42 9.11 9.80 10.49 11.18 11.87 12.56 13.25} {
+        v1 $x $y
+    }
+}
+r metal1 2.285 14.08 2.515 15.845
 r metal1 1.405 13.605 1.635 14.815
 r metal1 3.165 13.605 3.395 14.815
 
@@ -480,7 +487,8 @@ foreach x {1.63 3.17} {
     r metal3 [expr {$x - 0.18}] 14.78 [expr {$x + 0.18}] 15.45
     v3 $x 15.115
 }
-r metal4 0 14.95 4.80 15.28
+r metal4 0 14.95 1.795 15.28
+r metal4 3.005 14.95 4.80 15.28
 mc 2.40 15.70
 
 # tail sources to the VSS rail, and the ring beside them
@@ -490,6 +498,8 @@ r metal2 0.005 16.45 4.795 16.77
 v2 0.30 16.61
 mc 0.145 16.61
 v1 0.145 16.61
+mc 4.655 16.61
+v1 4.655 16.61
 
 # ---------------------------------------------------------------------------
 # Input pair
@@ -586,10 +596,13 @@ foreach x {1.12 2.40 3.68} {
 }
 r metal1 0.975 27.835 3.825 28.065
 v1 1.12 27.95
+v1 3.68 27.95
 r metal2 0.005 27.79 4.795 28.11
 v2 0.30 27.95
 mc 0.145 27.95
 v1 0.145 27.95
+mc 4.655 27.95
+v1 4.655 27.95
 
 # ---------------------------------------------------------------------------
 # Latch
@@ -666,6 +679,8 @@ r metal1 2.72 29.3 2.95 36.0
 # ring to VSS at its top left corner
 mc 0.145 34.145
 v1 0.145 34.145
+mc 4.655 34.145
+v1 4.655 34.145
 v2 0.30 34.145
 r metal2 0.005 33.96 0.44 34.33
 r metal2 4.36 33.96 4.795 34.33
@@ -947,8 +962,8 @@ r metal3 2.07 65.5 2.73 $height
 
 r metal3 0 0 0.6 $ring_base
 r metal3 4.2 0 4.8 $ring_base
-r metal3 0 $ring_base 0.45 [expr {$ring_base + 34.29}]
-r metal3 4.35 $ring_base 4.8 [expr {$ring_base + 34.29}]
+r metal3 0 $ring_base 0.30 [expr {$ring_base + 34.29}]
+r metal3 4.50 $ring_base 4.8 [expr {$ring_base + 34.29}]
 r metal3 0 [expr {$ring_base + 34.29}] 0.6 65.5
 r metal3 4.2 [expr {$ring_base + 34.29}] 4.8 65.5
 r metal3 0 65.5 0.33 $height
@@ -995,12 +1010,16 @@ foreach {name layer x1 y1 x2 y2} [list \
 set sheet_m1 0.125
 set sheet_m3 0.047
 set via_stack [expr {4.5 + 3.41}]
+set rail [list 0 $ring_base 0.6  $ring_base [expr {$ring_base + 34.29}] 0.3 \
+              [expr {$ring_base + 34.29}] 65.5 0.6  65.5 $height 0.33]
 proc rail_ohm {y} {
-    global height sheet_m3
-    set wide [expr {min($y, 65.5)}]
-    set narrow [expr {max($y - 65.5, 0)}]
-    set down [expr {$sheet_m3 * ($wide / 0.6 + $narrow / 0.33)}]
-    set up [expr {$sheet_m3 * ((65.5 - $wide) / 0.6 + ($height - 65.5 - $narrow) / 0.33)}]
+    global rail sheet_m3
+    set down 0
+    set up 0
+    foreach {y1 y2 w} $rail {
+        set down [expr {$down + $sheet_m3 * max(min($y, $y2) - $y1, 0) / $w}]
+        set up [expr {$up + $sheet_m3 * max($y2 - max($y, $y1), 0) / $w}]
+    }
     return [expr {min($down, $up)}]
 }
 set worst 0
@@ -1009,7 +1028,9 @@ foreach {y x_far x_stack} {0.385 0.16 4.50  3.635 4.64 0.30  6.885 0.16 4.50  11
     set ohm [expr {$sheet_m1 * abs($x_far - $x_stack) / 0.23 + $via_stack + [rail_ohm $y]}]
     set worst [expr {max($worst, $ohm)}]
 }
-set worst [expr {max($worst, [rail_ohm [expr {$height / 2}]])}]
+for {set i 0} {$i <= 100} {incr i} {
+    set worst [expr {max($worst, [rail_ohm [expr {$height * $i / 100.0}]])}]
+}
 
 # input pair centroids from the finger centres of the two pair rows
 set fingers {1.755 2.185 2.615 3.045}
