@@ -478,10 +478,14 @@ r metal2 0.51 14.08 4.29 14.40
 r metal1 0.525 14.585 1.635 14.815
 r metal1 3.165 14.585 4.275 14.815
 
-fet n 1.845 15.41 1.5 0.15 2
+# four short fingers keep the gates' ends away from the XA and XB crossing
+# above; tail on the outer and middle columns, VSS between
+fet n 1.415 15.41 [expr {$w_tail / 2}] 0.15 4
 r poly 1.495 14.95 3.305 15.28
+foreach x {1.455 2.315 3.175} { r li $x 16.18 [expr {$x + 0.17}] 16.89 }
+foreach x {1.885 2.745} { r li $x 16.18 [expr {$x + 0.17}] 16.775 }
 foreach x {1.63 3.17} {
-    pc $x 15.115
+    pc $x 15.115 x
     up1 $x 15.115
     v2 $x 15.115
     r metal3 [expr {$x - 0.18}] 14.78 [expr {$x + 0.18}] 15.45
@@ -890,6 +894,7 @@ foreach x {2.03 2.77} {
     r metal2 [expr {$x - 0.16}] 67.675 [expr {$x + 0.16}] 67.935
 }
 r metal2 1.87 67.735 2.93 67.875
+
 v1 1.2 67.40
 v2 1.2 67.40
 v1 3.6 67.40
