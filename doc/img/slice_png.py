@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # slice_png.py  picture of the drawn slice for the documents
 # ---------------------------------------------------------------------------
-# Run: klayout -zz -r doc/img/slice_png.py (from the project root)
+# Run: $PYTHON_EXE doc/img/slice_png.py (from the project root, after make layout)
 
 import os
 
@@ -9,12 +9,12 @@ import pya
 
 SOURCE   = "build/layout/slice.gds"
 TARGET   = "doc/img/slice.png"
-PIECES   = 4
+PIECES   = 3
 GAP      = 1.5
-HEIGHT   = 1200
-LAYERS   = ["64/20", "65/20", "66/20", "66/44", "67/20", "67/44", "68/20", "68/44", "69/20"]
+HEIGHT   = 720
+LAYERS   = ["64/20", "65/20", "66/20", "66/44", "67/20", "67/44", "68/20", "68/44", "69/20", "70/20", "71/20"]
 
-# The slice is forty times taller than wide, so it is cut into pieces of
+# The slice is fifteen times taller than wide, so it is cut into pieces of
 # equal height that stand side by side, bottom piece on the left.
 layout = pya.Layout()
 layout.read(SOURCE)
