@@ -387,15 +387,15 @@ r psc 4.59 0.5 4.76 33.8
 set rows {13.04 12.35 11.66 10.97 10.28 9.59 8.90 8.21 7.32 6.63 5.94 5.25 4.03 3.34 2.12 0.90}
 foreach y $rows {
     if {$y == 2.12} {
-        r ndiff 0.515 $y 1.645 [expr {$y + 0.42}]
-        r ndiff 2.275 $y 4.285 [expr {$y + 0.42}]
+        r ndiff 0.515 $y 1.645 [expr {$y + $w_unit}]
+        r ndiff 2.275 $y 4.285 [expr {$y + $w_unit}]
     } else {
-        r ndiff 0.515 $y 4.285 [expr {$y + 0.42}]
+        r ndiff 0.515 $y 4.285 [expr {$y + $w_unit}]
     }
     foreach c {0.555 1.435 2.315 3.195 4.075} {
-        r li $c [expr {$y - 0.02}] [expr {$c + 0.17}] [expr {$y + 0.44}]
-        r ndc $c [expr {$y + 0.06}] [expr {$c + 0.17}] [expr {$y + 0.36}]
-        ct [expr {$c + 0.085}] [expr {$y + 0.21}]
+        r li $c [expr {$y - 0.02}] [expr {$c + 0.17}] [expr {$y + $w_unit + 0.02}]
+        r ndc $c [expr {$y + 0.06}] [expr {$c + 0.17}] [expr {$y + $w_unit - 0.06}]
+        ct [expr {$c + 0.085}] [expr {$y + $w_unit / 2}]
     }
 }
 
@@ -471,19 +471,18 @@ r metal3 3.555 -0.5 3.885 13.92
 # The trim fingers' tail columns meet on a metal-2 bar; XA and XB step out
 # to x = 0.64 and 4.16 to pass the pair.
 
-v1 0.64 14.24
 v1 2.40 14.24
-v1 4.16 14.24
 r metal2 0.51 14.08 4.29 14.40
 r metal1 0.525 14.585 1.635 14.815
 r metal1 3.165 14.585 4.275 14.815
 
 # four short fingers keep the gates' ends away from the XA and XB crossing
 # above; tail on the outer and middle columns, VSS between
-fet n 1.415 15.41 [expr {$w_tail / 2}] 0.15 4
+fet n 1.415 15.41 [expr {$w_tail / 2}] $l_min 4
 r poly 1.495 14.95 3.305 15.28
 foreach x {1.455 2.315 3.175} { r li $x 16.18 [expr {$x + 0.17}] 16.89 }
 foreach x {1.885 2.745} { r li $x 16.18 [expr {$x + 0.17}] 16.775 }
+# SAE reaches the gate bar from both sides
 foreach x {1.63 3.17} {
     pc $x 15.115 x
     up1 $x 15.115
@@ -513,8 +512,8 @@ v1 4.655 16.61
 # dummies with gate, source and drain on the tail. The gates meet in the
 # channel between the rows; DL crosses it on metal 3 and DLB on metal 2.
 
-fet n 0.985 18.05 2.0 0.15 6
-fet n 0.985 21.45 2.0 0.15 6
+fet n 0.985 18.05 $w_input $l_min 6
+fet n 0.985 21.45 $w_input $l_min 6
 
 # tail: columns run through the channel, and meet the tail below
 foreach x {1.025 1.455 2.315 3.175 3.605} {
@@ -586,7 +585,7 @@ r metal2 1.90 20.345 2.04 20.82
 # Hold capacitors
 # ---------------------------------------------------------------------------
 
-fet n 0.995 24.25 4.0 1.0 2
+fet n 0.995 24.25 $w_hold $l_hold 2
 r poly 1.26 23.79 2.26 24.25
 r poly 2.54 23.79 3.54 24.25
 pc 1.76 23.955
@@ -614,10 +613,10 @@ v1 4.655 27.95
 # Two inverters, NMOS below and PMOS above, on shared gate columns. Each
 # gate steps outwards to a pad and crosses to the far output on metal 2.
 
-fet n 1.41 28.75 1.5 0.15 1
-fet n 2.71 28.75 1.5 0.15 1
-fet p 1.41 31.35 1.0 0.15 1
-fet p 2.71 31.35 1.0 0.15 1
+fet n 1.41 28.75 $w_latch_n $l_min 1
+fet n 2.71 28.75 $w_latch_n $l_min 1
+fet p 1.41 31.35 $w_latch_p $l_min 1
+fet p 2.71 31.35 $w_latch_p $l_min 1
 r poly 1.675 30.25 1.825 31.35
 r poly 2.975 30.25 3.125 31.35
 
@@ -642,8 +641,8 @@ v1 1.965 31.06
 r metal2 1.895 30.99 3.72 31.13
 
 # reset devices, all gates on SAE
-fet p 0.98 32.85 0.5 0.15 2
-fet p 2.71 32.85 0.5 0.15 2
+fet p 0.98 32.85 $w_reset $l_min 2
+fet p 2.71 32.85 $w_reset $l_min 2
 r poly 1.245 33.48 3.555 33.81
 pc 2.40 33.645 x
 up1 2.40 33.645
@@ -680,7 +679,7 @@ r metal1 4.045 14.585 4.275 33.215
 r metal1 1.85 29.3 2.08 36.0
 r metal1 2.72 29.3 2.95 36.0
 
-# ring to VSS at its top left corner
+# ring to VSS at its top corners
 mc 0.145 34.145
 v1 0.145 34.145
 mc 4.655 34.145
@@ -695,7 +694,8 @@ r metal3 2.665 24.435 3.425 24.765
 r metal3 1.375 24.435 1.705 36.0
 r metal3 3.095 24.435 3.425 36.0
 
-# sense enable from its strap above the ring down the spine
+# sense enable from its strap above the ring down both edges, clear of
+# the data lines' crossing in the pair
 set base 0
 r metal4 0 [expr {$ring_base + 14.95}] 0.30 57.18
 r metal4 4.50 [expr {$ring_base + 14.95}] 4.80 57.18
