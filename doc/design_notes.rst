@@ -411,6 +411,43 @@ bench (nominal devices, tt, ss_cold, fs_cold and sf_hot), each with every other 
 None of them brings the step under 5 mV at every corner with the range held, so the sizes stay as built for the
 redrawn slice, and the trimmed offset at ss_cold and fs_cold stays open (signoff/pending).
 
+1.35 The slice redrawn as a matched core
+----------------------------------------
+
+The first drawing placed one or two devices a row in 73 rows (202 um tall) and routed every net on automatic
+metal-2 tracks, which left XA and XB with 31 fF of wire each and the matched nodes up to 35 % apart. The slice is
+now drawn by hand in layout/slice.tcl, 4.80 um by 73.75 um: the bitlines on metal 3 on the array's 2.4 um pitch, the
+input pair as a two-dimensional common centroid with dummies at the row ends, the trim units mirrored beside it,
+the tail under the pair, the latch mirrored inside a substrate ring, and the output latch beside the latch
+outputs. The failures met while it was drawn, each fixed in the script:
+
+- Gate pads in the trim-driver tiers broke the local-interconnect spacing beside drain columns, and a poly contact
+  needs 0.235 um to P diffusion. The pads sit on source columns, and the channel between the N and P rows is
+  0.65 um instead of 0.6 um.
+- The first output-latch pull-downs had a source column that carried QBL or QL and was also tied to VSS, so LVS
+  failed. The pull-downs were turned round so that their drains face outward.
+- A metal-4 SAE spine over the pair ran above DL's metal-3 jog, so XA/XB differed by 44 % and DL/DLB by 10 % in
+  coupling to SAE. SAE now runs along both slice edges and feeds the tail gate from both sides (0.8 % and 2.5 %).
+- The crossing of the pair's lower drains sat 0.4 um above the tail's gate ends, and whichever node crossed on
+  metal 2 saw about 2.9 % less SAE. The tail is drawn as four 0.75 um fingers whose gates end under the VSS
+  strap (0.8 %).
+- DL's strap ran beside the SEL_B row and DLB's beside the SEL row (33 % apart in select coupling). The straps swap
+  levels at the slice's centre and the select pads sit at each pair's centre (1.05 % and 0.52 %).
+- The VSS rail on one side and a data-line riser beside one bitline left each bitline pair 8 to 10 % apart. A VDD
+  metal-3 strip between the pairs mirrors the rails and the risers land at the pair centres (1.4 % and 1.1 %).
+- Raising the precharge by 0.07 um split its n-well from the mux's, and LVS found four PMOS bodies on a floating
+  well. The wells were joined.
+
+Two of the drawing's own rows are still missed (signoff/pending). Each bitline's coupling to SEL differs by 2.9 %
+(0.0378 against 0.0389 fF), from the other pair's select gates, which a slice extracted alone sees on one side only,
+and DL/DLB's coupling to SAE by 2.5 % at the one crossing of the pair in the gate channel. Stacking the two
+crossings in one Z brought the SAE figure to 0.7 % but put DLB's metal 1 over the tail and made the tail coupling
+9.5 %, so it was not kept. XA and XB carry 8.66 and 8.80 fF of wire against 8 fF: XA's metal-1 spine runs 18.6 um
+from the trim array to the reset devices. Moving the tail's columns in the trim array to metal 2 took 0.3 fF off
+XA's coupling to the tail without moving its total, and moving XA's own column to metal 2 raised it to 9.1 fF
+through the via pads. These figures are from the slice configuration's run on the drawing (matching bench,
+extracted).
+
 2. Measurement methods
 ======================
 
