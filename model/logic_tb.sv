@@ -42,6 +42,9 @@ module logic_tb;
   int     failed;
   int     worst_cycles;
   integer stimulus_seed = 7;
+  int     calibrations;
+  int     sense_index;
+  int     injected;
 
   // ===========================================================================
   // Checks
@@ -150,6 +153,35 @@ module logic_tb;
   end
 
   // ===========================================================================
+  // Wrong decisions
+  // ===========================================================================
+  // In every calibration each column returns one wrong decision per trial
+  // bit, at vote position (column + calibration) mod V, so every position is
+  // hit in every column over the run and the majority must outvote each one.
+  // The first rising edge after release is the settle cycle. The flip lands
+  // between the model's decision and the falling edge that takes it.
+  function automatic int wrong_vote(input int column);
+    return (column + calibrations) % V;
+  endfunction
+
+  always @(posedge clk) begin
+    int index, vote;
+    if (sense_index >= 0) begin
+      index = sense_index;
+      sense_index++;
+      if (index >= 1 && index <= 5 * V) begin
+        vote = (index - 1) % V;
+        #((model.t_clk_ns + model.t_timer_ns + PERIOD / 2) / 2);
+        for (int k = 0; k < COLUMNS; k++)
+          if (wrong_vote(k) == vote) begin
+            model.decisions[k] = ~model.decisions[k];
+            injected++;
+          end
+      end
+    end
+  end
+
+  // ===========================================================================
   // Calibration
   // ===========================================================================
   // Drives CE, WE, A and D at every falling edge until CAL_DONE; HELD keeps a
@@ -184,14 +216,18 @@ module logic_tb;
   // Releases RST_N release_phase after a rising edge and follows the search
   // to CAL_DONE.
   task automatic calibrate(input string run, input real release_phase, input activity_t activity);
-    int edges;
+    int edges, injected_before;
     @(posedge clk);
     #(release_phase);
-    rst_n = 1'b1;
+    injected_before = injected;
+    sense_index     = 0;
+    rst_n           = 1'b1;
     fork
       count_to_done(run, edges);
       drive_during_calibration(activity);
     join
+    sense_index = -1;
+    calibrations++;
 
     // CAL_DONE rises on a falling edge, where the next edge's inputs go on
     ce = 1'b0;
@@ -205,6 +241,9 @@ module logic_tb;
     check(model.cal === 1'b0, $sformatf("%s: CAL still high after CAL_DONE", run));
     check(model.cal_cycles == edges,
           $sformatf("%s: the model counted %0d cycles, the bench %0d", run, model.cal_cycles, edges));
+    check(injected - injected_before == 5 * COLUMNS,
+          $sformatf("%s: %0d wrong decisions injected, expected %0d", run, injected - injected_before,
+                    5 * COLUMNS));
     check_codes(run);
   endtask
 
@@ -296,6 +335,9 @@ module logic_tb;
     passed       = 0;
     failed       = 0;
     worst_cycles = 0;
+    calibrations = 0;
+    sense_index  = -1;
+    injected     = 0;
     expecting    = 1'b0;
     ce           = 1'b0;
     we           = 1'b0;

@@ -11,7 +11,7 @@ from ratcol import logic
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-FAULT = ROOT / "tests" / "faults" / "majority_vote.patch"
+FAULTS = ROOT / "tests" / "faults"
 
 
 def figures_of(text):
@@ -30,9 +30,12 @@ def test_clean_design_passes(tmp_path, capsys):
     assert figures_of(capsys.readouterr().out) == {"failures": 0, "cal_cycles": 17, "unknown_outputs": 0}
 
 
-def test_majority_vote_fault_is_caught(tmp_path, capsys, monkeypatch):
+# An inverted vote turns the whole search; the last decision alone is caught
+# only by the wrong decision in the last vote position.
+@pytest.mark.parametrize("fault", ["majority_vote", "last_decision"])
+def test_vote_fault_is_caught(tmp_path, capsys, monkeypatch, fault):
     copy = project_copy(tmp_path)
-    subprocess.run(["patch", "-p1", "-s", "-i", str(FAULT)], cwd=copy, check=True)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(FAULTS / f"{fault}.patch")], cwd=copy, check=True)
     monkeypatch.chdir(copy)
     assert logic.main(["--work", str(tmp_path / "run")]) == 0
     figures = figures_of(capsys.readouterr().out)
