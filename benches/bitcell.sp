@@ -1,32 +1,43 @@
-* bitcell read-disturb and write bench, one column
+* bitcell read-disturb, write and split bench, one column
 * ---------------------------------------------------------------------------
 * Cell A (row 3, pair 0) and cell B (row 3, pair 1) share WL3, so each is
 * half-selected while the other is read or written.
-*   cycle  1  write 1 to B     cycle  6  write 1 to A
-*   cycle  2  write 0 to A     cycles 7-9  read A
-*   cycles 3-5  read A         cycle 10  write 0 to B
-*                              cycles 11-12  read B
-* Every cycle is 10 ns: precharge off at 0.2 ns, WL3 from 0.5 to 2.5 ns,
-* SAE from 1.2 ns, precharge back at 5.5 ns.
+*   cycle  0  read A (start-up state)   cycle  6  write 1 to A
+*   cycle  1  write 1 to B              cycles 7-8  read A
+*   cycle  2  write 0 to A              cycle  9  read B
+*   cycles 3-5  read A                  cycle 10  write 0 to B
+*                                       cycles 11-12  read B
+* Every cycle is 10 ns with CLK rising 0.5 ns in. The wordline, sense
+* enable, write enable and precharge come from the macro's own gates and
+* timer, loaded as in the macro.
 * ---------------------------------------------------------------------------
 .include netlist/column.sp
 
-.param tcyc=10n tedge=100p
+.param tcyc=10n tclk=0.5n tramp=125p
 
-* supply
+* ===========================================================================
+* Supply and inputs
+* ===========================================================================
 Vdd VDD 0 {vdd}
 
-* wordline 3 through its own row driver, other rows off
-Vwlen WLEN_S 0 PULSE(0 {vdd} 0.5n {tedge} {tedge} 2n {tcyc})
-Rwlen WLEN_S WLEN 200
-Xwl3 VDD VDD VDD WLEN WL3 VDD 0 wldrv
-Cwl3 WL3 0 10f
+* CLK with the macro bench's 0.1 ns 10-90 % edge
+Vclk CLK 0 PULSE(0 {vdd} {tclk} {tramp} {tramp} {tcyc/2 - tramp} {tcyc})
 
-* precharge, sense enable, calibration off, trim at mid-scale
-Vpch PCH_S 0 PULSE(0 {vdd} 0.2n {tedge} {tedge} 5.3n {tcyc})
-Rpch PCH_S PCH_B 200
-Vsae SAE_S 0 PULSE(0 {vdd} 1.2n {tedge} {tedge} 4.3n {tcyc})
-Rsae SAE_S SAE 200
+* latched inputs, changed while CLK is low: WE in cycles 1, 2, 6 and 10,
+* pair 1 selected in cycle 1 and cycles 9-12
+Vwe WE_S 0 PWL(0 0 9.9n 0 10n {vdd} 29.9n {vdd} 30n 0 59.9n 0 60n {vdd} 69.9n {vdd} 70n 0
++ 99.9n 0 100n {vdd} 109.9n {vdd} 110n 0)
+Rwe WE_S WE_L 200
+Vsel SEL_S 0 PWL(0 0 9.9n 0 10n {vdd} 19.9n {vdd} 20n 0 89.9n 0 90n {vdd})
+Rsel SEL_S SEL 200
+Vselb SELB_S 0 PWL(0 {vdd} 9.9n {vdd} 10n 0 19.9n 0 20n {vdd} 89.9n {vdd} 90n 0)
+Rselb SELB_S SEL_B 200
+Vd D_S 0 PWL(0 {vdd} 19.9n {vdd} 20n 0 59.9n 0 60n {vdd} 99.9n {vdd} 100n 0)
+Rd D_S D 200
+Vdb DB_S 0 PWL(0 0 19.9n 0 20n {vdd} 59.9n {vdd} 60n 0 99.9n 0 100n {vdd})
+Rdb DB_S DB 200
+
+* calibration off, trim at mid-scale
 Vcal CAL 0 0
 Vt4 T4 0 {vdd}
 Vt3 T3 0 0
@@ -34,27 +45,88 @@ Vt2 T2 0 0
 Vt1 T1 0 0
 Vt0 T0 0 0
 
-* select pair 1 in cycles 1 and 10-12, pair 0 otherwise
-Vsel SEL_S 0 PWL(0 0 9.9n 0 10n {vdd} 19.9n {vdd} 20n 0 99.9n 0 100n {vdd})
-Rsel SEL_S SEL 200
-Vselb SELB_S 0 PWL(0 {vdd} 9.9n {vdd} 10n 0 19.9n 0 20n {vdd} 99.9n {vdd} 100n 0)
-Rselb SELB_S SEL_B 200
+* ===========================================================================
+* Enables, the gates of ctrl with CE high and CAL low
+* ===========================================================================
+* clock branch
+Xcka CLK 0 0 VDD VDD CKA sky130_fd_sc_hd__clkbuf_4
+Xckgate CKA 0 0 0 VDD VDD LCLK sky130_fd_sc_hd__dlclkp_1
 
-* write data and enable in cycles 1, 2, 6 and 10
-Vd D_S 0 PWL(0 {vdd} 19.9n {vdd} 20n 0 59.9n 0 60n {vdd} 99.9n {vdd} 100n 0)
-Rd D_S D 200
-Vdb DB_S 0 PWL(0 0 19.9n 0 20n {vdd} 59.9n {vdd} 60n 0 99.9n 0 100n {vdd})
-Rdb DB_S DB 200
-Vwren WREN_S 0 PWL(0 0 10.5n 0 10.6n {vdd} 12.5n {vdd} 12.6n 0
-+ 20.5n 0 20.6n {vdd} 22.5n {vdd} 22.6n 0
-+ 60.5n 0 60.6n {vdd} 62.5n {vdd} 62.6n 0
-+ 100.5n 0 100.6n {vdd} 102.5n {vdd} 102.6n 0)
-Rwren WREN_S WREN 200
+* wordline enable, ended by WLOFF
+Xnwloff WLOFF 0 0 VDD VDD NWLOFF sky130_fd_sc_hd__inv_1
+Xwlen1 CKA VDD VDD NWLOFF 0 0 VDD VDD WLENB sky130_fd_sc_hd__nand4_2
+Xwlen2 WLENB 0 0 VDD VDD WLEN sky130_fd_sc_hd__inv_4
 
-* the column
+* timer start and sense enable
+Xtrig CKA VDD 0 0 VDD VDD TRIG sky130_fd_sc_hd__and2_2
+Xread 0 WE_L 0 0 VDD VDD READ sky130_fd_sc_hd__nor2_1
+Xsaen 0 READ CKA 0 0 VDD VDD SAEN sky130_fd_sc_hd__o21a_1
+Xwren WLEN WE_L 0 0 VDD VDD WREN sky130_fd_sc_hd__and2_4
+
+* precharge, back once the replica row is down
+Xckb CLK 0 0 VDD VDD CKB sky130_fd_sc_hd__clkinv_2
+Xwlrb WLR 0 0 VDD VDD WLRB sky130_fd_sc_hd__inv_1
+Xpch_on CKB WLRB 0 0 0 VDD VDD PCH_ON sky130_fd_sc_hd__a21o_2
+Xpch PCH_ON 0 0 VDD VDD PCH_B sky130_fd_sc_hd__clkinv_8
+
+* ===========================================================================
+* Timer, wordline 3 and the replica row
+* ===========================================================================
+Xtim TRIG SAEN SAE WLOFF VDD 0 timer
+Xwl3 VDD VDD VDD WLEN WL3 VDD 0 wldrv
+Xrepdrv VDD VDD VDD WLEN WLR VDD 0 wldrv
+
+* ===========================================================================
+* The column
+* ===========================================================================
 Xcol 0 0 0 0 WL3 0 0 0 PCH_B SEL SEL_B D DB WREN SAE T4 T3 T2 T1 T0 CAL Q VDD 0 column
 Xq Q 0 0 VDD VDD QL sky130_fd_sc_hd__buf_1
 
+* ===========================================================================
+* Loads of the other 15 columns and 7 rows
+* ===========================================================================
+* Each group stands for devices repeated across the macro, biased as they
+* sit in a read, and carries mult so that its mismatch is the average of
+* that many draws. Wire loads are those of netlist/ratcol.sp, and each
+* slice's own wiring is its present extraction's (SAE 4.2 fF, PCH_B 3.0 fF,
+* WREN 0.7 fF a slice).
+
+* WL3: 30 more cells, the pass gate on the high node off between two high
+* terminals, the one on the low node conducting from its bitline
+Xwl_hi VDD WL3 VDD 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=30 m=30
+Xwl_lo VDD WL3 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=30 m=30
+Cwl3 WL3 0 10f
+
+* replica row, as in the macro
+Xrep 0 WLR 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=64 m=64
+
+* WLEN: 7 more row drivers' input stages, their outputs held high by an
+* address input that is off
+Xwlen_p VDD WLEN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=7 m=7
+Xwlen_n VDD WLEN N3_HELD 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=7 m=7
+Xwlen_s N3_HELD 0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=7 m=7
+
+* SAE: 15 more amplifiers, four reset PMOS with their nodes high and the
+* tail's two fingers, and the wiring
+Xsae_p VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=60 m=60
+Xsae_n 0 SAE 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=30 m=30
+Csae SAE 0 75f
+
+* PCH_B: 30 more precharges, every terminal high
+Xpch_p VDD PCH_B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=60 m=60
+Xpch_e VDD PCH_B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=30 m=30
+Cpch_b PCH_B 0 57f
+
+* WREN: 15 more write drivers, the stack that writes with its data line
+* pulled low, the other held off by its data input
+Xwren_on 0 WREN 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15
+Xwren_off VDD WREN NL_HELD 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15
+Xwren_data NL_HELD 0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15
+Cwren WREN 0 22f
+
+* ===========================================================================
+* Measures
+* ===========================================================================
 * cell states at the end of each write and read window
 .meas tran b_w1 find v(xcol.xc1_3.qt) at=19n
 .meas tran a_w0 find v(xcol.xc0_3.qt) at=29n
@@ -77,12 +149,72 @@ Xq Q 0 0 VDD VDD QL sky130_fd_sc_hd__buf_1
 .meas tran tw_a1 trig v(WL3) val='vdd/2' td=60n rise=1 targ v(xcol.xc0_3.qt) val='vdd/2' td=60n rise=1
 .meas tran tw_b0 trig v(WL3) val='vdd/2' td=100n rise=1 targ v(xcol.xc1_3.qt) val='vdd/2' td=100n fall=1
 
+* Data-line split at SAE 50 % in each read, signed so that a split towards
+* the stored value is positive. A read whose SAE is missing would take the
+* next read's, so its split is forced to -1 V unless SAE rose in its own
+* high phase.
+.meas tran tsae3 when v(SAE)='vdd/2' rise=1 td=30n
+.meas tran tsae4 when v(SAE)='vdd/2' rise=1 td=40n
+.meas tran tsae5 when v(SAE)='vdd/2' rise=1 td=50n
+.meas tran tsae7 when v(SAE)='vdd/2' rise=1 td=70n
+.meas tran tsae8 when v(SAE)='vdd/2' rise=1 td=80n
+.meas tran tsae9 when v(SAE)='vdd/2' rise=1 td=90n
+.meas tran tsae11 when v(SAE)='vdd/2' rise=1 td=110n
+.meas tran tsae12 when v(SAE)='vdd/2' rise=1 td=120n
+.meas tran dl3 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=30n
+.meas tran dlb3 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=30n
+.meas tran dl4 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=40n
+.meas tran dlb4 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=40n
+.meas tran dl5 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=50n
+.meas tran dlb5 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=50n
+.meas tran dl7 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=70n
+.meas tran dlb7 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=70n
+.meas tran dl8 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=80n
+.meas tran dlb8 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=80n
+.meas tran dl9 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=90n
+.meas tran dlb9 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=90n
+.meas tran dl11 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=110n
+.meas tran dlb11 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=110n
+.meas tran dl12 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=120n
+.meas tran dlb12 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=120n
+.meas tran split3 param='tsae3 < 35e-9 ? dlb3 - dl3 : -1'
+.meas tran split4 param='tsae4 < 45e-9 ? dlb4 - dl4 : -1'
+.meas tran split5 param='tsae5 < 55e-9 ? dlb5 - dl5 : -1'
+.meas tran split7 param='tsae7 < 75e-9 ? dl7 - dlb7 : -1'
+.meas tran split8 param='tsae8 < 85e-9 ? dl8 - dlb8 : -1'
+.meas tran split9 param='tsae9 < 95e-9 ? dl9 - dlb9 : -1'
+.meas tran split11 param='tsae11 < 115e-9 ? dlb11 - dl11 : -1'
+.meas tran split12 param='tsae12 < 125e-9 ? dlb12 - dl12 : -1'
+
 .meas tran failed_writes param='(b_w1 < vdd/2) + (a_w0 > vdd/2) + (a_w1 < vdd/2) + (b_w0 > vdd/2)'
 .meas tran flips param='(a_r0 > vdd/2) + (b_r0 < vdd/2) + (a_r1 < vdd/2) + (b_r1 > vdd/2) + (a_r2 < vdd/2)'
 .meas tran disturb_mv param='1e3*max(max(bump_a0, bump_a1), max(bump_b1, bump_b0))'
 .meas tran write_ns param='1e9*max(tw_a1, tw_b0)'
+.meas tran split_a0_mv param='1e3*min(min(split3, split4), split5)'
+.meas tran split_a1_mv param='1e3*min(split7, split8)'
+.meas tran split_b1_mv param='1e3*split9'
+.meas tran split_b0_mv param='1e3*min(split11, split12)'
+.meas tran split_mv param='min(min(split_a0_mv, split_a1_mv), min(split_b1_mv, split_b0_mv))'
 
-* A 40 ps step ceiling kept every count and the disturb figure within 3 mV of a
-* 10 ps ceiling at tt, fs_cold and sf_hot, and write_ns within 9 %, at 2.5 times less CPU.
-.tran 10p 130n 0 40p
+* ===========================================================================
+* Step guard and transient
+* ===========================================================================
+* Sources of 1 mV into 1 Gohm with a corner every 120 ps hold the step short
+* while a wordline is up (0.4 to 2.0 ns into cycles 1 to 12, and to 2.9 ns in
+* the writes), and the step may grow to 250 ps elsewhere. A 100 ps ceiling
+* alone put the split 15 mV high at tt. With bypass on, the split came within
+* 2.3 mV, the bump within 2 mV and write_ns within 1.5 % of a 15 ps ceiling
+* on every step at tt and ss_cold, at a quarter of its CPU.
+Vstep_guard STEP_GUARD 0 PWL(
++ 0 0 0.4n 1m 0.52n 0m 0.64n 1m 0.76n 0m 0.88n 1m 1n 0m 1.12n 1m 1.24n 0m
++ 1.36n 1m 1.48n 0m 1.6n 1m 1.72n 0m 1.84n 1m 1.96n 0m 10n 0 r=0 td=10n)
+Vwrite_guard WRITE_GUARD 0 PWL(
++ 0 0 12.08n 1m 12.2n 0m 12.32n 1m 12.44n 0m 12.56n 1m 12.68n 0m 12.8n 1m 12.92n 0m
++ 22.08n 1m 22.2n 0m 22.32n 1m 22.44n 0m 22.56n 1m 22.68n 0m 22.8n 1m 22.92n 0m 62.08n 1m
++ 62.2n 0m 62.32n 1m 62.44n 0m 62.56n 1m 62.68n 0m 62.8n 1m 62.92n 0m 102.08n 1m 102.2n 0m
++ 102.32n 1m 102.44n 0m 102.56n 1m 102.68n 0m 102.8n 1m 102.92n 0m)
+Rwrite_guard WRITE_GUARD 0 1G
+
+.options bypass=1
+.tran 10p 130n 0 250p
 .end
