@@ -7,13 +7,16 @@
 *   cycle  2  write 0 to A              cycle  9  read B
 *   cycles 3-5  read A                  cycle 10  write 0 to B
 *                                       cycles 11-12  read B
-* Every cycle is 10 ns with CLK rising 0.5 ns in. The wordline, sense
-* enable, write enable and precharge come from the macro's own gates and
-* timer, loaded as in the macro.
+* Every cycle is 6 ns with CLK rising 0.5 ns in and high for 3 ns. The
+* wordline, sense enable, write enable and precharge come from the macro's
+* own gates and timer, loaded as in the macro.
 * ---------------------------------------------------------------------------
 .include netlist/column.sp
 
-.param tcyc=10n tclk=0.5n tramp=125p
+* The macro's 10 ns cycle moved no figure against this one by more than
+* 0.4 mV of split, 0.5 mV of bump or 1 % of write_ns at tt, ss_cold and
+* fs_cold, over 130 ns of transient against 78 ns.
+.param tcyc=6n tclk=0.5n tramp=125p
 
 * ===========================================================================
 * Supply and inputs
@@ -25,16 +28,16 @@ Vclk CLK 0 PULSE(0 {vdd} {tclk} {tramp} {tramp} {tcyc/2 - tramp} {tcyc})
 
 * latched inputs, changed while CLK is low: WE in cycles 1, 2, 6 and 10,
 * pair 1 selected in cycle 1 and cycles 9-12
-Vwe WE_S 0 PWL(0 0 9.9n 0 10n {vdd} 29.9n {vdd} 30n 0 59.9n 0 60n {vdd} 69.9n {vdd} 70n 0
-+ 99.9n 0 100n {vdd} 109.9n {vdd} 110n 0)
+Vwe WE_S 0 PWL(0 0 5.9n 0 6n {vdd} 17.9n {vdd} 18n 0 35.9n 0 36n {vdd} 41.9n {vdd} 42n 0
++ 59.9n 0 60n {vdd} 65.9n {vdd} 66n 0)
 Rwe WE_S WE_L 200
-Vsel SEL_S 0 PWL(0 0 9.9n 0 10n {vdd} 19.9n {vdd} 20n 0 89.9n 0 90n {vdd})
+Vsel SEL_S 0 PWL(0 0 5.9n 0 6n {vdd} 11.9n {vdd} 12n 0 53.9n 0 54n {vdd})
 Rsel SEL_S SEL 200
-Vselb SELB_S 0 PWL(0 {vdd} 9.9n {vdd} 10n 0 19.9n 0 20n {vdd} 89.9n {vdd} 90n 0)
+Vselb SELB_S 0 PWL(0 {vdd} 5.9n {vdd} 6n 0 11.9n 0 12n {vdd} 53.9n {vdd} 54n 0)
 Rselb SELB_S SEL_B 200
-Vd D_S 0 PWL(0 {vdd} 19.9n {vdd} 20n 0 59.9n 0 60n {vdd} 99.9n {vdd} 100n 0)
+Vd D_S 0 PWL(0 {vdd} 11.9n {vdd} 12n 0 35.9n 0 36n {vdd} 59.9n {vdd} 60n 0)
 Rd D_S D 200
-Vdb DB_S 0 PWL(0 0 19.9n 0 20n {vdd} 59.9n {vdd} 60n 0 99.9n 0 100n {vdd})
+Vdb DB_S 0 PWL(0 0 11.9n 0 12n {vdd} 35.9n {vdd} 36n 0 59.9n 0 60n {vdd})
 Rdb DB_S DB 200
 
 * calibration off, trim at mid-scale
@@ -128,63 +131,63 @@ Cwren WREN 0 22f
 * Measures
 * ===========================================================================
 * cell states at the end of each write and read window
-.meas tran b_w1 find v(xcol.xc1_3.qt) at=19n
-.meas tran a_w0 find v(xcol.xc0_3.qt) at=29n
-.meas tran a_r0 find v(xcol.xc0_3.qt) at=59n
-.meas tran b_r0 find v(xcol.xc1_3.qt) at=59n
-.meas tran a_w1 find v(xcol.xc0_3.qt) at=69n
-.meas tran a_r1 find v(xcol.xc0_3.qt) at=99n
-.meas tran b_w0 find v(xcol.xc1_3.qt) at=109n
-.meas tran b_r1 find v(xcol.xc1_3.qt) at=129n
-.meas tran a_r2 find v(xcol.xc0_3.qt) at=129n
+.meas tran b_w1 find v(xcol.xc1_3.qt) at=11n
+.meas tran a_w0 find v(xcol.xc0_3.qt) at=17n
+.meas tran a_r0 find v(xcol.xc0_3.qt) at=35n
+.meas tran b_r0 find v(xcol.xc1_3.qt) at=35n
+.meas tran a_w1 find v(xcol.xc0_3.qt) at=41n
+.meas tran a_r1 find v(xcol.xc0_3.qt) at=59n
+.meas tran b_w0 find v(xcol.xc1_3.qt) at=65n
+.meas tran b_r1 find v(xcol.xc1_3.qt) at=77n
+.meas tran a_r2 find v(xcol.xc0_3.qt) at=77n
 
 * low storage node bumps while the cell is read or half-selected
-.meas tran bump_a0 max v(xcol.xc0_3.qt) from=30n to=59n
-.meas tran bump_a1 max v(xcol.xc0_3.qc) from=70n to=99n
-.meas tran bump_b1 max v(xcol.xc1_3.qc) from=20n to=99n
-.meas tran bump_b0 max v(xcol.xc1_3.qt) from=110n to=129n
+.meas tran bump_a0 max v(xcol.xc0_3.qt) from=18n to=35n
+.meas tran bump_a1 max v(xcol.xc0_3.qc) from=42n to=59n
+.meas tran bump_b1 max v(xcol.xc1_3.qc) from=12n to=59n
+.meas tran bump_b0 max v(xcol.xc1_3.qt) from=66n to=77n
 
 * write time of the two writes that flip a known state, wordline at 50 %
 * to the storage node crossing
-.meas tran tw_a1 trig v(WL3) val='vdd/2' td=60n rise=1 targ v(xcol.xc0_3.qt) val='vdd/2' td=60n rise=1
-.meas tran tw_b0 trig v(WL3) val='vdd/2' td=100n rise=1 targ v(xcol.xc1_3.qt) val='vdd/2' td=100n fall=1
+.meas tran tw_a1 trig v(WL3) val='vdd/2' td=36n rise=1 targ v(xcol.xc0_3.qt) val='vdd/2' td=36n rise=1
+.meas tran tw_b0 trig v(WL3) val='vdd/2' td=60n rise=1 targ v(xcol.xc1_3.qt) val='vdd/2' td=60n fall=1
 
 * Data-line split at SAE 50 % in each read, signed so that a split towards
 * the stored value is positive. A read whose SAE is missing would take the
 * next read's, so its split is forced to -1 V unless SAE rose in its own
 * high phase.
-.meas tran tsae3 when v(SAE)='vdd/2' rise=1 td=30n
-.meas tran tsae4 when v(SAE)='vdd/2' rise=1 td=40n
-.meas tran tsae5 when v(SAE)='vdd/2' rise=1 td=50n
-.meas tran tsae7 when v(SAE)='vdd/2' rise=1 td=70n
-.meas tran tsae8 when v(SAE)='vdd/2' rise=1 td=80n
-.meas tran tsae9 when v(SAE)='vdd/2' rise=1 td=90n
-.meas tran tsae11 when v(SAE)='vdd/2' rise=1 td=110n
-.meas tran tsae12 when v(SAE)='vdd/2' rise=1 td=120n
-.meas tran dl3 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=30n
-.meas tran dlb3 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=30n
-.meas tran dl4 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=40n
-.meas tran dlb4 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=40n
-.meas tran dl5 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=50n
-.meas tran dlb5 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=50n
-.meas tran dl7 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=70n
-.meas tran dlb7 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=70n
-.meas tran dl8 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=80n
-.meas tran dlb8 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=80n
-.meas tran dl9 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=90n
-.meas tran dlb9 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=90n
-.meas tran dl11 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=110n
-.meas tran dlb11 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=110n
-.meas tran dl12 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=120n
-.meas tran dlb12 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=120n
-.meas tran split3 param='tsae3 < 35e-9 ? dlb3 - dl3 : -1'
-.meas tran split4 param='tsae4 < 45e-9 ? dlb4 - dl4 : -1'
-.meas tran split5 param='tsae5 < 55e-9 ? dlb5 - dl5 : -1'
-.meas tran split7 param='tsae7 < 75e-9 ? dl7 - dlb7 : -1'
-.meas tran split8 param='tsae8 < 85e-9 ? dl8 - dlb8 : -1'
-.meas tran split9 param='tsae9 < 95e-9 ? dl9 - dlb9 : -1'
-.meas tran split11 param='tsae11 < 115e-9 ? dlb11 - dl11 : -1'
-.meas tran split12 param='tsae12 < 125e-9 ? dlb12 - dl12 : -1'
+.meas tran tsae3 when v(SAE)='vdd/2' rise=1 td=18n
+.meas tran tsae4 when v(SAE)='vdd/2' rise=1 td=24n
+.meas tran tsae5 when v(SAE)='vdd/2' rise=1 td=30n
+.meas tran tsae7 when v(SAE)='vdd/2' rise=1 td=42n
+.meas tran tsae8 when v(SAE)='vdd/2' rise=1 td=48n
+.meas tran tsae9 when v(SAE)='vdd/2' rise=1 td=54n
+.meas tran tsae11 when v(SAE)='vdd/2' rise=1 td=66n
+.meas tran tsae12 when v(SAE)='vdd/2' rise=1 td=72n
+.meas tran dl3 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=18n
+.meas tran dlb3 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=18n
+.meas tran dl4 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=24n
+.meas tran dlb4 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=24n
+.meas tran dl5 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=30n
+.meas tran dlb5 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=30n
+.meas tran dl7 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=42n
+.meas tran dlb7 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=42n
+.meas tran dl8 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=48n
+.meas tran dlb8 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=48n
+.meas tran dl9 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=54n
+.meas tran dlb9 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=54n
+.meas tran dl11 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=66n
+.meas tran dlb11 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=66n
+.meas tran dl12 find v(xcol.xslice.dl) when v(SAE)='vdd/2' rise=1 td=72n
+.meas tran dlb12 find v(xcol.xslice.dlb) when v(SAE)='vdd/2' rise=1 td=72n
+.meas tran split3 param='tsae3 < 21e-9 ? dlb3 - dl3 : -1'
+.meas tran split4 param='tsae4 < 27e-9 ? dlb4 - dl4 : -1'
+.meas tran split5 param='tsae5 < 33e-9 ? dlb5 - dl5 : -1'
+.meas tran split7 param='tsae7 < 45e-9 ? dl7 - dlb7 : -1'
+.meas tran split8 param='tsae8 < 51e-9 ? dl8 - dlb8 : -1'
+.meas tran split9 param='tsae9 < 57e-9 ? dl9 - dlb9 : -1'
+.meas tran split11 param='tsae11 < 69e-9 ? dlb11 - dl11 : -1'
+.meas tran split12 param='tsae12 < 75e-9 ? dlb12 - dl12 : -1'
 
 .meas tran failed_writes param='(b_w1 < vdd/2) + (a_w0 > vdd/2) + (a_w1 < vdd/2) + (b_w0 > vdd/2)'
 .meas tran flips param='(a_r0 > vdd/2) + (b_r0 < vdd/2) + (a_r1 < vdd/2) + (b_r1 > vdd/2) + (a_r2 < vdd/2)'
@@ -197,24 +200,16 @@ Cwren WREN 0 22f
 .meas tran split_mv param='min(min(split_a0_mv, split_a1_mv), min(split_b1_mv, split_b0_mv))'
 
 * ===========================================================================
-* Step guard and transient
+* Transient
 * ===========================================================================
-* Sources of 1 mV into 1 Gohm with a corner every 120 ps hold the step short
-* while a wordline is up (0.4 to 2.0 ns into cycles 1 to 12, and to 2.9 ns in
-* the writes), and the step may grow to 250 ps elsewhere. A 100 ps ceiling
-* alone put the split 15 mV high at tt. With bypass on, the split came within
-* 2.3 mV, the bump within 2 mV and write_ns within 1.5 % of a 15 ps ceiling
-* on every step at tt and ss_cold, at a quarter of its CPU.
-Vstep_guard STEP_GUARD 0 PWL(
-+ 0 0 0.4n 1m 0.52n 0m 0.64n 1m 0.76n 0m 0.88n 1m 1n 0m 1.12n 1m 1.24n 0m
-+ 1.36n 1m 1.48n 0m 1.6n 1m 1.72n 0m 1.84n 1m 1.96n 0m 10n 0 r=0 td=10n)
-Vwrite_guard WRITE_GUARD 0 PWL(
-+ 0 0 12.08n 1m 12.2n 0m 12.32n 1m 12.44n 0m 12.56n 1m 12.68n 0m 12.8n 1m 12.92n 0m
-+ 22.08n 1m 22.2n 0m 22.32n 1m 22.44n 0m 22.56n 1m 22.68n 0m 22.8n 1m 22.92n 0m 62.08n 1m
-+ 62.2n 0m 62.32n 1m 62.44n 0m 62.56n 1m 62.68n 0m 62.8n 1m 62.92n 0m 102.08n 1m 102.2n 0m
-+ 102.32n 1m 102.44n 0m 102.56n 1m 102.68n 0m 102.8n 1m 102.92n 0m)
-Rwrite_guard WRITE_GUARD 0 1G
-
-.options bypass=1
-.tran 10p 130n 0 250p
+* The split is taken where the data lines move by about 2 mV/ps, so a few
+* picoseconds on SAE move it by several millivolts. At fs_cold, the default
+* reltol put the nominal split 7 mV above a 15 ps step ceiling with a 40 ps
+* one, reltol of 2e-4 and 3e-4 scattered it by 4 to 5 mV, and reltol 1e-4
+* with a 40 ps ceiling came within 1.8 mV of a 15 ps ceiling. Step guards
+* around each wordline pulse with longer steps elsewhere missed by up to
+* 17 mV. Bypass and KLU moved the split by under 0.2 mV and save a fifth of
+* the CPU.
+.options bypass=1 klu reltol=1e-4
+.tran 10p 78n 0 40p
 .end
