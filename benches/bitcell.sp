@@ -92,7 +92,9 @@ Xq Q 0 0 VDD VDD QL sky130_fd_sc_hd__buf_1
 * sit in a read, and carries mult so that its mismatch is the average of
 * that many draws. Wire loads are those of netlist/ratcol.sp, and each
 * slice's own wiring is its present extraction's (SAE 4.2 fF, PCH_B 3.0 fF,
-* WREN 0.7 fF a slice).
+* WREN 0.7 fF a slice). With the real cells, amplifiers, row drivers, write
+* drivers and precharges in their place, SAE moved by 2 ps and write_ns by
+* 5 % at ss_cold.
 
 * WL3: 30 more cells, the pass gate on the high node off between two high
 * terminals, the one on the low node conducting from its bitline
