@@ -13,8 +13,9 @@ module cal_tb;
   localparam real OUTPUT_LAG = 0.8;
 
   // Comparator offsets in trim steps
-  // Columns 6 and 7 lie beyond the range ends. Columns 14 and 15 return one
-  // wrong decision in every group of V, which the majority must outvote.
+  // Columns 6 and 7 lie beyond the range ends. Columns 13, 14 and 15 return
+  // one wrong decision in every group of V, at votes 2, 1 and 0, which the
+  // majority must outvote.
   real offset_first  [COLUMNS] = '{-15.3, -7.6, -0.2, 0.4, 3.5, 14.9, -16.0, 16.0,
                                      0.0, -1.0, 0.6, -11.2, 9.7, -3.9, 5.2, -6.3};
   real offset_second [COLUMNS] = '{12.2, -9.1, 7.3, -15.9, 1.5, -2.4, 15.7, -0.6,
@@ -226,6 +227,7 @@ module cal_tb;
     q            = '0;
     for (int column = 0; column < COLUMNS; column++)
       flaky_vote[column] = -1;
+    flaky_vote[13] = 2;
     flaky_vote[14] = 1;
     flaky_vote[15] = 0;
     for (int column = 0; column < COLUMNS; column++)
