@@ -35,14 +35,21 @@ def build(s):
     s.cell("dlxtn_1", "XLCAL", D="CAL", GATE_N="CKL", Q="CAL_L")
 
     # wordline enable, ended early by the timer
+    # The wordline waits for PCH_B itself, so it never rises under a
+    # precharge that still conducts. PCH_B is low whenever CAL_L is high, so
+    # it also blocks the wordline in calibration.
     s.cell("inv_1", "XNCAL", A="CAL_L", Y="NCAL")
     s.cell("inv_1", "XNWLOFF", A="WLOFF", Y="NWLOFF")
-    s.cell("nand4_2", "XWLEN1", A="CKA", B="CE_L", C="NCAL", D="NWLOFF", Y="WLENB")
-    s.cell("inv_4", "XWLEN2", "9 row NAND gates", A="WLENB", Y="WLEN")
+    s.cell("and2_2", "XWLEN1", "WLEN and TRIG", A="CKA", B="CE_L", X="WLENG")
+    s.cell("nand3_4", "XWLEN2", "PCH_B arrives last, on the input next to the output", A="PCH_B", B="NWLOFF",
+           C="WLENG", Y="WLENB")
+    s.cell("inv_6", "XWLEN3", "9 row NAND gates and the WREN gate", A="WLENB", Y="WLEN")
 
-    # timer start and sense enable
-    s.cell("or2_1", "XTRIG1", A="CE_L", B="CAL", X="ACTIVE")
-    s.cell("and2_2", "XTRIG2", A="CKA", B="ACTIVE", X="TRIG")
+    # timer start
+    # In reads and writes TRIG waits for PCH_B as WLEN does, so the split and
+    # the write pulse are still timed from the wordline. In calibration the
+    # precharge stays on and CKA alone starts the timer.
+    s.cell("a22o_2", "XTRIG", A1="PCH_B", A2="WLENG", B1="CAL", B2="CKA", X="TRIG")
 
     # SAE starts with TRIG, so SAEN must settle before CKA rises. A WE that
     # arrives late would otherwise pulse SAE in a write, and the pulse also
@@ -53,10 +60,11 @@ def build(s):
     s.cell("and2_4", "XWREN", "16 write-driver stacks", A="WLEN", B="WE_L", X="WREN")
 
     # precharge, on in calibration, back only once the wordline is down
-    s.cell("clkinv_2", "XPCH1", "own branch, released ahead of the wordline", A="CLK", Y="CKB")
-    s.cell("inv_1", "XPCH2", A="WLR", Y="WLRB")
-    s.cell("a21o_2", "XPCH3", A1="CKB", A2="WLRB", B1="CAL_L", X="PCH_ON")
-    s.cell("clkinv_8", "XPCH4", "96 precharge gates and 12 fF of wire", A="PCH_ON", Y="PCH_B")
+    # Two stages from the CLK pin, because the wordline and the timer wait
+    # for the release.
+    s.cell("o21ai_4", "XPCH1", "drives the final inverter's 16-unit input", A1="CLK", A2="WLR", B1="NCAL",
+           Y="PCH_ON")
+    s.cell("clkinv_16", "XPCH2", "96 precharge gates, 12 fF of wire, WLEN and TRIG gates", A="PCH_ON", Y="PCH_B")
 
     # column select, input 0 in calibration
     s.cell("and2_1", "XSEL1", A="A0_L", B="NCAL", X="SELX")
