@@ -91,7 +91,7 @@ def default_codes():
 
 
 def macro(plan, vdd=1.8, access=None, split=None, missed=(), stuck=(), write_toggles=(),
-          overlap=None, wlen_at=None, sae_at=None, codes=None, cal_extra=0, cal_done=True,
+          overlap=None, release=None, wlen_at=None, sae_at=None, codes=None, cal_extra=0, cal_done=True,
           swap_clock=False, invert_q=False, no_sae=(), no_wlen=(), glitches=None, supply=None):
     """Waves of one record.
 
@@ -100,7 +100,8 @@ def macro(plan, vdd=1.8, access=None, split=None, missed=(), stuck=(), write_tog
     amplifier never fires, stuck a set of (edge, bit) whose Q does not move in
     a read, write_toggles a set of (edge, bit) whose Q flips in a write,
     overlap a map from edge to how long the wordline stays up after the
-    precharge returns, wlen_at and sae_at functions of the edge, glitches a
+    precharge returns, release a map from edge to the time at which PCH_B
+    rises, wlen_at and sae_at functions of the edge, glitches a
     map from (edge, bit) to the time at which a Q bit that fell back after its
     first edge settles, supply a list of (time, amperes) steps of the current
     drawn from VDD, saved as i(vdd) with the source's sign.
@@ -108,6 +109,7 @@ def macro(plan, vdd=1.8, access=None, split=None, missed=(), stuck=(), write_tog
     access = access or (lambda edge, bit, rising: 2.0 + 0.01 * bit)
     split = split or (lambda edge, bit: SPLIT_V)
     overlap = overlap or {}
+    release = release or {}
     glitches = glitches or {}
     wlen_at = wlen_at or (lambda edge: WLEN_AT)
     sae_at = sae_at or (lambda edge: SAE_AT)
@@ -137,7 +139,7 @@ def macro(plan, vdd=1.8, access=None, split=None, missed=(), stuck=(), write_tog
         waves["clk"].step(rise, low if swap_clock else high)
         waves["clk"].step(half, high if swap_clock else low)
         if rise > done_at:
-            waves["xmac.pch_b"].step(rise + PCH_OFF, high)
+            waves["xmac.pch_b"].step(rise + release.get(edge, PCH_OFF), high)
             waves["xmac.pch_b"].step(rise + PCH_ON, low)
 
         # wordline and its enable

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_macro.py  macro-run figures on synthetic records
 # ---------------------------------------------------------------------------
+import subprocess
+
 import pytest
 
 import synth
@@ -19,7 +21,7 @@ TIMED = [cycle["index"] for previous, cycle in zip([c for c in CYCLES if c["op"]
          if previous["expect"] ^ cycle["expect"] == 0xFFFF]
 CLEAN = {"checkerboard_errors": 0, "inverse_errors": 0, "walking_errors": 0, "word_errors": 0,
          "missed_reads": 0, "weak_reads": 0, "write_q_toggles": 0, "overlap_cycles": 0, "split_min_mv": 60.0,
-         "overlap_ns": 0.0, "edges_found": 32, "timed_reads": 17, "access_ns": 2.15, "clk_to_wlen_ns": 0.6,
+         "overlap_ns": 0.0, "release_margin_ns": 0.5375, "edges_found": 32, "timed_reads": 17, "access_ns": 2.15, "clk_to_wlen_ns": 0.6,
          "wlen_to_sae_ns": 0.9, "cal_cycles": 17, "cal_q_toggles": 17, "guard_lead_ns": 0.9,
          "guard_tail_ns": 0.5, "cal_undecided": 0}
 CLEAN.update({f"code{bit}": code for bit, code in enumerate(synth.default_codes())})
@@ -73,9 +75,10 @@ def test_clean_record(run):
 
 
 def test_clean_record_at_low_supply(run):
+    # the release margin moves with the thresholds: (0.9 - 0.0278) - (0.3 + 0.0278) ns
     status, figures, err = run(vdd=1.62)
     assert status == 0, err
-    assert figures == CLEAN
+    assert changed(figures) == {"release_margin_ns": 0.5444}
 
 
 def test_read_that_never_fires(run):
@@ -125,19 +128,52 @@ def test_smallest_split_in_either_order(run, splits, smallest):
     assert changed(figures) == {"split_min_mv": smallest}
 
 
+# Edges of the synthetic record are 0.125 ns linear ramps, so a wordline is
+# above 0.45 V from 0.03125 ns before its 50 % point, and PCH_B below 1.35 V
+# from 0.03125 ns before its falling 50 % point.
 def test_overlap(run):
     status, figures, _ = run(overlap={WRITES[2]: 0.4})
     assert status == 0
-    assert changed(figures) == {"overlap_cycles": 1, "overlap_ns": 0.4, "checkerboard_errors": 1}
+    assert changed(figures) == {"overlap_cycles": 1, "overlap_ns": 0.4625, "checkerboard_errors": 1}
 
 
-@pytest.mark.parametrize("overlap, longest", [({WRITES[1]: 0.7, READS[30]: 0.4}, 0.7),
-                                              ({WRITES[1]: 0.3, READS[30]: 0.8}, 0.8)])
+@pytest.mark.parametrize("overlap, longest", [({WRITES[1]: 0.7, READS[30]: 0.4}, 0.7625),
+                                              ({WRITES[1]: 0.3, READS[30]: 0.8}, 0.8625)])
 def test_longest_overlap_in_either_order(run, overlap, longest):
     status, figures, _ = run(overlap=overlap)
     assert status == 0
     assert changed(figures) == {"overlap_cycles": 2, "overlap_ns": longest, "checkerboard_errors": 1,
                                 "inverse_errors": 1}
+
+
+def test_wordline_under_late_release(run):
+    # PCH_B rises at 1.0 ns, the wordline at 0.9 ns: 1.03125 - 0.86875 ns
+    status, figures, _ = run(release={READS[5]: 1.0})
+    assert status == 0
+    assert changed(figures) == {"overlap_cycles": 1, "overlap_ns": 0.1625, "release_margin_ns": -0.1625,
+                                "checkerboard_errors": 1}
+
+
+def test_overlap_at_thresholds_with_edges_together(run):
+    # at 50 % the two edges meet, at the thresholds they overlap by a ramp's half
+    status, figures, _ = run(release={WRITES[40]: 0.9})
+    assert status == 0
+    assert changed(figures) == {"overlap_cycles": 1, "overlap_ns": 0.0625, "release_margin_ns": -0.0625,
+                                "walking_errors": 1}
+
+
+def test_release_just_ahead_of_the_wordline(run):
+    status, figures, _ = run(release={READS[5]: 0.8})
+    assert status == 0
+    assert changed(figures) == {"release_margin_ns": 0.0375}
+
+
+@pytest.mark.parametrize("releases, smallest", [({READS[2]: 0.75, WRITES[30]: 0.8}, 0.0375),
+                                                ({READS[2]: 0.78, WRITES[30]: 0.7}, 0.0575)])
+def test_smallest_release_margin_in_either_order(run, releases, smallest):
+    status, figures, _ = run(release=releases)
+    assert status == 0
+    assert changed(figures) == {"release_margin_ns": smallest}
 
 
 def test_longer_calibration(run):
@@ -306,7 +342,7 @@ def test_missing_enable(run):
     assert "no WLEN rise" in err
 
 
-@pytest.mark.parametrize("node", ["xmac.xcol4.xslice.dlb", "xmac.wlen", "q11"])
+@pytest.mark.parametrize("node", ["xmac.xcol4.xslice.dlb", "xmac.wlen", "q11", "xmac.pch_b", "xmac.wl3"])
 def test_missing_node(run, node):
     status, figures, err = run(drop=[node])
     assert status == 1 and not figures
@@ -369,7 +405,8 @@ def test_simulation_needs_signoff(run, monkeypatch):
     assert "SIGNOFF_DIR is not set" in err
 
 
-def test_unknown_corner(run, monkeypatch, tmp_path):
+def test_corner_that_cannot_be_timed(run, monkeypatch, tmp_path):
+    # an empty header and netlist: the calibration timing fails before any transient
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         (tmp_path / name).write_text("* empty\n")
         monkeypatch.setenv(name, str(tmp_path / name))
@@ -378,7 +415,56 @@ def test_unknown_corner(run, monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
     status, figures, err = run(arguments=["macro"])
     assert status == 1 and not figures
-    assert "unknown corner nokit_corner" in err
+    assert "calibration timing at 1.8 V" in err
+    assert not (tmp_path / "macro.sp").exists()
+
+
+# ---------------------------------------------------------------------------
+# Calibration timing
+# ---------------------------------------------------------------------------
+@pytest.fixture
+def timing(tmp_path, monkeypatch):
+    """calibration_sense_ns on a simulator that prints the given output and status."""
+    def go(stdout, status=0):
+        def fake(command, cwd, capture_output, text):
+            return subprocess.CompletedProcess(command, status, stdout, "")
+        monkeypatch.setattr(macro.subprocess, "run", fake)
+        return macro.calibration_sense_ns(tmp_path / "timing", tmp_path / "header.spice", tmp_path / "netlist.spice",
+                                          1.62)
+    return go
+
+
+@pytest.mark.parametrize("text, delay", [("sense_ns = 6.5e-01\n", 0.65), ("sense_ns = 1.3e+00\n", 1.3)])
+def test_timing_known_answer(timing, text, delay):
+    assert timing("Circuit: timing\n" + text + "ngspice-45 done\n") == pytest.approx(delay)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("ngspice-45 done\n", "no single sense_ns"),
+    ("sense_ns = 0.65\nsense_ns = 0.70\n", "no single sense_ns"),
+    ("sense_ns = -6.5e-01\n", "outside the clock's high phase"),
+    ("sense_ns = 7.2e+00\n", "outside the clock's high phase"),
+    ("sense_ns = nan\n", "outside the clock's high phase"),
+    ("sense_ns = 0.65abc\n", "not a number"),
+    ("Error: no such vector tsae\nsense_ns = 0.65\n", "ngspice reported"),
+])
+def test_timing_output_that_must_fail(timing, text, message):
+    with pytest.raises(macro.MeasureError, match=message):
+        timing(text)
+
+
+def test_timing_simulator_failure(timing):
+    with pytest.raises(macro.MeasureError, match="exited with status 1"):
+        timing("sense_ns = 0.65\n", status=1)
+
+
+def test_timing_deck():
+    text = macro.timing_deck("/kit/header.spice", "/run/netlist.spice", 1.62)
+    assert ".include /kit/header.spice" in text and ".include /run/netlist.spice" in text
+    assert "Vdd vdd 0 1.62" in text
+    assert "Xbcal vdd 0 0 vdd vdd cal sky130_fd_sc_hd__buf_4" in text
+    assert "v(sae)=0.81 rise=1 td=11n" in text and "v(clk)=0.81 rise=1 td=11n" in text
+    assert "{vdd}" not in text
 
 
 # ---------------------------------------------------------------------------

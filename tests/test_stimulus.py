@@ -10,11 +10,17 @@ import pytest
 
 from ratcol import MeasureError
 from ratcol.rawfile import Waves
-from ratcol.stimulus import (BENCHES, GUARD_STEP_NS, GUARD_WINDOW_NS, INPUT_NETS, RAMP_NS, build_plan, deck,
-                             guard_times, input_change, levels, plan_text, read_plan)
+from ratcol.stimulus import (BENCHES, GUARD_STEP_NS, INPUT_NETS, RAMP_NS, build_plan, deck, guard_times, guard_window,
+                             input_change, levels, plan_text, read_plan)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+CORNERS = ("tt", "ss_cold", "ss_hot", "fs_cold", "sf_hot", "ff_hot_low")
+SENSE_NS = [0.6]                       # calibration CLK to SAE of a timed plan
+
+
+def timed(bench, corner="tt", vdd=1.8):
+    return build_plan(bench, corner, vdd, SENSE_NS)
 
 
 def operations(plan, op):
@@ -90,11 +96,15 @@ def test_sections_in_order():
         assert plan["cycles"][-1]["op"] == "idle"
 
 
-def test_unknown_corner_or_bench_fails():
-    with pytest.raises(MeasureError, match="unknown corner"):
-        build_plan("macro", "nokit_corner")
+def test_unknown_bench_fails():
     with pytest.raises(MeasureError, match="unknown bench"):
         build_plan("checkerboard")
+
+
+def test_any_corner_name_plans():
+    plan = timed("macro", "ff_hot_low", 1.62)
+    assert plan["corner"] == "ff_hot_low" and "power_start_ns" not in plan
+    assert plan["guard_window_ns"] == [0.36, 1.26]
 
 
 def test_inverse_and_walking_words():
@@ -143,7 +153,7 @@ def test_setup_and_hold_alternate():
     for bench in BENCHES:
         if bench in ("late", "flop"):
             continue
-        plan = build_plan(bench)
+        plan = build_plan(bench, "tt", 1.8)
         for previous, cycle in zip(plan["cycles"], plan["cycles"][1:]):
             if cycle["index"] % 2 == 0:
                 assert cycle["limit"] == "hold"
@@ -177,7 +187,7 @@ def test_unknown_input_timing_fails():
 
 
 def test_sources_match_plan():
-    plan = build_plan("macro", "fs_cold")
+    plan = timed("macro", "fs_cold", 1.62)
     text = deck(plan)
     points = sources(text)
     assert sorted(points) == sorted(INPUT_NETS)
@@ -213,7 +223,7 @@ def test_power_window():
     assert [cycle["expect"] for cycle in inside if cycle["op"] == "read"] == [0xA5C3, 0x5A3C] * 4
     assert [cycle["data"] for cycle in inside if cycle["op"] == "write"] == [0xA5C3, 0x5A3C] * 4
     assert stop in [cycle["rise_ns"] for cycle in plan["cycles"]]
-    for corner in GUARD_WINDOW_NS:
+    for corner in CORNERS:
         assert ("power_start_ns" in build_plan("macro", corner)) == (corner == "tt")
 
 
@@ -243,7 +253,7 @@ def test_sources_follow_supply(tmp_path):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is needed to parse the generated sources"
     (tmp_path / "stim").mkdir()
-    (tmp_path / "stim" / "macro.sp").write_text(deck(build_plan("macro")))
+    (tmp_path / "stim" / "macro.sp").write_text(deck(timed("macro")))
     shutil.copy(CASES / "stimulus_supply.sp", tmp_path)
     run = subprocess.run([ngspice, "-b", "stimulus_supply.sp"], cwd=tmp_path, capture_output=True,
                          text=True, timeout=120)
@@ -256,31 +266,57 @@ def test_sources_follow_supply(tmp_path):
     assert reset[(time > 21) & (time < 40)].min() == pytest.approx(1.62, abs=0.01)
 
 
-def test_step_guard_covers_calibration_alone():
-    for corner, (start, stop) in GUARD_WINDOW_NS.items():
-        plan = build_plan("macro", corner)
-        times = guard_times(plan)
-        calibration = operations(plan, "cal")
-        per_cycle = len(times) // len(calibration)
-        assert len(times) == len(calibration) * per_cycle
-        first, last = calibration[0]["rise_ns"], calibration[-1]["rise_ns"]
-        assert times[0] == pytest.approx(first + start)
-        assert times[1] - times[0] == pytest.approx(GUARD_STEP_NS)
-        # the window's end is covered, by less than one step beyond it
-        assert first + stop - 1e-6 <= times[per_cycle - 1] < first + stop + GUARD_STEP_NS
-        assert last + stop - 1e-6 <= times[-1] < last + stop + GUARD_STEP_NS
-        assert "Vstep_guard step_guard 0 PWL(" in deck(plan)
+# ---------------------------------------------------------------------------
+# Step guard
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("sense, window", [([0.6], [0.36, 1.26]), ([0.3], [0.18, 0.63]), ([0.9], [0.54, 1.89]),
+                                           ([0.6, 0.9], [0.36, 1.89]), ([0.9, 0.6], [0.36, 1.89])])
+def test_guard_window_follows_the_timing(sense, window):
+    assert guard_window(sense) == window
+
+
+@pytest.mark.parametrize("sense", [[0.0], [-0.6], [float("nan")], [float("inf")], ["0.6"], [0.6, None]])
+def test_guard_window_needs_positive_times(sense):
+    with pytest.raises(MeasureError, match="not a positive time"):
+        guard_window(sense)
+
+
+def test_untimed_plan_has_no_deck():
+    plan = build_plan("macro", "ff_hot_low", 1.62)
+    assert plan["guard_window_ns"] is None
+    with pytest.raises(MeasureError, match="ff_hot_low was not timed"):
+        deck(plan)
+
+
+@pytest.mark.parametrize("sense", [0.6, 0.9])
+def test_step_guard_covers_calibration_alone(sense):
+    plan = build_plan("macro", "ss_cold", 1.62, [sense])
+    start, stop = guard_window([sense])
+    times = guard_times(plan)
+    calibration = operations(plan, "cal")
+    per_cycle = len(times) // len(calibration)
+    assert len(times) == len(calibration) * per_cycle
+    first, last = calibration[0]["rise_ns"], calibration[-1]["rise_ns"]
+    assert times[0] == pytest.approx(first + start)
+    assert times[1] - times[0] == pytest.approx(GUARD_STEP_NS)
+    # the window's end is covered, by less than one step beyond it
+    assert first + stop - 1e-6 <= times[per_cycle - 1] < first + stop + GUARD_STEP_NS
+    assert last + stop - 1e-6 <= times[-1] < last + stop + GUARD_STEP_NS
+    assert "Vstep_guard step_guard 0 PWL(" in deck(plan)
 
 
 def test_unguarded_plan_has_no_guard():
-    plan = build_plan("mismatch_unguarded")
-    assert plan["guard_window_ns"] == [] and guard_times(plan) == []
-    assert "Vstep_guard step_guard 0 PWL(\n+ 0 0\n+ )" in deck(plan)
-    assert guard_times(build_plan("mismatch"))
+    for plan in (build_plan("mismatch_unguarded"), timed("mismatch_unguarded")):
+        assert plan["guard_window_ns"] == [] and guard_times(plan) == []
+        assert "Vstep_guard step_guard 0 PWL(\n+ 0 0\n+ )" in deck(plan)
+    assert guard_times(timed("mismatch"))
 
 
+# ---------------------------------------------------------------------------
+# Recalibration
+# ---------------------------------------------------------------------------
 def test_recalibration_plan():
-    plan = build_plan("recal", "tt")
+    plan = timed("recal")
     ops = [cycle["op"] for cycle in plan["cycles"]]
     cut = ops.index("write_reset")
     cycle = plan["cycles"][cut]
@@ -289,7 +325,6 @@ def test_recalibration_plan():
     assert ops[cut + 1:cut + 3] == ["reset", "reset"] and ops[cut + 3:cut + 20] == ["cal"] * 17
     assert plan["reset_edges_ns"] == [[20.0, 1], [cycle["rise_ns"] + 1.0, 0], [cycle["rise_ns"] + 25.0, 1]]
     assert plan["supply_step"] == [cycle["rise_ns"] + 10.0, 10.0, 1.62]
-    assert build_plan("recal", "ss_hot")["supply_step"][2] == 1.98
     reads = operations(plan, "read")
     assert [(c["addr"], c["expect"]) for c in reads] == [(a, 0xFFFF if ((a >> 1) + (a & 1)) % 2 else 0)
                                                           for a in range(16)]
@@ -298,10 +333,20 @@ def test_recalibration_plan():
     assert [(time, value) for time, value, _ in edges(points["rst_n"])] == [(20.0, 1), (cycle["rise_ns"] + 1.0, 0),
                                                                           (cycle["rise_ns"] + 25.0, 1)]
     assert f".param supply_at={cycle['rise_ns'] + 10:g}e-9 supply_ramp=10e-9 supply_to=1.62" in deck(plan)
-    assert "supply_to={vdd}" in deck(build_plan("macro", "tt"))
+    assert "supply_to={vdd}" in deck(timed("macro"))
 
 
-def test_recalibration_guard_spans_every_corner():
-    window = build_plan("recal", "tt")["guard_window_ns"]
-    assert window == [min(a for a, _ in GUARD_WINDOW_NS.values()), max(b for _, b in GUARD_WINDOW_NS.values())]
-    assert build_plan("macro", "tt")["guard_window_ns"] == list(GUARD_WINDOW_NS["tt"])
+@pytest.mark.parametrize("vdd, other", [(1.8, 1.62), (1.98, 1.62), (1.62, 1.98), (1.7, 1.98)])
+def test_recalibration_moves_to_the_far_supply(vdd, other):
+    assert build_plan("recal", "tt", vdd)["supply_step"][2] == other
+
+
+def test_recalibration_needs_the_supply():
+    with pytest.raises(MeasureError, match="needs its own supply"):
+        build_plan("recal", "tt")
+    assert build_plan("macro", "tt")["supply_step"] == []
+
+
+def test_recalibration_guard_spans_both_supplies():
+    assert build_plan("recal", "tt", 1.8, [0.6, 0.8])["guard_window_ns"] == [0.36, 1.68]
+    assert build_plan("recal", "tt", 1.8, [0.8, 0.6])["guard_window_ns"] == [0.36, 1.68]

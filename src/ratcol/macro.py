@@ -11,12 +11,14 @@ import numpy as np
 
 from ratcol import MeasureError
 from ratcol.access import access_figures
+from ratcol.blocks import FIGURE, SLICE_LOADS_FF, WIRE_FF
 from ratcol.levels import FAILURE, ROOT, SPICEINIT, level_copies
 from ratcol.model import corner_model, model_figures
 from ratcol.offset import environment
 from ratcol.pattern import (calibration_figures, column, crossings, first_between, overlap_figures,
-                            pattern_nodes, q_edges, record, section_figures)
-from ratcol.stimulus import BENCHES, BITS, PERIOD_NS, build_plan, deck, plan_text, read_plan
+                            pattern_nodes, q_edges, record, release_margin, section_figures)
+from ratcol.stimulus import (BENCHES, BITS, CLOCK_OHMS, PERIOD_NS, RAMP_NS, build_plan, deck, number, plan_text,
+                             read_plan)
 
 LEVELS = ("slice", "column", "rowdec", "ratcol")
 TOP = ROOT / "benches" / "macro.sp"
@@ -28,6 +30,12 @@ TOTALS = ("word_errors", "missed_reads", "weak_reads", "write_q_toggles", "overl
 PROGRESS = re.compile(r"Reference value\s*:\s*(\S+)")
 MISMATCH_BENCHES = ("mismatch", "mismatch_unguarded")
 MODEL_BENCHES = ("macro",)
+
+# Calibration timing: ctrl and timer alone, CAL high, SAE and PCH_B loaded
+# as in the macro. The second edge is timed, after the latches have settled.
+TIMING_EDGES_NS = (2.0, 12.0)
+TIMING_STOP_NS  = 14.5
+SLICES          = 16
 
 
 # ---------------------------------------------------------------------------
@@ -71,6 +79,64 @@ def write_deck(folder, plan, header, netlist):
     path = folder / "macro.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+# ---------------------------------------------------------------------------
+# Calibration timing
+# ---------------------------------------------------------------------------
+def timing_deck(header, netlist, vdd):
+    """Deck of the calibration cycle's CLK-to-SAE delay at supply vdd (in V), printed as sense_ns."""
+    volts = number(vdd)
+    clock = ["0 0"]
+    for edge in TIMING_EDGES_NS:
+        for at, start, end in ((edge, "0", volts), (edge + PERIOD_NS / 2, volts, "0")):
+            clock += [f"{number(at - RAMP_NS / 2)}n {start}", f"{number(at + RAMP_NS / 2)}n {end}"]
+    zeros = " ".join(["0"] * BITS)
+    outputs = " ".join(f"di{bit}" for bit in range(BITS)) + " " + " ".join(f"db{bit}" for bit in range(BITS))
+    edge = TIMING_EDGES_NS[-1]
+    lines = [f"* calibration sense enable at {volts} V", f".include {header}", f".include {netlist}",
+             ".option klu bypass=1", "",
+             f"Vdd vdd 0 {volts}",
+             f"Vclk clk_src 0 PWL({' '.join(clock)})", f"Rclk clk_src clk {CLOCK_OHMS}",
+             "Xbcal vdd 0 0 vdd vdd cal sky130_fd_sc_hd__buf_4",
+             f"Xctrl clk 0 0 0 0 0 0 {zeros} cal wloff 0 wlen trig saen pch_b wren sel sel_b "
+             f"a3t a3c a2t a2c a1t a1c lclk {outputs} vdd 0 ctrl",
+             "Xtim trig saen sae wloff vdd 0 timer",
+             f"Csae sae 0 {number(SLICES * SLICE_LOADS_FF['sae'] + WIRE_FF)}f",
+             f"Cpch pch_b 0 {number(SLICES * SLICE_LOADS_FF['pch_b'] + WIRE_FF)}f",
+             "", f".tran 5p {number(TIMING_STOP_NS)}n 0 20p", ".control", "set num_threads=1", "run",
+             f"meas tran tclk when v(clk)={number(vdd / 2)} rise=1 td={number(edge - 1)}n",
+             f"meas tran tsae when v(sae)={number(vdd / 2)} rise=1 td={number(edge - 1)}n",
+             "let sense_ns = 1e9 * (tsae - tclk)", "print sense_ns", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def calibration_sense_ns(folder, header, netlist, vdd):
+    """CLK to SAE of a calibration cycle at the header's corner and supply vdd, in ns."""
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"timing_{number(vdd).replace('.', 'v')}"
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / f"{name}.sp").write_text(timing_deck(Path(header).resolve(), Path(netlist).resolve(), vdd))
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = folder / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
+    what = f"calibration timing at {number(vdd)} V"
+    if result.returncode != 0:
+        raise MeasureError(f"{what}: ngspice exited with status {result.returncode} (see {log})")
+    failures = [line for line in (result.stdout + result.stderr).splitlines() if FAILURE.search(line)]
+    if failures:
+        raise MeasureError(f"{what}: ngspice reported: {failures[0].strip()}")
+    found = [FIGURE.match(line.strip()) for line in result.stdout.splitlines()]
+    values = [match.group(2) for match in found if match and match.group(1) == "sense_ns"]
+    if len(values) != 1:
+        raise MeasureError(f"{what}: no single sense_ns in the output (see {log})")
+    try:
+        sense = float(values[0])
+    except ValueError:
+        raise MeasureError(f"{what}: sense_ns is not a number: {values[0]}") from None
+    if not 0 < sense < PERIOD_NS / 2:
+        raise MeasureError(f"{what}: SAE {sense:.4g} ns after CLK lies outside the clock's high phase")
+    return sense
 
 
 # ---------------------------------------------------------------------------
@@ -129,6 +195,8 @@ def guard_figures(time, waves, level, plan, rises):
     last column's decision (OUTP or OUTN past mid-supply) to the window's end.
     An unguarded plan has no window and gives no margins.
     """
+    if plan["guard_window_ns"] is None:
+        raise MeasureError(f"plan {plan['bench']} has no step-guard window to check")
     if not plan["guard_window_ns"]:
         return {}
     start, stop = plan["guard_window_ns"]
@@ -185,7 +253,7 @@ def measure(raw, plan, vdd):
         raise MeasureError(f"plan {plan['bench']} holds no pattern")
     for name in sections:
         indices = [n for n, cycle in enumerate(cycles) if cycle["section"] == name]
-        section = section_figures(time, waves, level, cycles, rises, ends, indices, q_crossings)
+        section = section_figures(time, waves, vdd, cycles, rises, ends, indices, q_crossings)
         figures[f"{name}_errors"] = section["errors"]
         for key in TOTALS:
             totals[key] += section[key]
@@ -193,7 +261,8 @@ def measure(raw, plan, vdd):
     figures.update(totals)
     figures["split_min_mv"] = min(splits)
     operations = [n for n, cycle in enumerate(cycles) if cycle["op"] in ("read", "write")]
-    figures["overlap_ns"] = overlap_figures(time, waves, level, rises[operations], ends[operations])["overlap_ns"]
+    figures["overlap_ns"] = overlap_figures(time, waves, vdd, rises[operations], ends[operations])["overlap_ns"]
+    figures["release_margin_ns"] = release_margin(time, waves, vdd, rises[operations], ends[operations])
 
     figures.update(access_figures(time, waves, level, cycles, rises))
     figures.update(calibration_figures(time, waves, level, q_crossings))
@@ -248,15 +317,27 @@ def run_bench(bench):
         if not path.is_file():
             raise MeasureError(f"{path} is missing")
     vdd = supply_volts(environment("SIGNOFF_VDD"))
-    plan = build_plan(bench, environment("SIGNOFF_CORNER"))
+    corner = environment("SIGNOFF_CORNER")
+    plan = build_plan(bench, corner, vdd)
 
     progress = open(folder / "progress.log", "w")
 
     def say(text):
-        line = f"{bench} {plan['corner']}: {text}"
+        line = f"{bench} {corner}: {text}"
         print(line, file=sys.stderr, flush=True)
         progress.write(line + "\n")
         progress.flush()
+
+    # step guard from this corner's own calibration timing
+    timing = {}
+    if BENCHES[bench].guarded:
+        supplies = [vdd] + ([plan["supply_step"][2]] if plan["supply_step"] else [])
+        say(f"timing the calibration sense enable at {', '.join(f'{supply:g} V' for supply in supplies)}")
+        sense = [calibration_sense_ns(folder / "timing", header, netlist, supply) for supply in supplies]
+        plan = build_plan(bench, corner, vdd, sense)
+        timing = {"cal_sense_ns": round(min(sense), 4), "guard_start_ns": plan["guard_window_ns"][0],
+                  "guard_stop_ns": plan["guard_window_ns"][1]}
+        say(f"step guard {timing['guard_start_ns']} to {timing['guard_stop_ns']} ns after each calibration edge")
 
     model = None
     if bench in MODEL_BENCHES:
@@ -267,6 +348,7 @@ def run_bench(bench):
     raw = simulate(folder, write_deck(folder, plan, header, netlist), plan, say)
     say("measuring")
     figures = measure(raw, plan, vdd)
+    figures.update(timing)
     if model is not None:
         figures.update(agreement(figures, model))
     say("done")

@@ -11,6 +11,7 @@ CLOCK_TOLERANCE_NS = 1.0
 Q_SAMPLE_NS        = 0.2     # before the next rising edge
 CODE_SAMPLE_NS     = 1.0     # after CAL_DONE
 WEAK_SPLIT_MV      = 25.0
+THRESHOLD_V        = 0.45    # pass gate on, precharge PMOS off
 ROWS               = 8
 TRIM_BITS          = 5
 
@@ -90,12 +91,17 @@ def pattern_nodes():
     return nodes
 
 
-def overlap_spans(time, waves, level, start):
-    """Spans after start in which a wordline is up while the precharge is on."""
+def overlap_spans(time, waves, vdd, start):
+    """Spans after start in which a wordline is above THRESHOLD_V while PCH_B is below VDD - THRESHOLD_V.
+
+    The thresholds are the devices', not mid-supply: a wordline at a quarter of
+    the supply already opens its cells onto a precharge that still conducts.
+    """
     wordlines = [waves[f"xmac.wl{row}"] for row in range(ROWS)]
     precharge = waves["xmac.pch_b"]
-    points = [time, crossings(time, precharge, level)]
-    points += [crossings(time, wave, level) for wave in wordlines]
+    released = vdd - THRESHOLD_V
+    points = [time, crossings(time, precharge, released)]
+    points += [crossings(time, wave, THRESHOLD_V) for wave in wordlines]
     points = np.unique(np.concatenate(points))
     points = points[points >= start]
     if points.size < 2:
@@ -103,14 +109,36 @@ def overlap_spans(time, waves, level, start):
     middle = (points[1:] + points[:-1]) / 2
     raised = np.zeros(middle.size, dtype=bool)
     for wave in wordlines:
-        raised |= np.interp(middle, time, wave) > level
-    active = raised & (np.interp(middle, time, precharge) < level)
+        raised |= np.interp(middle, time, wave) > THRESHOLD_V
+    active = raised & (np.interp(middle, time, precharge) < released)
 
     spans = []
     edges = np.diff(np.concatenate([[0], active.astype(int), [0]]))
     for begin, end in zip(np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0]):
         spans.append((points[begin], points[end]))
     return spans
+
+
+def release_margin(time, waves, vdd, rises, ends):
+    """Smallest time from PCH_B passing VDD - THRESHOLD_V to a wordline passing THRESHOLD_V, both rising.
+
+    Cycles whose wordlines stay down are left out. A precharge not released
+    before the cycle ends counts as released at its end, so the margin of
+    such a cycle is negative.
+    """
+    releases = crossings(time, waves["xmac.pch_b"], vdd - THRESHOLD_V, 1)
+    wordlines = [crossings(time, waves[f"xmac.wl{row}"], THRESHOLD_V, 1) for row in range(ROWS)]
+    margins = []
+    for start, stop in zip(rises, ends):
+        raised = [first_between(times, start, stop) for times in wordlines]
+        raised = [at for at in raised if at is not None]
+        if not raised:
+            continue
+        release = first_between(releases, start, stop)
+        margins.append(min(raised) - (stop if release is None else release))
+    if not margins:
+        raise MeasureError("no wordline rises in any read or write")
+    return round(float(min(margins)), 4)
 
 
 def read_figures(time, waves, level, cycles, rises, ends, reads):
@@ -150,8 +178,8 @@ def read_figures(time, waves, level, cycles, rises, ends, reads):
             "split_min_mv": round(float(min(splits)), 3)}
 
 
-def overlap_figures(time, waves, level, rises, ends):
-    spans = overlap_spans(time, waves, level, rises[0])
+def overlap_figures(time, waves, vdd, rises, ends):
+    spans = overlap_spans(time, waves, vdd, rises[0])
     cycles = sum(any(min(end, stop) > max(begin, start) for begin, end in spans)
                  for start, stop in zip(rises, ends))
     longest = max((end - begin for begin, end in spans), default=0.0)
@@ -190,13 +218,15 @@ def record(raw, plan, vdd, nodes):
     return time, waves, rises, np.append(rises[1:], time[-1])
 
 
-def section_figures(time, waves, level, cycles, rises, ends, indices, q_crossings):
+def section_figures(time, waves, vdd, cycles, rises, ends, indices, q_crossings):
     """Error figures of the cycles in indices, one pattern of the run.
 
     An error is a word not read back equal, a read in which an amplifier did
     not fire, a read with a split under WEAK_SPLIT_MV at SAE, a Q toggle in a
-    write cycle, or a cycle in which a wordline overlaps the precharge.
+    write cycle, or a cycle in which a wordline overlaps the precharge at
+    device thresholds.
     """
+    level = vdd / 2
     reads = [n for n in indices if cycles[n]["op"] == "read"]
     writes = [n for n in indices if cycles[n]["op"] == "write"]
     if not reads:
@@ -206,7 +236,7 @@ def section_figures(time, waves, level, cycles, rises, ends, indices, q_crossing
 
     read = read_figures(time, waves, level, cycles, rises, ends, reads)
     toggles = sum(count_between(times, rises[n], ends[n]) for n in writes for times in q_crossings)
-    overlap = overlap_figures(time, waves, level, rises[indices], ends[indices])
+    overlap = overlap_figures(time, waves, vdd, rises[indices], ends[indices])
 
     figures = {name: read[name] for name in ("word_errors", "missed_reads", "weak_reads")}
     figures["write_q_toggles"] = toggles

@@ -34,22 +34,19 @@ SUPPLY_RAMP_NS     = 10.0
 # pattern rather than the circuit. A dummy source with a corner every
 # GUARD_STEP_NS holds the steps short while the amplifiers regenerate, in
 # the calibration cycles alone: every read decides on a designed split.
-# The window is taken after the rising edge and set per corner, because the
-# timer follows the corner; every macro run checks that each calibration
-# cycle's sense enable and decisions fall inside it. Each corner costs
-# about four time points; 30 ps and 40 ps gave the same codes, errors and
-# access as 20 ps in whole runs at tt (design notes, 1.25). 40 ps pays for
-# the model's block simulations in the same run.
+# The window is taken after the rising edge and scales with the calibration
+# cycle's own CLK-to-SAE delay, which the macro bench simulates at its corner
+# before the transient, because the decisions follow the corner as the
+# timer does. Every macro run checks that each calibration cycle's sense
+# enable and decisions fall inside the window. Each corner costs about four
+# time points; 30 ps and 40 ps gave the same codes, errors and access as
+# 20 ps in whole runs at tt (design notes, 1.25). 40 ps pays for the model's
+# block simulations in the same run.
 GUARD_STEP_NS      = 0.04
-GUARD_WINDOW_NS    = {
-    "tt":      (0.38, 1.20),
-    "ss_cold": (0.60, 1.70),
-    "ss_hot":  (0.60, 1.65),
-    "fs_cold": (0.48, 1.50),
-    "sf_hot":  (0.32, 1.10),
-}
+GUARD_START        = 0.60              # of the calibration CLK-to-SAE delay
+GUARD_STOP         = 2.10
 POWER_CORNERS      = ("tt",)
-CORNER_VDD         = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "fs_cold": 1.62, "sf_hot": 1.98}
+SUPPLY_RANGE_V     = (1.62, 1.98)
 
 # ---------------------------------------------------------------------------
 # Words and sources
@@ -174,15 +171,27 @@ def input_change(index, timing="limits"):
     return rise_ns(index) - T_SETUP, "setup"
 
 
-def guard_window(corner, supply_step):
-    """The corner's window, widened to every corner's when the supply moves in the run.
+def guard_window(sense_ns):
+    """Step-guard window after the rising edge, from the calibration CLK-to-SAE delays of the run.
 
-    A recalibration at the other end of the supply range decides later or
-    earlier than the corner's own window expects.
+    A run that moves the supply gives a delay at each supply, and the window
+    spans both. A plan not timed yet has no window (None), which no deck
+    takes.
     """
-    if not supply_step:
-        return list(GUARD_WINDOW_NS[corner])
-    return [min(start for start, _ in GUARD_WINDOW_NS.values()), max(stop for _, stop in GUARD_WINDOW_NS.values())]
+    if not sense_ns:
+        return None
+    for delay in sense_ns:
+        if not (isinstance(delay, (int, float)) and math.isfinite(delay) and delay > 0):
+            raise MeasureError(f"calibration CLK-to-SAE delay {delay!r} ns is not a positive time")
+    return [round(GUARD_START * min(sense_ns), 3), round(GUARD_STOP * max(sense_ns), 3)]
+
+
+def other_supply(vdd):
+    """The far end of the supply range, where a recalibration run moves the supply."""
+    if vdd is None:
+        raise MeasureError("a run that moves the supply needs its own supply")
+    low, high = SUPPLY_RANGE_V
+    return low if vdd >= (low + high) / 2 else high
 
 
 def expand(operations):
@@ -200,7 +209,7 @@ def expand(operations):
     return cycles
 
 
-def build_plan(bench, corner="tt"):
+def build_plan(bench, corner="tt", vdd=None, sense_ns=()):
     """Plan of one run, one entry per rising CLK edge of the record.
 
     Edge 1 is at first_rise_ns. RST_N is released on the falling edge after
@@ -225,11 +234,12 @@ def build_plan(bench, corner="tt"):
     holds it through RESET_HOLD_EDGES edges ("reset") while the supply moves
     to the other end of its range (supply_step: time, ramp and volts), and
     releases it on a falling edge for a second calibration and the reads.
+
+    vdd is the run's supply, which the recal plan needs, and sense_ns the
+    calibration CLK-to-SAE delays that set the step guard (guard_window).
     """
     if bench not in BENCHES:
         raise MeasureError(f"unknown bench {bench}")
-    if corner not in GUARD_WINDOW_NS:
-        raise MeasureError(f"unknown corner {corner}: no step-guard window for it")
     kind = BENCHES[bench]
     operations = expand([(name, *operation) for name, section in kind.sections(corner in POWER_CORNERS)
                          for operation in section])
@@ -259,7 +269,7 @@ def build_plan(bench, corner="tt"):
                     we, data = 1, word
             if op == "write_reset":
                 reset_edges.append([rise_ns(index) + RESET_AT_NS, 0])
-                supply_step = [rise_ns(index + 1), SUPPLY_RAMP_NS, 1.62 if CORNER_VDD[corner] > 1.7 else 1.98]
+                supply_step = [rise_ns(index + 1), SUPPLY_RAMP_NS, other_supply(vdd)]
             elif op == "reset" and operations[index + 1 - FIRST_OPERATION][1] == "cal":
                 reset_edges.append([rise_ns(index) + PERIOD_NS / 2, 1])
         change, limit = input_change(index, kind.timing)
@@ -270,7 +280,7 @@ def build_plan(bench, corner="tt"):
     plan = {"notice": NOTICE, "bench": bench, "corner": corner, "period_ns": PERIOD_NS,
             "first_rise_ns": FIRST_RISE_NS, "reset_release_ns": RESET_RELEASE_NS, "reset_edges_ns": reset_edges,
             "t_setup_ns": T_SETUP, "t_hold_ns": T_HOLD,
-            "guard_window_ns": guard_window(corner, supply_step) if kind.guarded else [],
+            "guard_window_ns": guard_window(sense_ns) if kind.guarded else [],
             "supply_step": supply_step, "tstop_ns": rise_ns(last) + TAIL_NS}
     window = [cycle["rise_ns"] for cycle in cycles if cycle["section"] == "power"]
     if window:
@@ -369,6 +379,8 @@ def deck(plan):
 
 def guard_times(plan):
     """Corner times of the step guard, in ns; none in an unguarded plan."""
+    if plan["guard_window_ns"] is None:
+        raise MeasureError(f"plan {plan['bench']} at {plan['corner']} was not timed, so it has no step-guard window")
     if not plan["guard_window_ns"]:
         return []
     start, stop = plan["guard_window_ns"]
@@ -382,7 +394,7 @@ def guard_times(plan):
 
 def guard(plan):
     points = ["0 0"] + [f"{number(time)}n {k % 2}m" for k, time in enumerate(guard_times(plan), start=1)]
-    lines = ["", "* step guard (see GUARD_WINDOW_NS in the generator), 1 mV into 1 Gohm",
+    lines = ["", "* step guard (see GUARD_STEP_NS in the generator), 1 mV into 1 Gohm",
              "Vstep_guard step_guard 0 PWL("]
     return lines + continued(points, 8) + ["+ )", "Rstep_guard step_guard 0 1G"]
 
