@@ -2,7 +2,12 @@
 # Makefile  builds the ratcol netlists, logic and layout
 # ---------------------------------------------------------------------------
 CELLS   := bitcell wldrv precharge colmux wrdrv sa outlatch timer ctrl
-PYTHON  ?= python3
+HOST    ?= python3
+VENV    := $(CURDIR)/build/venv
+PYTHON  := $(VENV)/bin/python3
+# signoff's command benches call python3 from PATH, so every run that reaches
+# them puts the project's virtual environment first
+RUN     := PATH="$(VENV)/bin:$$PATH" PYTHONPATH="$(CURDIR)/src"
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM   = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -22,20 +27,21 @@ build/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || (echo "xschem wrote no subcircuit $*" >&2; rm -f $@; exit 1)
 
 schematics:
-	cd cells && for cell in $(CELLS); do $(PYTHON) $$cell.py || exit 1; done
+	cd cells && for cell in $(CELLS); do $(HOST) $$cell.py || exit 1; done
 
 # pictures of the sa and timer schematics for the documents (doc extra)
-schematic-png: cells/sa.sch cells/timer.sch
+schematic-png: cells/sa.sch cells/timer.sch packages
 	@mkdir -p $(HOME)/.xschem
-	$(PYTHON) doc/img/schematics_png.py
+	$(PYTHON) -m pip install --quiet -e ".[doc]"
+	$(RUN) $(PYTHON) doc/img/schematics_png.py
 
 # ---------------------------------------------------------------------------
 # Regular levels and bench netlists typed out by scripts
 # ---------------------------------------------------------------------------
 netlists:
-	$(PYTHON) netlist/gen_levels.py
-	$(PYTHON) benches/gen_macro.py
-	$(PYTHON) benches/gen_short.py
+	$(HOST) netlist/gen_levels.py
+	$(HOST) benches/gen_macro.py
+	$(HOST) benches/gen_short.py
 
 # ---------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -53,7 +59,7 @@ build/rtl/ratcol_cal.vvp: rtl/ratcol_cal.sv rtl/ratcol_cal_cosim.sv
 # figures of the flow bench.
 flow: packages
 	flow/run.sh build/flow
-	$(PYTHON) -m ratcol.flow --read --work build/flow
+	$(RUN) $(PYTHON) -m ratcol.flow --read --work build/flow
 
 # ---------------------------------------------------------------------------
 # Drawn column slice
@@ -70,17 +76,19 @@ build/layout/slice.gds: layout/slice.tcl
 # ---------------------------------------------------------------------------
 # Python packages, tests, sign-off
 # ---------------------------------------------------------------------------
-# The measurement code and its test runner install themselves on first use,
-# so both commands work on a fresh machine.
-packages: build/packages.stamp
+# The measurement code and its test runner install themselves on first use
+# into a virtual environment of this clone, because the system interpreter
+# may refuse packages and another clone's install would run its own code.
+packages: $(VENV)/packages.stamp
 
-build/packages.stamp: pyproject.toml
-	@mkdir -p build
+$(VENV)/packages.stamp: pyproject.toml
+	@rm -rf $(VENV)
+	$(HOST) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	@touch $@
 
 test: all packages
-	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
+	$(RUN) OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
 # signoff runs as many simulations at once as it has CPUs. A whole macro
 # run with the extracted slice peaked at 4.9 GB at ss_cold, and its ngspice
@@ -94,17 +102,23 @@ signoff: all layout packages
 	cpus=$$($(PYTHON) -c "import os; n = max(1, min(len(os.sched_getaffinity(0)), ($$mem - 2) // $(SIM_GB))); \
 	print(','.join(map(str, sorted(os.sched_getaffinity(0))[:n])))"); \
 	echo "signoff on CPUs $$cpus ($$mem GB available, $(SIM_GB) GB a simulation)"; \
-	for config in $(CONFIGS); do taskset -c $$cpus signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do $(RUN) taskset -c $$cpus signoff run $$config || exit 1; done
 
-# The macro run takes many minutes; its progress (phase and simulated time)
-# is followed while it runs.
-DEMO_DIR = build/signoff/ratcol.sim.macro/spec/macro/tt
+# The macro run takes many minutes. It runs in the foreground, so Ctrl-C
+# reaches signoff, which ends the simulation, and its own folder keeps the
+# sign-off run's results. The bench's phase and simulated time are followed
+# while it runs, and every figure is printed at the end.
+DEMO_DIR = build/demo
+DEMO_RUN = $(DEMO_DIR)/spec/macro/tt
 
 demo: all layout packages
-	@rm -f $(DEMO_DIR)/progress.log
-	@signoff sim signoff/ratcol.toml macro --corner tt > build/demo.out 2>&1 & pid=$$!; \
-	tail -F --pid=$$pid -n +1 $(DEMO_DIR)/progress.log 2>/dev/null; \
-	wait $$pid; status=$$?; cat build/demo.out; exit $$status
+	@rm -rf $(DEMO_DIR)
+	@tail -F -n +1 --pid=$$$$ $(DEMO_RUN)/progress.log 2>/dev/null & follow=$$!; \
+	$(RUN) signoff sim signoff/ratcol.toml macro --corner tt --out $(DEMO_DIR) > build/demo.out 2>&1; \
+	status=$$?; sleep 1; kill $$follow 2>/dev/null; \
+	cat build/demo.out; echo "--- figures ($(DEMO_RUN)/run.log)"; \
+	grep -E '^[A-Za-z0-9_]+ = ' $(DEMO_RUN)/run.log || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
@@ -114,45 +128,45 @@ clean:
 # ---------------------------------------------------------------------------
 .PHONY: calce late flop mismatch recal drift crossings size setuphold yield
 calce: all layout packages
-	signoff sim signoff/ratcol.toml calce --corner tt
+	$(RUN) signoff sim signoff/ratcol.toml calce --corner tt
 
 late: all layout packages
-	signoff sim signoff/ratcol.toml late --corner fs_cold
-	signoff sim signoff/ratcol.toml late --corner sf_hot
+	$(RUN) signoff sim signoff/ratcol.toml late --corner fs_cold
+	$(RUN) signoff sim signoff/ratcol.toml late --corner sf_hot
 
 flop: all layout packages
-	signoff sim signoff/ratcol.toml flop --corner ss_cold
-	signoff sim signoff/ratcol.toml flop --corner sf_hot
+	$(RUN) signoff sim signoff/ratcol.toml flop --corner ss_cold
+	$(RUN) signoff sim signoff/ratcol.toml flop --corner sf_hot
 
 # one mismatch draw at tt, calibrated with and without the step guard
 mismatch: all layout packages
-	signoff sim signoff/ratcol.toml mismatch --corner tt --out build/mismatch
-	signoff sim signoff/ratcol.toml mismatch_unguarded --corner tt --out build/mismatch_unguarded
+	$(RUN) signoff sim signoff/ratcol.toml mismatch --corner tt --out build/mismatch
+	$(RUN) signoff sim signoff/ratcol.toml mismatch_unguarded --corner tt --out build/mismatch_unguarded
 
 # reset in the middle of a write, supply moved, recalibration, read-back
 recal: all layout packages
-	signoff sim signoff/ratcol.toml recal --corner tt --out build/recal
+	$(RUN) signoff sim signoff/ratcol.toml recal --corner tt --out build/recal
 
 # trim at 1.8 V and 27 C, read across the range: the recalibration rule
 drift: all packages
-	signoff sim signoff/ratcol.toml sa_drift --corner tt --samples 20 --out build/drift
-	$(PYTHON) -m ratcol.drift --summary build/drift/spec/sa_drift > doc/drift_record.txt
+	$(RUN) signoff sim signoff/ratcol.toml sa_drift --corner tt --samples 20 --out build/drift
+	$(RUN) $(PYTHON) -m ratcol.drift --summary build/drift/spec/sa_drift > doc/drift_record.txt
 
 # each block's shortest bench at slow and cold, and at fast and hot at 1.62 V
 crossings: all layout packages
 	for bench in bitcell sa_trim sa_offset slice_trim short; do \
-	  signoff sim benches/crossings.toml $$bench --corner ss_cold,ff_hot_low --out build/crossings_$$bench || exit 1; \
+	  $(RUN) signoff sim benches/crossings.toml $$bench --corner ss_cold,ff_hot_low --out build/crossings_$$bench || exit 1; \
 	done
 
 # Gaussian-process sizing of the sense amplifier, about 45 CPU minutes on two
 # cores. It writes doc/sizing_record.txt, which is committed.
 size: cells packages
-	OMP_NUM_THREADS=1 $(PYTHON) -m ratcol.sizing --initial 10 --budget 36 --seed 1 \
+	$(RUN) OMP_NUM_THREADS=1 $(PYTHON) -m ratcol.sizing --initial 10 --budget 36 --seed 1 \
 		--record doc/sizing_record.txt --work build/sizing
 
 # setup and hold of A, D, WE and CE at every corner, two corners at a time
 setuphold: all packages
-	$(PYTHON) -m ratcol.setuphold --record doc/setuphold.txt
+	$(RUN) $(PYTHON) -m ratcol.setuphold --record doc/setuphold.txt
 
 # Calibration yield of the model: COUNT samples of 16 columns at each corner,
 # calibrated by the trim-search RTL, with offset, step and noise figures from
@@ -163,5 +177,5 @@ COUNT ?= 500
 SEED  ?= 1
 
 yield: $(if $(FIGURES),packages,all layout packages)
-	$(PYTHON) -m ratcol.yield_run --count '$(COUNT)' --seed '$(SEED)' --record doc/yield_record.txt \
+	$(RUN) $(PYTHON) -m ratcol.yield_run --count '$(COUNT)' --seed '$(SEED)' --record doc/yield_record.txt \
 		$(if $(FIGURES),--figures $(FIGURES)) $(if $(NOISE),--noise-figure $(NOISE))

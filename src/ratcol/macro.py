@@ -157,27 +157,33 @@ def simulate(folder, deck_path, plan, say):
     process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT)
     failures, told, told_phase, pending = [], -PROGRESS_NS, None, ""
-    for chunk in iter(lambda: process.stdout.read1(4096), b""):
-        text = chunk.decode(errors="replace")
-        log.write(text)
-        pending += text
-        *pieces, pending = re.split(r"[\r\n]", pending)
-        for piece in pieces:
-            if FAILURE.search(piece):
-                failures.append(piece.strip())
-            match = PROGRESS.search(piece)
-            if not match:
-                continue
-            try:
-                time_ns = float(match.group(1)) * 1e9
-            except ValueError:
-                continue
-            now = phase(plan, time_ns)
-            if now != told_phase or time_ns - told >= PROGRESS_NS:
-                say(f"{now:<13} {time_ns:8.1f} ns of {plan['tstop_ns']:.1f} ns")
-                told, told_phase = time_ns, now
-    status = process.wait()
-    log.close()
+    # an interrupted run must not leave its simulator behind
+    try:
+        for chunk in iter(lambda: process.stdout.read1(4096), b""):
+            text = chunk.decode(errors="replace")
+            log.write(text)
+            pending += text
+            *pieces, pending = re.split(r"[\r\n]", pending)
+            for piece in pieces:
+                if FAILURE.search(piece):
+                    failures.append(piece.strip())
+                match = PROGRESS.search(piece)
+                if not match:
+                    continue
+                try:
+                    time_ns = float(match.group(1)) * 1e9
+                except ValueError:
+                    continue
+                now = phase(plan, time_ns)
+                if now != told_phase or time_ns - told >= PROGRESS_NS:
+                    say(f"{now:<13} {time_ns:8.1f} ns of {plan['tstop_ns']:.1f} ns")
+                    told, told_phase = time_ns, now
+        status = process.wait()
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        log.close()
     if status != 0:
         raise MeasureError(f"ngspice exited with status {status} (see {folder / 'ngspice.log'})")
     if failures:
