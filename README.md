@@ -93,16 +93,18 @@ give 1.216 mW.
 ## Use
 
 The main job runs the whole macro at the typical corner: reset, one calibration, the checkerboard, its inverse and
-the walking one written and read back at 100 MHz, then alternating reads and writes for the supply power. It prints
-its phase and the simulated time while it runs, then its figures (errors 0 in every pattern is the main function;
-about 20 minutes of one CPU):
+the walking one written and read back at 100 MHz, then alternating reads and writes for the supply power. It runs in
+the foreground and prints its phase and the simulated time while it runs, then every figure (errors 0 in every
+pattern is the main function; about 20 minutes of one CPU and 4.5 GB):
 
 ```
 make demo
 ```
 
-Before its transient the run simulates the model's blocks at the same corner, fits the real-number model's
-parameters and runs the model on the same stimulus, so it also prints model_access_ns and model_error_pct.
+Before its transient the run times the calibration cycle's sense enable at the same corner, which places the step
+guard, and simulates the model's blocks, fits the real-number model's parameters and runs the model on the same
+stimulus, so it also prints model_access_ns and model_error_pct. It writes to build/demo, apart from the sign-off
+run's folders, and Ctrl-C ends it with its simulator.
 
 The tests of the measurement code, the stimuli, the sizing loop and the calibration logic run with:
 
@@ -110,10 +112,12 @@ The tests of the measurement code, the stimuli, the sizing loop and the calibrat
 make test
 ```
 
-Both install the project's Python packages first (pyproject.toml). `.ci/run` builds everything from source, runs
-`make test`, then `signoff run` on every configuration in signoff/ and prints signoff/pending. `make layout` draws the
-column slice with Magic (layout/slice.tcl) into build/layout; `klayout -zz -r doc/img/slice_png.py` renews its
-picture, doc/img/slice.png.
+Both first install the project's Python packages (pyproject.toml) into a virtual environment of the clone,
+build/venv, which needs the system's python3 with its venv module and access to the package index. Every make
+target that runs a bench puts build/venv/bin first in PATH, so signoff's command benches (`python3 -m ratcol...`) run
+this clone's code. `.ci/run` builds everything from source, runs `make test`, then `signoff run` on every
+configuration in signoff/ and prints signoff/pending. `make layout` draws the column slice with Magic
+(layout/slice.tcl) into build/layout; `klayout -zz -r doc/img/slice_png.py` renews its picture, doc/img/slice.png.
 
 The runs below are make targets outside the sign-off run. Their results are recorded in the design review or in the
 generated record named.
