@@ -116,8 +116,8 @@ demo: all layout packages
 	@tail -F -n +1 --pid=$$$$ $(DEMO_RUN)/progress.log 2>/dev/null & follow=$$!; \
 	$(RUN) signoff sim signoff/ratcol.toml macro --corner tt --out $(DEMO_DIR) > build/demo.out 2>&1; \
 	status=$$?; sleep 1; kill $$follow 2>/dev/null; \
-	cat build/demo.out; echo "--- figures ($(DEMO_RUN)/run.log)"; \
-	grep -E '^[A-Za-z0-9_]+ = ' $(DEMO_RUN)/run.log || status=1; \
+	cat build/demo.out; echo "--- figures ($(DEMO_RUN)/command.log)"; \
+	grep -E '^[A-Za-z0-9_]+ = ' $(DEMO_RUN)/command.log || status=1; \
 	exit $$status
 
 clean:
