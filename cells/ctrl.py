@@ -41,7 +41,7 @@ def build(s):
     s.cell("inv_1", "XNCAL", A="CAL_L", Y="NCAL")
     s.cell("inv_1", "XNWLOFF", A="WLOFF", Y="NWLOFF")
     s.cell("and2_2", "XWLEN1", "WLEN and TRIG", A="CKA", B="CE_L", X="WLENG")
-    s.cell("nand3_4", "XWLEN2", "PCH_B arrives last, on the input next to the output", A="PCH_B", B="NWLOFF",
+    s.cell("nand3_4", "XWLEN2", "PCH_B on the input next to the output", A="PCH_B", B="NWLOFF",
            C="WLENG", Y="WLENB")
     s.cell("inv_6", "XWLEN3", "9 row NAND gates and the WREN gate", A="WLENB", Y="WLEN")
 
