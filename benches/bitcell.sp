@@ -55,22 +55,21 @@ Vt0 T0 0 0
 Xcka CLK 0 0 VDD VDD CKA sky130_fd_sc_hd__clkbuf_4
 Xckgate CKA 0 0 0 VDD VDD LCLK sky130_fd_sc_hd__dlclkp_1
 
-* wordline enable, ended by WLOFF
+* wordline enable, after the precharge's release and ended by WLOFF
 Xnwloff WLOFF 0 0 VDD VDD NWLOFF sky130_fd_sc_hd__inv_1
-Xwlen1 CKA VDD VDD NWLOFF 0 0 VDD VDD WLENB sky130_fd_sc_hd__nand4_2
-Xwlen2 WLENB 0 0 VDD VDD WLEN sky130_fd_sc_hd__inv_4
+Xwlen1 CKA VDD 0 0 VDD VDD WLENG sky130_fd_sc_hd__and2_2
+Xwlen2 PCH_B NWLOFF WLENG 0 0 VDD VDD WLENB sky130_fd_sc_hd__nand3_4
+Xwlen3 WLENB 0 0 VDD VDD WLEN sky130_fd_sc_hd__inv_6
 
 * timer start and sense enable
-Xtrig CKA VDD 0 0 VDD VDD TRIG sky130_fd_sc_hd__and2_2
+Xtrig PCH_B WLENG 0 CKA 0 0 VDD VDD TRIG sky130_fd_sc_hd__a22o_2
 Xread 0 WE_L 0 0 VDD VDD READ sky130_fd_sc_hd__nor2_1
 Xsaen 0 READ CKA 0 0 VDD VDD SAEN sky130_fd_sc_hd__o21a_1
 Xwren WLEN WE_L 0 0 VDD VDD WREN sky130_fd_sc_hd__and2_4
 
 * precharge, back once the replica row is down
-Xckb CLK 0 0 VDD VDD CKB sky130_fd_sc_hd__clkinv_2
-Xwlrb WLR 0 0 VDD VDD WLRB sky130_fd_sc_hd__inv_1
-Xpch_on CKB WLRB 0 0 0 VDD VDD PCH_ON sky130_fd_sc_hd__a21o_2
-Xpch PCH_ON 0 0 VDD VDD PCH_B sky130_fd_sc_hd__clkinv_8
+Xpch_on CLK WLR VDD 0 0 VDD VDD PCH_ON sky130_fd_sc_hd__o21ai_4
+Xpch PCH_ON 0 0 VDD VDD PCH_B sky130_fd_sc_hd__clkinv_16
 
 * ===========================================================================
 * Timer, wordline 3 and the replica row
