@@ -448,6 +448,62 @@ XA's coupling to the tail without moving its total, and moving XA's own column t
 through the via pads. These figures are from the slice configuration's run on the drawing (matching bench,
 extracted).
 
+1.36 The wordline waited for a slow precharge release
+-----------------------------------------------------
+
+The wordline and the precharge left the same clock edge by parallel paths, and a wordline was above 0.45 V while
+PCH_B was below VDD - 0.45 V for 29 ps at tt, 85 ps at ss_cold, 56 ps at sf_hot and 22 ps at ff, 1.62 V, 85 C
+(short control-path bench, previous ctrl, measured with the macro's overlap code), which the half-supply check had
+not seen. The first fix put PCH_B on the NAND4 of WLEN and left the precharge driver as it was. CLK to WLEN then
+rose from 0.290 to 0.567 ns at tt, because PCH_B reached half supply only 0.35 ns after CLK. The precharge is now
+released two stages from the CLK pin (an o21ai_4 of CLK, WLR and NCAL into a clkinv_16), WLEN is a NAND3 of PCH_B,
+NWLOFF and CKA AND CE_L into an inv_6, and TRIG an a22o of PCH_B and the same AND, or CAL and CKA. CLK to WLEN is
+0.388 ns at tt on the same bench, and no overlap remains at tt, ss_cold, sf_hot or ff, 1.62 V, 85 C. TRIG now leads
+WLEN by less than before, so in the macro (extracted slice) WLEN to SAE grew from 0.308 to 0.361 ns at tt and from
+0.454 to 0.514 ns at ss_cold, the smallest split at SAE from 194 to 257 mV and from 117 to 219 mV, and access from
+1.464 to 1.627 ns and from 2.191 to 2.469 ns. The overlap check now uses the device thresholds and the run prints
+the release margin.
+
+1.37 The demo printed no figures
+--------------------------------
+
+The first make demo with its own folder looked for the bench's figures in run.log, but signoff keeps a command
+bench's output in command.log. The target now reads command.log.
+
+1.38 The split at SAE is below budget on the cell's distribution
+----------------------------------------------------------------
+
+With the column read through ctrl's own enable gates and the timer, the weakest of 8 reads over 20 mismatch samples
+left a mean less three sigma of 11.3 mV at ss_cold and 5.0 mV at fs_cold against 25 mV, with about 134 mV for
+nominal cells at both corners (bitcell bench on the first drawing, before the wordline waited for the precharge).
+One sigma of the cell's read current is about 30 % of the split at the slow-NMOS corners at -40 C. The timer had
+been set on the matched cell. No fix has been made yet: a longer sense delay, or a cell with less spread, is
+needed, and the row stays open.
+
+1.39 Step ceilings and tolerances moved the split at SAE
+--------------------------------------------------------
+
+The split is read where the data lines fall by about 2 mV/ps, so a few picoseconds on SAE move it by millivolts.
+Short steps forced only around each wordline pulse, with 250 ps steps elsewhere, put the nominal split 17 mV high
+at fs_cold, and with a 40 ps ceiling the default reltol left it 7 mV above a 15 ps ceiling. The bitcell bench keeps
+a 40 ps ceiling over the whole run with reltol 1e-4 (within 1.8 mV of the 15 ps ceiling), and bypass with KLU
+brings the CPU back down.
+
+1.40 The logic bench was blind to the vote
+------------------------------------------
+
+A vote replaced by the last decision passed the logic bench with 0 failures, because wrong decisions were injected
+only at the first two vote positions. The bench now injects one wrong decision per trial bit at every vote position
+in turn, and the last_decision fault gives 37 failures. The Icarus search test in tests/ had the same gap and now
+injects one at each of votes 0, 1 and 2.
+
+1.41 The other write drivers' stand-in slowed the write
+-------------------------------------------------------
+
+The first stand-in for the other 15 write drivers on WREN (30 devices with both terminals low) made writes 19 %
+slower than the real drivers in the bitcell bench. It now has one conducting and one off stack per driver, 5 %
+slower than the real drivers.
+
 2. Measurement methods
 ======================
 

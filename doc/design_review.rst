@@ -237,6 +237,89 @@ The findings of both reviews are given in the following table.
        records the share of columns within 4 mV and every failure.
      - make yield, recorded in doc/yield_record.txt and section 3.
 
+   * - R25
+     - The trimmed offset was signed off on the amplifier leaf between 2 kohm sources; the drawn slice's step is
+       about twice the leaf's, so half a step exceeds 4 mV at several corners.
+     - high
+     - sa_offset, sa_crossing and sa_drift simulate the amplifier inside the extracted slice under read conditions
+       (precharge released, pair 0 selected, the split stepped onto a floating bitline, SAE from the timer into
+       16 amplifiers' load) after a search under calibration conditions. The first drawing gave 9.11 mV worst of
+       20 at tt (design notes, 1.33). The redrawn slice gives 5.86 mV at tt, 5.32 mV at ss_cold and 5.09 mV at
+       fs_cold; these rows stay open.
+     - sa_offset_trimmed (tt) and sa_offset_trimmed_cold (ss_cold, fs_cold, 10 samples each), signoff/pending.
+   * - R26
+     - The slice was 202 um tall, XA and XB carried 31 fF of wire each, SAE rose over about 0.5 ns and 1.29 ns of
+       the 2.19 ns access at ss_cold came after SAE.
+     - high
+     - The slice is redrawn by hand, 73.75 um tall, XA and XB at 8.66 and 8.80 fF, the output latch beside the
+       latch outputs. The SAE driver is three times stronger (0.13 ns edge at ss_cold into the offset bench's
+       load). The read-path targets after SAE (0.25 ns to the decision, 0.35 ns to Q, 1.6 ns access) are not
+       reached yet; the 8 fF wire rows stay open.
+     - slice_height, slice_xa_wire and slice_xb_wire (slice configuration); the macro run's access and read-path
+       figures at every corner.
+   * - R27
+     - The input pair was not common-centroid and the matched nodes differed by up to 65 %.
+     - high
+     - Two-dimensional common-centroid pair with dummies, mirrored latch and routing, symmetric crossings of SEL and
+       SEL_B, a guard ring. The worst matched pair now differs by 2.90 % (each bitline's coupling to SEL, 0.001 fF
+       from the other pair's select gates in a slice extracted alone) against the 2 % row, which stays open.
+     - slice_matching (slice configuration, the matching bench on the extraction).
+   * - R28
+     - The layout script placed devices by a row template and routed by a track assigner.
+     - medium
+     - layout/slice.tcl places each device and draws each wire itself; one procedure draws a transistor.
+     - Reading the script.
+   * - R29
+     - The wordline rose while the precharge still conducted (up to 55 ps at device thresholds).
+     - medium
+     - WLEN and TRIG wait for PCH_B itself (a NAND3 with PCH_B, an a22o for TRIG), and the precharge is released
+       two stages from CLK. The macro run counts every overlap at device thresholds (wordline above 0.45 V while
+       PCH_B is below VDD - 0.45 V) into its errors.
+     - The macro run's overlap figure and error count at every corner.
+   * - R30
+     - The split budget ignored the cell's mismatch: one draw left 41.6 mV on the weakest cell at ss_cold.
+     - medium
+     - The bitcell bench reads its cell through ctrl's enable gates and the timer, loaded as in the macro, and
+       prints the split at SAE. Its mean less three sigma is 11.3 mV at ss_cold and 5.0 mV at fs_cold against
+       25 mV, because one sigma of the cell's read current is about 30 % of the split. No fix yet: a longer sense
+       delay or a cell with less spread is needed.
+     - bitcell_split (ss_cold, fs_cold, 20 samples, statistic 3sigma), signoff/pending.
+   * - R31
+     - Ctrl-C left make demo's simulation running, and the README's commands failed under a login shell.
+     - medium
+     - The packages go into a virtual environment under build/, which every bench runs from, and make demo runs
+       in the foreground in its own folder.
+     - The README's two commands in a fresh clone under bash -lc with an empty HOME.
+   * - R32
+     - The logic bench did not check the majority vote.
+     - medium
+     - The logic bench injects one wrong decision per trial bit at every vote position in turn, and the Icarus
+       search test injects one at each of votes 0, 1 and 2. A second fault replaces the vote by the last decision.
+     - The faults majority_vote and last_decision, aimed at logic_bench; tests/test_cal_rtl.py.
+   * - R33
+     - The model's timer and split are not conservative, and its regeneration law is not exercised below 5 mV.
+     - medium
+     - Not done yet: the model's blocks still take the first drawing's slice loads, the regeneration fit starts
+       at 10 mV and the noise is typed in.
+     - Open (signoff/pending, model_stages).
+   * - R34
+     - The sizing loop sized nothing, and ran on the amplifier alone.
+     - medium
+     - Not done yet. Hand trials of the input pair and the trim unit on the schematic slice are recorded in the
+       design notes (1.34); none keeps the step under 5 mV at every corner with the range held.
+     - Open (signoff/pending, sizing_slice).
+   * - R35
+     - The macro bench ran only at the corners it named (a step-guard window keyed by corner name).
+     - low
+     - The guard window follows the corner's own calibration timing.
+     - The macro bench at a corner outside the configuration, run outside CI.
+   * - R36
+     - The crossing row's cause was misstated, and two attempts were untried.
+     - medium
+     - The crossing bench now simulates the drawn slice: 83.0 mV worst on the first drawing and 16.66 mV on the
+       redrawn slice (tt process, 20 samples). The untried attempts wait for the trim's re-sizing.
+     - sa_offset_crossing, signoff/pending.
+
 3. Runs outside the sign-off run
 ================================
 
