@@ -22,7 +22,8 @@ TIMED = [cycle["index"] for previous, cycle in zip([c for c in CYCLES if c["op"]
 CLEAN = {"checkerboard_errors": 0, "inverse_errors": 0, "walking_errors": 0, "word_errors": 0,
          "missed_reads": 0, "weak_reads": 0, "write_q_toggles": 0, "overlap_cycles": 0, "split_min_mv": 60.0,
          "overlap_ns": 0.0, "release_margin_ns": 0.5375, "edges_found": 32, "timed_reads": 17, "access_ns": 2.15, "clk_to_wlen_ns": 0.6,
-         "wlen_to_sae_ns": 0.9, "cal_cycles": 17, "cal_q_toggles": 17, "guard_lead_ns": 0.9,
+         "wlen_to_sae_ns": 0.9, "sae_edge_ns": 0.1, "sae_to_decision_ns": 0.2, "decision_to_q_ns": 0.45,
+         "cal_cycles": 17, "cal_q_toggles": 17, "guard_lead_ns": 0.9,
          "guard_tail_ns": 0.5, "cal_undecided": 0}
 CLEAN.update({f"code{bit}": code for bit, code in enumerate(synth.default_codes())})
 
@@ -226,6 +227,28 @@ def test_worst_enable_delays_in_either_order(run, slow, worst):
     assert status == 0
     assert figures["clk_to_wlen_ns"] == pytest.approx(worst, abs=1e-4)
     assert figures["wlen_to_sae_ns"] == pytest.approx(1.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("delays, worst", [({3: 3.1, 12: 2.7}, 1.4), ({3: 2.7, 12: 3.3}, 1.6)])
+def test_decision_to_q_of_the_slowest_bit_in_either_order(run, delays, worst):
+    status, figures, _ = run(access=lambda edge, bit, rising: delays.get(bit, 2.0))
+    assert status == 0
+    assert figures["sae_to_decision_ns"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["decision_to_q_ns"] == pytest.approx(worst, abs=1e-4)
+
+
+def test_decision_follows_a_late_sae(run):
+    status, figures, _ = run(sae_at=lambda edge: 1.5 + (0.4 if edge == TIMED[5] else 0))
+    assert status == 0
+    assert figures["sae_to_decision_ns"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["decision_to_q_ns"] == pytest.approx(0.45, abs=1e-4)
+    assert figures["wlen_to_sae_ns"] == pytest.approx(1.3, abs=1e-4)
+
+
+def test_read_without_sae_has_no_stages(run):
+    status, figures, err = run(no_sae={TIMED[2]})
+    assert status == 1
+    assert "sae_edge_ns" not in figures
 
 
 def test_reads_that_do_not_move_every_bit_are_not_timed(run):

@@ -1,8 +1,10 @@
 # ---------------------------------------------------------------------------
 # access.py  read access from CLK to Q
 # ---------------------------------------------------------------------------
+import numpy as np
+
 from ratcol import MeasureError
-from ratcol.pattern import Q_SAMPLE_NS, crossings, first_between, sample
+from ratcol.pattern import Q_SAMPLE_NS, column, crossings, first_between, sample
 from ratcol.stimulus import BITS, MASK
 
 EDGES = 2 * BITS
@@ -44,6 +46,36 @@ def access_figures(time, waves, level, cycles, rises):
         clk_to_wlen.append(wlen - start)
         wlen_to_sae.append(sae - wlen)
 
+    # read path after SAE: its edge, each column's decision, then Q
+    sae_lows = crossings(time, waves["xmac.sae"], 0.2 * level, 1)
+    sae_highs = crossings(time, waves["xmac.sae"], 1.8 * level, 1)
+    falls = {bit: np.sort(np.concatenate([crossings(time, waves[column(bit, "outp")], level, -1),
+                                          crossings(time, waves[column(bit, "outn")], level, -1)]))
+             for bit in range(BITS)}
+    edges, decisions, outputs = [], [], []
+    for n in reads:
+        start, stop = rises[n], rises[n + 1]
+        sae = first_between(sae_rises, first_between(wlen_rises, start, stop), stop)
+        low = first_between(sae_lows, start, stop)
+        high = first_between(sae_highs, low, stop) if low is not None else None
+        if low is None or high is None:
+            raise MeasureError(f"SAE does not pass 10 and 90 % of the supply in the read at edge {cycles[n]['index']}")
+        edges.append(high - low)
+        for bit in range(BITS):
+            # A column that never decides is a missed read, counted among the errors.
+            decided = first_between(falls[bit], sae, stop)
+            if decided is None:
+                continue
+            decisions.append(decided - sae)
+            wave = waves[f"q{bit}"]
+            rising = bool((cycles[n]["expect"] >> bit) & 1)
+            times = crossings(time, wave, level, 1 if rising else -1)
+            times = times[(times > start) & (times < stop)]
+            if times.size:
+                outputs.append(times[-1] - decided)
+    if not decisions or not outputs:
+        raise MeasureError("no amplifier decision and Q edge found in the timed reads")
+
     # Q edges
     found, missing, delays = set(), [], []
     for n in reads:
@@ -70,4 +102,7 @@ def access_figures(time, waves, level, cycles, rises):
     figures["access_ns"] = round(float(max(delays)), 4)
     figures["clk_to_wlen_ns"] = round(float(max(clk_to_wlen)), 4)
     figures["wlen_to_sae_ns"] = round(float(max(wlen_to_sae)), 4)
+    figures["sae_edge_ns"] = round(float(max(edges)), 4)
+    figures["sae_to_decision_ns"] = round(float(max(decisions)), 4)
+    figures["decision_to_q_ns"] = round(float(max(outputs)), 4)
     return figures
