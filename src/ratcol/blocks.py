@@ -33,7 +33,7 @@ WREN_RISE   = 1.1
 COLUMN_END  = 8.0
 # Sense enable comes from the timer itself, so its edge into the amplifiers'
 # load is the macro's; the delays are those of its trigger after WLEN.
-SAE_DELAYS  = (-0.15, -0.03)         # one read of each polarity, around the timer's own wait
+SAE_DELAYS  = (-0.03, 0.07)          # one read of each polarity, around the timer's own wait
 REGEN_SPLITS_MV = (10.0, 30.0)       # held by sources, above the amplifier's own offset
 REGEN_SAE   = -0.03
 ROWS        = 8
