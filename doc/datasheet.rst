@@ -462,11 +462,34 @@ the next sense enable at ss_cold (CLK to SAE 0.9 ns), against the 4 ns that the 
 only settle before SAE. The macro runs take the logic in d_cosim with a 300 ps output delay and do not see this.
 
 One data bit's column slice (two bitline pairs, precharge, mux, write driver, trimmed sense amplifier and output
-latch) is drawn in Magic on the pitch of two bitcell columns, 4.80 um by 202.13 um (970 um2), DRC and LVS clean.
-Its capacitance extraction takes the schematic's place in every bench of the macro.
+latch) is drawn by hand in Magic on the pitch of two bitcell columns, 4.80 um by 73.75 um (372 um2), DRC and LVS
+clean. The bitlines run on metal 3 on the array's 2.4 um pitch. The input pair is a two-dimensional common centroid
+with dummies at the row ends, the trim units are mirrored beside it, the tail lies under the pair and the latch is
+mirrored inside a substrate ring, with the trim drivers outside the ring and the output latch beside the latch
+outputs. Its capacitance extraction takes the schematic's place in every bench of the macro. The figure below shows
+the drawing in three pieces, from the bitlines at the top left to the output latch at the bottom right.
 
 .. image:: img/slice.png
    :width: 100%
+
+The table below gives the extracted capacitance of each matched pair of nodes (matching bench on the slice's
+extraction, the slice configuration's run). A difference is taken over the larger of the two; couplings not listed
+are zero on both sides.
+
+==========  ===================  =====================  =====================  =====================  =====================
+Pair        Total (fF)           Coupling to SAE (fF)   Coupling to tail (fF)  Coupling to SEL (fF)   Coupling to SEL_B (fF)
+==========  ===================  =====================  =====================  =====================  =====================
+XA/XB       8.660/8.797, 1.56 %  0.2006/0.1990, 0.83 %  2.675/2.717, 1.57 %    0                      0
+OUTN/OUTP   3.154/3.097, 1.81 %  0.1435/0.1422, 0.90 %  0                      0                      0
+DL/DLB      7.837/7.897, 0.76 %  0.3191/0.3111, 2.50 %  0.3261/0.3315, 1.62 %  0.0444/0.0449, 1.05 %  0.0938/0.0942, 0.52 %
+BL0/BLB0    2.257/2.289, 1.39 %  0                      0                      0.0378/0.0389, 2.90 %  0.0184/0.0184, 0 %
+BL1/BLB1    2.291/2.266, 1.11 %  0                      0                      0.0389/0.0378, 2.90 %  0.0184/0.0184, 0 %
+==========  ===================  =====================  =====================  =====================  =====================
+
+Two pairs exceed the 2 % that the layout is held to (signoff/pending). Each bitline's coupling to SEL differs by
+about 0.001 fF, from the other pair's select gates, which a slice extracted alone sees on one side only. DL and
+DLB differ in their coupling to SAE at the one crossing of the pair. XA and XB carry 8.66 and 8.80 fF of wire,
+against 8 fF.
 
 
 10. Runs
