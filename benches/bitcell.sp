@@ -90,8 +90,8 @@ Xq Q 0 0 VDD VDD QL sky130_fd_sc_hd__buf_1
 * Each group stands for devices repeated across the macro, biased as they
 * sit in a read, and carries mult so that its mismatch is the average of
 * that many draws. Wire loads are those of netlist/ratcol.sp, and each
-* slice's own wiring is its present extraction's (SAE 4.2 fF, PCH_B 3.0 fF,
-* WREN 0.7 fF a slice). With the real cells, amplifiers, row drivers, write
+* slice's own wiring is its extraction's (SAE 7.1 fF, PCH_B 1.5 fF, WREN
+* 1.0 fF a slice, in the hand-drawn slice). With the real cells, amplifiers, row drivers, write
 * drivers and precharges in their place, SAE moved by 2 ps and write_ns by
 * 5 % at ss_cold.
 
@@ -114,19 +114,19 @@ Xwlen_s N3_HELD 0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.0 ad=0.58 as=0.58 pd=4.
 * tail's two fingers, and the wiring
 Xsae_p VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=60 m=60
 Xsae_n 0 SAE 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=30 m=30
-Csae SAE 0 75f
+Csae SAE 0 118f
 
 * PCH_B: 30 more precharges, every terminal high
 Xpch_p VDD PCH_B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=60 m=60
 Xpch_e VDD PCH_B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=30 m=30
-Cpch_b PCH_B 0 57f
+Cpch_b PCH_B 0 34f
 
 * WREN: 15 more write drivers, the stack that writes with its data line
 * pulled low, the other held off by its data input
 Xwren_on 0 WREN 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15
 Xwren_off VDD WREN NL_HELD 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15
 Xwren_data NL_HELD 0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15
-Cwren WREN 0 22f
+Cwren WREN 0 27f
 
 * ===========================================================================
 * Measures

@@ -280,3 +280,15 @@ def test_slice_undecided_at_the_flip_point_ends_the_search():
 
     offset = SliceBench(Undecided(2.0), SUPPLY, ("a", "b")).offset_mv(16)
     assert offset == pytest.approx(2.0, abs=0.3)
+
+
+def test_sae_wiring_of_the_slice():
+    from ratcol.offset import sae_wire_ff
+    text = (".subckt slice BL0 SAE VDD VSS\nC1 SAE VSS 5e-15\nC2 xsa_tail SAE 1.5e-15\nC3 BL0 VSS 9e-15\n.ends\n"
+            "C9 SAE 0 1e-12\n")
+    assert sae_wire_ff(text) == pytest.approx(6.5)
+    assert sae_wire_ff(".subckt slice BL0 SAE\nXsa DL DLB SAE sa\n.ends\n") == 0.0
+    with pytest.raises(MeasureError, match="not a number"):
+        sae_wire_ff(".subckt slice SAE\nC1 SAE VSS 5f\n.ends\n")
+    with pytest.raises(MeasureError, match="no subcircuit slice"):
+        sae_wire_ff(".subckt sa SAE\n.ends\n")

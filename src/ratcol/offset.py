@@ -25,6 +25,8 @@ RATIO_RANGE = (0.02, 1.0)
 SAE_START = 0.1
 SLICE_STOP_NS = 3.5
 TIMING_SPLIT_MV = 25.0
+OTHER_SLICES = 15
+ROW_WIRE_FF = 12.0
 MARK = "@@ratcol-offset-done@@"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -165,10 +167,11 @@ VSAEB sae_bias 0 0
 RSAEB sae_bias sae {{1 + 1e12*(1 - hold)}} noisy=0
 
 * The other 15 amplifiers' SAE gates, tail and reset devices at 15 times
-* the width, their SAE wiring (about 1 fF a slice) and 12 fF along the row.
+* the width, their SAE wiring (15 times this slice's own) and 12 fF along
+* the row.
 XLTN  vss sae vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=45 nf=30 ad=6.525 as=6.525 pd=61.8 ps=61.8 nrd=0.0064 nrs=0.0064
 XLRP  vdd sae vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=60 ad=4.35 as=4.35 pd=51.6 ps=51.6 nrd=0.0097 nrs=0.0097
-CSAE  sae 0 27f
+CSAE  sae 0 {sae_ff}f
 
 * trim and calibration lines; the slice makes its own complement
 {trim}
@@ -192,10 +195,28 @@ def cell_loads():
     return "\n".join(lines)
 
 
+def sae_wire_ff(netlist_text):
+    """Capacitance on the slice's own SAE net in its netlist, in fF (none in a schematic)."""
+    match = re.search(r"^\.subckt\s+slice\b.*?^\.ends", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise MeasureError("the netlist holds no subcircuit slice")
+    total = 0.0
+    for line in match.group(0).splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "Cc" and "SAE" in (words[1].upper(), words[2].upper()):
+            try:
+                total += float(words[3])
+            except ValueError as error:
+                raise MeasureError(f"capacitor value {words[3]} is not a number: {line.strip()}") from error
+    return total * 1e15
+
+
 def deck(header, netlist):
+    sae = OTHER_SLICES * sae_wire_ff(Path(netlist).read_text()) + ROW_WIRE_FF
     return (f"* sa_offset  trim search and offset of the sense amplifier in the drawn slice\n"
             f".include {header}\n.include {netlist}\n"
-            + SLICE_BENCH.format(mid=MID_CODE, bits=CODE_BITS, cells=cell_loads(), trim=trim_lines(False))
+            + SLICE_BENCH.format(mid=MID_CODE, bits=CODE_BITS, cells=cell_loads(), trim=trim_lines(False),
+                                 sae_ff=f"{sae:.1f}")
             + ".end\n")
 
 
