@@ -38,8 +38,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # the transient noise estimate. Trim lines are driven as in the slice: T from
 # a kit buffer, TB from a kit inverter on T.
 
-AMPLIFIER_BENCH = """\
-.param split = 0
+# parameters and supply of both benches
+PREAMBLE = """\
 .param code  = {mid}
 .param cal   = 1
 .param hold  = 0
@@ -49,6 +49,9 @@ AMPLIFIER_BENCH = """\
 * supply
 VDD   vdd 0 {{vdd}}
 VSS   vss 0 0
+"""
+
+AMPLIFIER_BENCH = ".param split = 0\n" + PREAMBLE + """
 
 * data lines, low line drops from the precharge level
 VDL   dl_src  0 dc {{vdd - max(-split, 0)}} ac 1
@@ -114,18 +117,7 @@ def amplifier_deck(header, netlist):
 # the bitlines as SAE starts to rise, because the coupling ratio depends on
 # the corner and the drawing.
 
-SLICE_BENCH = """\
-.param step  = 0
-.param split = 0
-.param code  = {mid}
-.param cal   = 1
-.param hold  = 0
-{bits}
-.option sparse
-
-* supply
-VDD   vdd 0 {{vdd}}
-VSS   vss 0 0
+SLICE_BENCH = ".param step  = 0\n.param split = 0\n" + PREAMBLE + """
 
 * precharge released at 0.3 ns in a read, held on in calibration
 VPCH  pch_src 0 pulse({{vdd*hold}} {{vdd*max(1 - cal, hold)}} 0.3n 100p 100p 20n 40n)
@@ -416,6 +408,12 @@ class SliceBench(Bench):
         self.kick_mv = None
         self.seen = {}
 
+    @staticmethod
+    def settings(code, step, split, cal, hold):
+        """Commands that set the bench for one analysis; step and split in volts."""
+        return [f"alterparam code = {code}", f"alterparam step = {step:.6e}", f"alterparam split = {split:.6e}",
+                f"alterparam cal = {cal}", f"alterparam hold = {hold}", "reset"]
+
     def calibrate(self):
         # A transient without noise repeats its decision exactly, so one
         # decision stands for the search's votes.
@@ -445,12 +443,7 @@ class SliceBench(Bench):
     def transient(self, code, step, cal):
         """The reply to one transient with the step given in volts."""
         return self.session.run([
-            f"alterparam code = {code}",
-            f"alterparam step = {step:.6e}",
-            "alterparam split = 0",
-            f"alterparam cal = {cal}",
-            "alterparam hold = 0",
-            "reset",
+            *self.settings(code, step, 0, cal, 0),
             f"tran 10p {SLICE_STOP_NS}n",
             "let qend = v(q)[length(v(q)) - 1]",
             "let vsup = v(vdd)[length(v(vdd)) - 1]",
@@ -467,12 +460,7 @@ class SliceBench(Bench):
 
     def regeneration_s(self, code, split_mv):
         text = self.session.run([
-            f"alterparam code = {code}",
-            f"alterparam step = {self.step_v(split_mv):.6e}",
-            "alterparam split = 0",
-            "alterparam cal = 0",
-            "alterparam hold = 0",
-            "reset",
+            *self.settings(code, self.step_v(split_mv), 0, 0, 0),
             f"tran 5p {SLICE_STOP_NS}n",
             "let spread = abs(v(xsl.outp) - v(xsl.outn))",
             "meas tran grow_start when spread=0.02 rise=1",
@@ -492,12 +480,7 @@ class SliceBench(Bench):
     def read_timing(self, code, split_mv):
         """SAE's edge, 10 to 90 %, and SAE at 50 % to the latch outputs half a supply apart."""
         text = self.session.run([
-            f"alterparam code = {code}",
-            f"alterparam step = {self.step_v(split_mv):.6e}",
-            "alterparam split = 0",
-            "alterparam cal = 0",
-            "alterparam hold = 0",
-            "reset",
+            *self.settings(code, self.step_v(split_mv), 0, 0, 0),
             f"tran 10p {SLICE_STOP_NS}n",
             "let spread = abs(v(xsl.outp) - v(xsl.outn))",
             f"meas tran sae_low when v(sae)={0.1 * self.supply:.4f} rise=1",
@@ -518,12 +501,7 @@ class SliceBench(Bench):
         side_a, side_b = self.nodes
         stop = 1 / (4 * tau)
         text = self.session.run([
-            f"alterparam code = {code}",
-            "alterparam step = 0",
-            f"alterparam split = {split_mv * 1e-3:.6e}",
-            "alterparam cal = 0",
-            "alterparam hold = 1",
-            "reset",
+            *self.settings(code, 0, split_mv * 1e-3, 0, 1),
             f"dc vsaeb 0 {self.supply:.4f} 0.02",
             f"let level = {HELD_LEVEL}*v(vdd)[0]",
             f"meas dc sae_coarse when v({side_a})=$&level fall=1",
