@@ -126,7 +126,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Runs outside the sign-off run, results recorded in doc/design_review.rst
 # ---------------------------------------------------------------------------
-.PHONY: calce late flop mismatch recal drift crossings size setuphold yield
+.PHONY: calce late flop mismatch recal drift noise crossings size setuphold yield
 calce: all layout packages
 	$(RUN) signoff sim signoff/ratcol.toml calce --corner tt
 
@@ -151,6 +151,10 @@ recal: all layout packages
 drift: all packages
 	$(RUN) signoff sim signoff/ratcol.toml sa_drift --corner tt --samples 20 --out build/drift
 	$(RUN) $(PYTHON) -m ratcol.drift --summary build/drift/spec/sa_drift > doc/drift_record.txt
+
+# latch noise from decisions under seeded noise, amplifier leaf, 20 samples
+noise: all packages
+	$(RUN) signoff sim signoff/ratcol.toml sa_noise --corner tt --samples 20 --out build/noise
 
 # each block's shortest bench at slow and cold, and at fast and hot at 1.62 V
 crossings: all layout packages

@@ -510,25 +510,36 @@ slower than the real drivers.
 2.1 Offset, trim search and latch noise
 ---------------------------------------
 
-The sa_offset bench holds one mismatch sample in one ngspice process for the whole run. The process is driven
-through a pipe, with alterparam and reset between transients, so every decision sees the same mismatch draw.
-Each decision is a 3 ns transient with SAE rising at 1 ns, and Q is read at its end. The slow crossing corner
-(ss, 1.62 V, -40 C) needs the 2 ns after SAE: with a 1.5 ns window the latch and output latch had not settled there
-on a split near the offset.
+The sa_offset bench simulates the amplifier inside the drawn slice's extraction and holds one mismatch sample in one
+ngspice process for the whole run. The process is driven through a pipe, with alterparam and reset between
+transients, so every decision sees the same mismatch draw. Pair 0 is selected, and each bitline carries the pass
+gates of its eight cells (two kit devices of four cells' width, one on a stored 0 and one on a stored 1) and 2 fF of
+wire. The timer fires SAE at about 1.3 ns into the load of 16 amplifiers: the other 15 as their tail and reset
+gates at 15 times the width, 15 times the slice's own extracted SAE wiring and 12 fF along the row. Each decision is
+a 3.5 ns transient and Q is read at its end.
 
-In calibration both data lines sit at the precharge level and CAL is high, so the half-step finger is on, and the
-search sets the code with three decisions per trial bit. The transient is noiseless, so the votes agree. To read,
-CAL is low. The offset at a code is the DL - DLB split at which Q flips, found by bisection to 0.05 mV. It is taken
-at the final code (trimmed_mv) and at mid-scale (untrimmed_mv), and step_mv is the offset shift per code around the
-final code.
+In calibration the precharge stays on and CAL is high, so the half-step finger is on, and the search sets the code
+with one decision per trial bit. The transient is noiseless, so three votes would repeat the same decision. To
+read, CAL is low, the precharge lets go of the bitlines at 0.3 ns and a step through 2 fF lowers one line of the
+pair at 0.8 ns. The split is read off the bitlines as SAE passes 10 % of the supply, less the split that the
+precharge's release leaves by itself (about 1 mV, from the drawing), which therefore stays part of the offset. The
+first step sets the step's coupling ratio, so later steps land close to the split asked for. The offset at a code is
+the split at which Q flips, found by bisection to 0.1 mV; where Q is still undecided at the end of a transient the
+split lies on the flip point and the bisection ends there. It is taken at the final code (trimmed_mv and the signed
+residual_mv), at the next code (step_mv) and at mid-scale to 0.5 mV (untrimmed_mv and mid_code_mv). The bench also
+prints the kick, the fall of a bitline after SAE rises, and from a read 25 mV beyond the offset the SAE edge (10 to
+90 %) and the time from SAE at 50 % to the latch outputs half a supply apart.
 
 ngspice has no periodic noise analysis, so noise_uv is an estimate from .noise. The amplifier is held in its
-integration state: SAE is driven from a bench source instead of its buffer, at the level (found by a DC sweep)
-where the internal nodes sit at 0.9 VDD, with the trimmed code and split applied. The input-referred density from
-DL to XA - XB is integrated from 1 MHz up to 1/(4 tau), the noise bandwidth of one pole at the regeneration time
-constant tau. tau is taken from a transient as the time for OUTP - OUTN to grow from 20 mV to 200 mV, divided by
-ln 10. At this bias the reset devices still conduct and the tail carries less than its integration current, so the
-estimate errs high. The bench's source resistors are noiseless because they stand for the bench, not the block.
+integration state: both bitlines of pair 0 are tied to bench sources through 100 ohm, the precharge is off, and SAE
+is driven from a bench source instead of the timer, at the level (found by a coarse and then a fine DC sweep) where
+the internal nodes sit at 0.9 VDD, with the trimmed code and split applied. The input-referred density from BL0 to
+XA - XB is integrated from 1 MHz up to 1/(4 tau), the noise bandwidth of one pole at the regeneration time constant
+tau. tau is taken from a transient as the time for OUTP - OUTN to grow from 20 mV to 200 mV, divided by ln 10. At
+this bias the reset devices still conduct and the tail carries less than its integration current, so the estimate
+errs high. The bench's source resistors are noiseless because they stand for the bench, not the block. The second
+estimate, from decisions under seeded transient noise (2.3), needs each device's own noise source and so runs on the
+amplifier leaf in the bench sa_noise, outside the sign-off run.
 
 2.2 Macro run
 -------------
@@ -553,9 +564,12 @@ end, prints the smallest of each (guard_lead_ns, guard_tail_ns), and fails when 
 2.3 Latch noise from decisions under seeded noise
 -------------------------------------------------
 
-The sa_offset bench prints a second noise figure, noise_tran_uv, beside noise_uv. It is the sigma of a Gaussian
+The sa_noise bench (python3 -m ratcol.latchnoise, on the amplifier leaf between its 2 kohm sources, outside the
+sign-off run) prints a second noise figure, noise_tran_uv, after its own trim search. It is the sigma of a Gaussian
 S-curve fitted to the decisions of the amplifier under seeded transient noise, with the input held around its trip
-point, and it is measured at the latch's real bias rather than at a held DC point.
+point, and it is measured at the latch's real bias rather than at a held DC point. It ran inside sa_offset until that
+bench moved onto the drawn slice, whose extraction numbers its devices anew, so the sources can no longer be placed by
+device name there.
 
 The sources are sized from one noiseless decision at the trimmed code and offset, in the offset deck. For each input
 device, conducting trim group, latch NMOS and latch PMOS the bench takes gm, averaged from the device's turn-on (10 %
