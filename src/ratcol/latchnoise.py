@@ -439,6 +439,7 @@ def transient_noise(header, netlist, folder, supply, temperature, code, trip_mv,
 # ---------------------------------------------------------------------------
 
 def main():
+    import os
     import sys
 
     folder, header, netlist = bench_files()
@@ -448,8 +449,10 @@ def main():
         bench = Bench(sessions[0], supply)
         code = bench.calibrate()
         trimmed = bench.offset_mv(code)
+    # A nominal run has no mismatch seed; its noise sources take seed 1.
+    seed = number("SIGNOFF_SEED", int) if os.environ.get("SIGNOFF_SEED") else 1
     result = transient_noise(header, netlist, folder, supply, number("SIGNOFF_TEMP"), code, trimmed,
-                             number("SIGNOFF_SEED", int), log=lambda line: print(line, file=sys.stderr))
+                             seed, log=lambda line: print(line, file=sys.stderr))
     report({"code": code, "trimmed_mv": abs(trimmed), "noise_tran_uv": result.sigma_mv * 1e3})
 
 
