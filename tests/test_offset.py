@@ -117,8 +117,9 @@ def test_measure_figures():
     figures = measure(Bench(FakeSession(amplifier, tau=25e-12, noise=350e-6)))
     assert figures["code"] == 23
     assert figures["trimmed_mv"] == pytest.approx(0.5, abs=0.05)
-    assert figures["untrimmed_mv"] == pytest.approx(18.7, abs=0.05)
-    assert figures["step_mv"] == pytest.approx(2.6, abs=0.05)
+    # untrimmed and step are found to 0.5 mV
+    assert figures["untrimmed_mv"] == pytest.approx(18.7, abs=0.25)
+    assert figures["step_mv"] == pytest.approx(2.6, abs=0.25)
     assert figures["noise_uv"] == pytest.approx(350.0)
 
 

@@ -33,6 +33,8 @@ from ratcol import MeasureError
 from ratcol.offset import bench_files, open_slice, report, run, sessions_closed
 
 ENDS = {"low": (1.62, -40.0), "high": (1.98, 85.0)}
+# The offset where each code was found serves as the other end's starting point.
+CENTRE_RESOLUTION_MV = 0.5
 
 
 def end_header(text, supply, temp):
@@ -55,8 +57,8 @@ def open_end(name, folder, header_text, netlist):
 def measure(low, high):
     code_low = low.calibrate()
     code_high = high.calibrate()
-    trimmed_low = low.offset_mv(code_low)
-    trimmed_high = high.offset_mv(code_high)
+    trimmed_low = low.offset_mv(code_low, resolution=CENTRE_RESOLUTION_MV)
+    trimmed_high = high.offset_mv(code_high, resolution=CENTRE_RESOLUTION_MV)
     low_to_high = high.offset_mv(code_low, trimmed_high)
     high_to_low = low.offset_mv(code_high, trimmed_low)
     return {

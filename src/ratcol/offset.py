@@ -23,7 +23,7 @@ HELD_LEVEL = 0.9
 RATIO_GUESS = 0.2
 RATIO_RANGE = (0.02, 1.0)
 SAE_START = 0.1
-SLICE_STOP_NS = 3.5
+SLICE_STOP_NS = 3.0
 TIMING_SPLIT_MV = 25.0
 OTHER_SLICES = 15
 ROW_WIRE_FF = 12.0
@@ -135,9 +135,9 @@ VDB   db   0 0
 * lines leak alike, and 2 fF of wire.
 {cells}
 
-* split, a step on the line to be lowered at 0.8 ns
-VSTA  sta 0 pwl(0 0 0.8n 0 0.9n {{-max(-step, 0)}})
-VSTB  stb 0 pwl(0 0 0.8n 0 0.9n {{-max(step, 0)}})
+* split, a step on the line to be lowered at 0.6 ns
+VSTA  sta 0 pwl(0 0 0.6n 0 0.7n {{-max(-step, 0)}})
+VSTB  stb 0 pwl(0 0 0.6n 0 0.7n {{-max(step, 0)}})
 CSTA  sta bl0  2f
 CSTB  stb blb0 2f
 
@@ -148,8 +148,8 @@ VHB   blb0_src 0 {{vdd - max(split, 0)}}
 RHA   bl0_src  bl0  {{100 + 1e12*(1 - hold)}} noisy=0
 RHB   blb0_src blb0 {{100 + 1e12*(1 - hold)}} noisy=0
 
-* timer fired at 1 ns, as in a read, or SAE held at a bench level
-VTRIG trig_src 0 pulse(0 {{vdd}} 1n 100p 100p 3n 40n)
+* timer fired at 0.8 ns, as in a read, or SAE held at a bench level
+VTRIG trig_src 0 pulse(0 {{vdd}} 0.8n 100p 100p 3n 40n)
 XBTRG trig_src vss vss vdd vdd trig sky130_fd_sc_hd__buf_2
 VSAEN saen 0 {{vdd}}
 XTIM  trig saen sae_drv wloff vdd vss timer
@@ -565,7 +565,7 @@ def measure(bench, transient_noise=None):
     code = bench.calibrate()
     trimmed = bench.offset_mv(code)
     neighbour = code + 1 if code < LAST_CODE else code - 1
-    step = (trimmed - bench.offset_mv(neighbour, trimmed)) / (neighbour - code)
+    step = (trimmed - bench.offset_mv(neighbour, trimmed, UNTRIMMED_RESOLUTION_MV)) / (neighbour - code)
     untrimmed = bench.offset_mv(MID_CODE, trimmed + (code - MID_CODE) * step, UNTRIMMED_RESOLUTION_MV)
     tau = bench.regeneration_s(code, trimmed + 1.0)
     noise = bench.noise_uv(code, trimmed, tau)
