@@ -514,19 +514,19 @@ The sa_offset bench simulates the amplifier inside the drawn slice's extraction 
 ngspice process for the whole run. The process is driven through a pipe, with alterparam and reset between
 transients, so every decision sees the same mismatch draw. Pair 0 is selected, and each bitline carries the pass
 gates of its eight cells (two kit devices of four cells' width, one on a stored 0 and one on a stored 1) and 2 fF of
-wire. The timer fires SAE at about 1.3 ns into the load of 16 amplifiers: the other 15 as their tail and reset
+wire. The timer fires SAE at about 1.1 ns into the load of 16 amplifiers: the other 15 as their tail and reset
 gates at 15 times the width, 15 times the slice's own extracted SAE wiring and 12 fF along the row. Each decision is
-a 3.5 ns transient and Q is read at its end.
+a 3 ns transient and Q is read at its end.
 
 In calibration the precharge stays on and CAL is high, so the half-step finger is on, and the search sets the code
 with one decision per trial bit. The transient is noiseless, so three votes would repeat the same decision. To
 read, CAL is low, the precharge lets go of the bitlines at 0.3 ns and a step through 2 fF lowers one line of the
-pair at 0.8 ns. The split is read off the bitlines as SAE passes 10 % of the supply, less the split that the
+pair at 0.6 ns. The split is read off the bitlines as SAE passes 10 % of the supply, less the split that the
 precharge's release leaves by itself (about 1 mV, from the drawing), which therefore stays part of the offset. The
 first step sets the step's coupling ratio, so later steps land close to the split asked for. The offset at a code is
 the split at which Q flips, found by bisection to 0.1 mV; where Q is still undecided at the end of a transient the
 split lies on the flip point and the bisection ends there. It is taken at the final code (trimmed_mv and the signed
-residual_mv), at the next code (step_mv) and at mid-scale to 0.5 mV (untrimmed_mv and mid_code_mv). The bench also
+residual_mv), and to 0.5 mV at the next code (step_mv) and at mid-scale (untrimmed_mv and mid_code_mv). The bench also
 prints the kick, the fall of a bitline after SAE rises, and from a read 25 mV beyond the offset the SAE edge (10 to
 90 %) and the time from SAE at 50 % to the latch outputs half a supply apart.
 
