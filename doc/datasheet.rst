@@ -255,10 +255,16 @@ it), with the reason for each size beside the device.
 .. image:: img/sa_schematic.png
    :width: 100%
 
-The trim step measured on the amplifier alone is 3.7 to 4.8 mV at tt (sa_offset). In the drawn slice, with the
-wiring of the layout and the macro's sense-enable edge, it is larger: the model bench's trim ends give 7.5 to 10.4 mV
-a code over the corners (section 8). The plots below show the offset of the 20 samples before and after trim, and
-the trim transfer (offset against code) of the model at each corner with the amplifier's measured ends.
+The amplifier's figures come from the sa_offset bench, which simulates it inside the drawn slice's extraction as in
+a read: the precharge lets go of the bitlines, a step lowers one line of the selected pair, and the timer fires SAE
+into the load of 16 amplifiers. The search runs as in calibration, with the precharge on and CAL high. In a read the
+input pair pulls both bitlines down by 360 to 460 mV as SAE rises, which lowers its transconductance while the trim
+units keep their gate drive, so the step in a read is @STEP@ mV a code at tt, against 3.7 to 4.8 mV for the
+amplifier alone between resistive sources. Half a step then comes near the 4 mV limit, and the difference between
+calibration (bitlines held) and a read (bitlines floating) adds to it, so the trimmed offset misses the limit in a
+few samples at tt, ss_cold and fs_cold (section 6, signoff/pending). The plots below show the offset of the 20
+samples before and after trim, and the trim transfer (offset against code) of the model at each corner with the
+drawn slice's measured ends.
 
 .. image:: img/offset_trim.png
 
@@ -271,7 +277,8 @@ runs, so the search ends at code 16; with one mismatch draw (make mismatch) the 
 .. image:: img/calibration_search.png
 
 The sense-enable timer fires SAE through a NAND of the trigger and SAEN with a minimum NMOS stack, whose fall tracks
-the cell's pass gate and pull-down, and three drivers. Its schematic is below.
+the cell's pass gate and pull-down, and three drivers, the last a 20 um PMOS for an edge of about 0.2 ns across 16
+amplifiers (section 6). Its schematic is below.
 
 .. image:: img/timer_schematic.png
    :width: 100%
@@ -302,59 +309,62 @@ model with the transistors at each corner.
      - Model trim range (mV)
      - Cal. cycles
    * - tt
-     - 1.464
-     - 1.495
-     - 2.1
-     - 194
-     - 211
-     - 127.0
+     - 1.247
+     - 1.310
+     - 5.0
+     - 220
+     - 222
+     - 99.8
      - 17
    * - ss_cold
-     - 2.191
-     - 2.378
-     - 8.5
-     - 117
-     - 196
-     - 155.8
+     - 1.916
+     - 1.964
+     - 2.5
+     - 103
+     - 138
+     - 121.0
      - 17
    * - ss_hot
-     - 2.170
-     - 2.266
-     - 4.4
-     - 125
-     - 125
-     - 111.9
+     - 1.921
+     - 1.925
+     - 0.2
+     - 132
+     - 109
+     - 90.7
      - 17
    * - fs_cold
-     - 1.780
-     - 1.861
-     - 4.5
-     - 150
-     - 195
-     - 134.6
+     - 1.528
+     - 1.561
+     - 2.2
+     - 152
+     - 136
+     - 108.9
      - 17
    * - sf_hot
-     - 1.301
-     - 1.318
-     - 1.3
-     - 240
-     - 248
-     - 122.5
+     - 1.096
+     - 1.143
+     - 4.3
+     - 323
+     - 182
+     - 90.7
      - 17
 
 The model's error is within the specification's 15 % at every corner (model_agreement). At tt its supply power on the
-macro's power window is 1.143 mW against the transistors' 1.216 mW.
+macro's power window is 1.004 mW against the transistors' 1.058 mW.
 
 .. image:: img/access_corners.png
 
-The model reads slow at ss_cold because its output stage (t_out, taken from the slower Q edge of one drawn slice)
-is about 0.8 ns there. Its split at SAE lies above the macro's smallest, which is the least over 16 columns and
-every read. The model bench also prints the model's trim range (15 steps, the shorter end), which a project row
+The model reads slow at every corner by 0.2 to 5 %, because its output stage (t_out) is taken from the slower Q edge
+of one drawn slice. Its split at SAE lies above the macro's smallest at every corner but ss_hot, because the
+macro's is the least over 16 columns and every read. The model's blocks still take the first drawing's loads on
+SAE and the other control lines, and its regeneration fit has no input below 10 mV (signoff/pending). The model bench also prints the model's trim range (15 steps, the shorter end), which a project row
 holds at 40 mV, and its split at SAE, which another holds at 25 mV.
 
 The model's calibration yield (make yield, the yield record) draws 500 samples of 16 columns at each corner,
 with offsets, trim steps and decision noise from 20 transistor samples of the amplifier at that corner, and
-calibrates each with the trim-search RTL. The table below gives the result.
+calibrates each with the trim-search RTL. The table below gives the result of its last run, which took its samples
+from the amplifier alone between resistive sources, before the offset bench moved onto the drawn slice. It has not
+been run on the drawn slice, whose trim step is larger (section 7).
 
 .. list-table::
    :header-rows: 1
