@@ -127,7 +127,7 @@ measured figures beside them show.
 =====================  =====  ========  ================================================================
 Parameter              Limit  Unit      Measured worst case and source
 =====================  =====  ========  ================================================================
-t_ACC, CLK to Q        4.0    ns max    2.191 ns (ss_cold), macro, extracted; stretch 3.0 ns also met
+t_ACC, CLK to Q        4.0    ns max    1.921 ns (ss_hot), macro, extracted; stretch 3.0 ns also met
 t_SU, setup            1.0    ns min    0.25 ns (A in a read, ss_cold), short control-path bench, schematic
 t_H, hold              0.3    ns min    0.05 ns, short control-path bench, schematic (the setup and hold record)
 Clock period           10     ns min    every pattern read back at 100 MHz at every corner, extracted
@@ -152,32 +152,56 @@ specification sets them; their typical column is the median.
      - Unit
      - Bench and source
    * - Read access, CLK to the last Q bit
-     - 1.301
-     - 1.464
-     - 2.191
+     - 1.096
+     - 1.247
+     - 1.921
      - ns
-     - macro, extracted; max at ss_cold
+     - macro, extracted; max at ss_hot
    * - Smallest split at SAE over every read
-     - 117
-     - 194
-     - 240
+     - 103
+     - 220
+     - 323
      - mV
      - macro, extracted; min at ss_cold
    * - CLK to WLEN
-     - 0.256
-     - 0.292
-     - 0.451
+     - 0.339
+     - 0.400
+     - 0.652
      - ns
      - macro, extracted
    * - WLEN to SAE
-     - 0.284
-     - 0.308
-     - 0.454
+     - 0.295
+     - 0.296
+     - 0.449
+     - ns
+     - macro, extracted
+   * - SAE edge, 10 to 90 %, across 16 amplifiers
+     - 0.187
+     - 0.188
+     - 0.273
+     - ns
+     - macro, extracted
+   * - SAE at 50 % to the amplifiers' decision
+     - 0.213
+     - 0.255
+     - 0.397
+     - ns
+     - macro, extracted
+   * - Decision to Q at 50 %
+     - 0.300
+     - 0.331
+     - 0.563
+     - ns
+     - macro, extracted
+   * - Precharge release ahead of the wordline, at device thresholds
+     - 0.205
+     - 0.257
+     - 0.429
      - ns
      - macro, extracted
    * - Supply power, alternating reads and writes at 100 MHz
      -
-     - 1.216
+     - 1.058
      -
      - mW
      - macro, extracted; tt only (limit 1.6)
@@ -193,36 +217,54 @@ specification sets them; their typical column is the median.
      - 0
      -
      - macro, extracted, every corner
+   * - Split at SAE through the timer, mean less three sigma
+     - 73.6
+     - 149.0
+     - 223.1
+     - mV
+     - bitcell, extracted, 20 samples a corner; min at ss_cold
    * - Offset after trim
-     - 0.14
-     - 1.00
-     - 2.36
+     - @OFFMIN@
+     - @OFFMED@
+     - @OFFMAX@
      - mV
-     - sa_offset, schematic (limit 4, stretch 2)
+     - sa_offset, extracted, 20 samples at tt (limit 4, stretch 2)
+   * - Offset after trim, ss_cold and fs_cold
+     - @COLDMIN@
+     -
+     - @COLDMAX@
+     - mV
+     - sa_offset, extracted, 10 samples a corner
    * - Offset before trim
-     - 1.29
-     - 10.9
-     - 21.2
+     - @UNMIN@
+     - @UNMED@
+     - @UNMAX@
      - mV
-     - sa_offset, schematic
-   * - Trim step
-     - 3.73
-     - 3.98
-     - 4.84
+     - sa_offset, extracted
+   * - Trim step in a read
+     - @STMIN@
+     - @STMED@
+     - @STMAX@
      - mV
-     - sa_offset, schematic
+     - sa_offset, extracted
+   * - Bitline kick of the input pair
+     - @KMIN@
+     - @KMED@
+     - @KMAX@
+     - mV
+     - sa_offset, extracted
    * - Latch noise, .noise estimate
-     - 2.14
-     - 3.24
-     - 4.13
+     - @NMIN@
+     - @NMED@
+     - @NMAX@
      - mV rms
-     - sa_offset, schematic; an estimate from .noise at a held DC point
+     - sa_offset, extracted; an estimate from .noise at a held DC point
    * - Latch noise, transient estimate
-     - 0.19
-     - 0.69
-     - 2.04
+     -
+     - 1.15
+     -
      - mV rms
-     - sa_offset, schematic; S-curve of 43 decisions under seeded noise sources sized from .noise
+     - sa_noise, amplifier leaf, schematic, one nominal run (make noise runs 20 samples)
    * - Trim range, amplifier alone (shorter end)
      - 61.8
      - 76.2
@@ -230,16 +272,35 @@ specification sets them; their typical column is the median.
      - mV
      - sa_trim, schematic; min at sf_hot (limit 40)
    * - Trim range, drawn slice (shorter end)
-     - 131.2
-     - 155.9
-     - 194.8
+     - @STRMIN@
+     - @STRTT@
+     - @STRMAX@
      - mV
      - slice_trim, extracted; min at ss_hot (limit 40)
+
+The energy of one cycle comes from the model's block simulations in the CI run (section 8): the control path (clock
+branch, input latches, enables, decoder, wordline and timer, with the columns' loads) through one read, one write
+and one idle cycle, and drawn slices with their bitline pairs through a read of each polarity and a write. The
+table below gives it at tt and at sf_hot, split into the control path and the 16 columns.
+
+==================  =============  ===============  ===========  =============  ===============  ===========
+Cycle               tt, control    tt, 16 columns   tt, total    sf_hot, ctrl   sf_hot, columns  sf_hot, total
+==================  =============  ===============  ===========  =============  ===============  ===========
+Read (pJ)           3.35           12.43            15.78        4.16           15.44            19.60
+Write (pJ)          2.54           2.81             5.36         3.25           3.51             6.75
+Idle (pJ)           1.61           0                1.61         1.89           0                1.89
+==================  =============  ===============  ===========  =============  ===============  ===========
+
+Alternating reads and writes at 100 MHz take (15.78 + 5.36) / 2 pJ every 10 ns, 1.057 mW, against the 1.058 mW that
+the macro run measured at tt. A read costs three times a write because each of the 16 columns restores the bitline
+and data line that its input pair pulled down (the kick) as well as the one that the cell discharged. The standby
+current is not given yet.
 
 The clocked latch has no periodic noise analysis in ngspice, so both noise figures are estimates. The .noise figure
 holds the latch at a DC point where its reset devices still conduct and reads high. The transient figure injects
 seeded noise sources, sized from each dominant device's gm at the latch's own bias, and fits an S-curve to the
-decisions; its standard error is about a quarter of the figure on one sample.
+decisions; its standard error is about a quarter of the figure on one sample. It needs each device's own noise
+source, so it runs on the amplifier leaf, not in the drawn slice.
 
 7. Sense amplifier and trim
 ===========================
