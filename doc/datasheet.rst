@@ -292,9 +292,9 @@ Idle (pJ)           1.61           0                1.61         1.89           
 ==================  =============  ===============  ===========  =============  ===============  ===========
 
 Alternating reads and writes at 100 MHz take (15.78 + 5.36) / 2 pJ every 10 ns, 1.057 mW, against the 1.058 mW that
-the macro run measured at tt. A read costs three times a write because each of the 16 columns restores the bitline
-and data line that its input pair pulled down (the kick) as well as the one that the cell discharged. The standby
-current is not given yet.
+the macro run measured at tt. A read costs three times a write, almost all of it in the columns (0.78 pJ a column
+against 0.18 pJ in a write); how that splits between the amplifier, its bitlines and the output latch, and the
+standby current, are not given yet.
 
 The clocked latch has no periodic noise analysis in ngspice, so both noise figures are estimates. The .noise figure
 holds the latch at a DC point where its reset devices still conduct and reads high. The transient figure injects
