@@ -323,10 +323,10 @@ The findings of both reviews are given in the following table.
 3. Runs outside the sign-off run
 ================================
 
-These runs are make targets, each a `signoff sim` of one bench. They are not part of CI. The runs of R5, R8 and C3
-were made on the first cut (schematic, the first timer and ctrl, separate pattern benches) and have not been
-repeated on the present design; the others were made on the present design, with the extracted slice wherever the
-macro or the slice takes part.
+These runs are make targets or single `signoff sim` runs of one bench. They are not part of CI. The runs of R5, R8
+and C3 were made on the first cut (schematic, the first timer and ctrl, separate pattern benches), and the others
+except R29, R31 and R35 on the first drawing of the slice, with the wordline and precharge on parallel paths; none
+of them has been repeated on the present design unless its row says so.
 
 .. list-table::
    :header-rows: 1
@@ -336,6 +336,27 @@ macro or the slice takes part.
      - Run
      - Corner
      - Result
+   * - R29
+     - short control-path bench before and after the wordline waited for the precharge (previous ctrl rerun by
+       hand, overlap measured with the macro's own code), then whole macro runs
+     - tt, ss_cold, sf_hot, ff at 1.62 V and 85 C
+     - Before: a wordline above 0.45 V while PCH_B was below VDD - 0.45 V for 29 ps (tt), 85 ps (ss_cold), 56 ps
+       (sf_hot) and 22 ps (ff, 1.62 V, 85 C). After: no overlap, release margins 0.24, 0.38, 0.19 and 0.25 ns, no
+       read or write error. Whole macro at tt and ss_cold on the first drawing: errors 0, no overlap, access 1.627
+       and 2.469 ns.
+   * - R35
+     - the macro bench at ff, 1.62 V, 85 C from a configuration outside the project (not committed)
+     - ff_hot_low
+     - The step guard's window came from the corner's own calibration timing (0.363 to 1.272 ns). Errors 0, no
+       overlap, access 1.641 ns, model error 3.78 %, every code 16 (first drawing of the slice).
+   * - R31
+     - make test and make demo in a fresh clone under bash -lc with an empty HOME and only /usr/local/bin,
+       /usr/bin and /bin on PATH
+     - tt
+     - make test: 354 tests passed from the clone's own virtual environment. make demo interrupted after about
+       70 s with SIGINT to make's process group: 5 s later no make, signoff, bench or ngspice process of the clone
+       was left. One make demo ran to its end before its last step, which read the wrong log, was corrected; the
+       corrected target was not run to its end again.
    * - R5
      - make calce (CE high, WE toggling through calibration)
      - tt
