@@ -363,22 +363,32 @@ class Bench:
             raise MeasureError(f"regeneration time constant {tau:.3e} s is not positive")
         return tau
 
+    nodes = ("xsa.xa", "xsa.xb")
+    noise_input = "vdl"
+
+    def held_settings(self, code, split_mv):
+        """Commands that hold the amplifier at the split for the noise analysis."""
+        return [f"alterparam code = {code}", f"alterparam split = {split_mv * 1e-3:.6e}", "alterparam cal = 0",
+                "alterparam hold = 1", "reset"]
+
     def noise_uv(self, code, split_mv, tau):
+        side_a, side_b = self.nodes
         stop = 1 / (4 * tau)
         text = self.session.run([
-            f"alterparam code = {code}",
-            f"alterparam split = {split_mv * 1e-3:.6e}",
-            "alterparam cal = 0",
-            "alterparam hold = 1",
-            "reset",
-            f"dc vsaeb 0 {self.supply:.4f} 0.002",
+            *self.held_settings(code, split_mv),
+            f"dc vsaeb 0 {self.supply:.4f} 0.02",
             f"let level = {HELD_LEVEL}*v(vdd)[0]",
-            "meas dc sae_level when v(xsa.xa)=$&level fall=1",
+            f"meas dc sae_coarse when v({side_a})=$&level fall=1",
+            "let sae_from = sae_coarse - 0.03",
+            "let sae_to = sae_coarse + 0.03",
+            "dc vsaeb $&sae_from $&sae_to 0.001",
+            f"let level = {HELD_LEVEL}*v(vdd)[0]",
+            f"meas dc sae_level when v({side_a})=$&level fall=1",
             "alter vsaeb dc = $&sae_level",
             "op",
-            "let held = v(xsa.xa)/v(vdd)",
+            f"let held = v({side_a})/v(vdd)",
             "print held",
-            f"noise v(xsa.xa,xsa.xb) vdl dec 20 {NOISE_START_HZ:.3e} {stop:.3e}",
+            f"noise v({side_a},{side_b}) {self.noise_input} dec 20 {NOISE_START_HZ:.3e} {stop:.3e}",
             "print inoise_total",
             "destroy all",
         ])
@@ -399,6 +409,8 @@ class SliceBench(Bench):
     asks land close to the split wanted, and every figure is given in the
     split that was read.
     """
+
+    noise_input = "vha"
 
     def __init__(self, session, supply, nodes):
         super().__init__(session, supply)
@@ -497,32 +509,8 @@ class SliceBench(Bench):
             raise MeasureError(f"SAE edge {edge:.3e} s and decision {decision:.3e} s must both be positive")
         return {"sae_edge_ns": edge * 1e9, "decision_ns": decision * 1e9}
 
-    def noise_uv(self, code, split_mv, tau):
-        side_a, side_b = self.nodes
-        stop = 1 / (4 * tau)
-        text = self.session.run([
-            *self.settings(code, 0, split_mv * 1e-3, 0, 1),
-            f"dc vsaeb 0 {self.supply:.4f} 0.02",
-            f"let level = {HELD_LEVEL}*v(vdd)[0]",
-            f"meas dc sae_coarse when v({side_a})=$&level fall=1",
-            "let sae_from = sae_coarse - 0.03",
-            "let sae_to = sae_coarse + 0.03",
-            "dc vsaeb $&sae_from $&sae_to 0.001",
-            f"let level = {HELD_LEVEL}*v(vdd)[0]",
-            f"meas dc sae_level when v({side_a})=$&level fall=1",
-            "alter vsaeb dc = $&sae_level",
-            "op",
-            f"let held = v({side_a})/v(vdd)",
-            "print held",
-            f"noise v({side_a},{side_b}) vha dec 20 {NOISE_START_HZ:.3e} {stop:.3e}",
-            "print inoise_total",
-            "destroy all",
-        ])
-        check_errors(text)
-        held = value(text, "held")
-        if abs(held - HELD_LEVEL) > 0.02:
-            raise MeasureError(f"internal node held at {held:.3f} VDD, not {HELD_LEVEL} VDD")
-        return value(text, "inoise_total") * 1e6
+    def held_settings(self, code, split_mv):
+        return self.settings(code, 0, split_mv * 1e-3, 0, 1)
 
 
 SLICE_PORTS = "BL0 BLB0 BL1 BLB1 PCH_B SEL SEL_B SAE T4 T3 T2 T1 T0 CAL Q VDD VSS".split()
