@@ -6,8 +6,9 @@ amplifier, whose offset is trimmed after reset by a successive-approximation sea
 so the sense-enable timer can fire on a small bitline split and the read access stays short at the slow corner.
 
 Every block is in transistors. One data bit's column slice (precharge, column mux, write driver, trimmed sense
-amplifier and output latch) is drawn in Magic, DRC and LVS clean, and its capacitance extraction takes the
-schematic's place in every bench of the macro. The rest of the periphery and the array are schematics with estimated
+amplifier and output latch) is drawn by hand in Magic as a matched core, 4.80 um by 73.75 um, DRC and LVS clean, and
+its capacitance extraction takes the schematic's place in every bench of the macro and in the sense amplifier's
+offset benches. The rest of the periphery and the array are schematics with estimated
 wire loads. The datasheet, doc/datasheet.rst, describes the macro for its users.
 
 ## Block diagram
@@ -117,7 +118,7 @@ build/venv, which needs the system's python3 with its venv module and access to 
 target that runs a bench puts build/venv/bin first in PATH, so signoff's command benches (`python3 -m ratcol...`) run
 this clone's code. `.ci/run` builds everything from source, runs `make test`, then `signoff run` on every
 configuration in signoff/ and prints signoff/pending. `make layout` draws the column slice with Magic
-(layout/slice.tcl) into build/layout; `klayout -zz -r doc/img/slice_png.py` renews its picture, doc/img/slice.png.
+(layout/slice.tcl) into build/layout; `$PYTHON_EXE doc/img/slice_png.py` renews its picture, doc/img/slice.png.
 
 The runs below are make targets outside the sign-off run. Their results are recorded in the design review or in the
 generated record named.
@@ -128,10 +129,11 @@ generated record named.
 | make recal | the macro with RST_N asserted in a write, the supply moved, a second calibration and a read-back | design review |
 | make mismatch | the macro with one mismatch draw at tt, calibrated with and without the step guard | design review |
 | make crossings | each block's shortest bench at ss, 1.62 V, -40 C and at ff, 1.62 V, 85 C | design review |
-| make drift | 20 amplifier samples trimmed at 1.8 V and 27 C, read across supply and temperature | doc/drift_record.txt |
+| make drift | 20 samples of the amplifier in the drawn slice trimmed at 1.8 V and 27 C, read across supply and temperature | doc/drift_record.txt (last made on the amplifier alone) |
+| make noise | latch noise of the amplifier leaf from decisions under seeded noise, 20 samples at tt | its run folder, build/noise |
 | make setuphold | setup and hold of A, D, WE and CE at every corner on the short control-path bench | doc/setuphold.txt |
 | make size | the sense amplifier's Gaussian-process sizing loop, about 45 CPU minutes | doc/sizing_record.txt |
-| make yield | 500 model samples of 16 columns at each corner, calibrated by the trim-search RTL, with offsets, steps and noise from sa_offset | doc/yield_record.txt |
+| make yield | 500 model samples of 16 columns at each corner, calibrated by the trim-search RTL, with offsets, steps and noise from sa_offset | doc/yield_record.txt (last made on the amplifier alone) |
 | make flow | the calibration logic behind its clock gate through the stock OpenROAD flow on sky130hd (also the flow bench of the sign-off run) | the flow bench's figures |
 | make schematic-png | PNG views of the sense amplifier's and the timer's schematics | doc/img |
 
