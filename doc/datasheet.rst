@@ -85,13 +85,15 @@ logic's clock is gated off.
 4.3 Recalibration
 -----------------
 
-The trim step scales with VDD - Vt while most of the offset it cancels does not, so a code found at one supply and
-temperature leaves more offset at another. Recalibrate by pulsing RST_N once the temperature has moved by more than
-38 C from the point of the last calibration. Within that move every one of 20 mismatch samples kept its offset
-within 4 mV at any supply in the range (make drift, schematic, calibration at 1.8 V and 27 C, read from -15 C to
-65 C, in the drift record). The worst point outside it was 5.23 mV at 1.98 V and -40 C. A code set at one corner of
-the range and read at the opposite one (1.62 V and -40 C against 1.98 V and 85 C) left up to 6.52 mV, with 5 of 20
-samples above 4 mV (sa_crossing, schematic), so a calibration does not carry across the whole range.
+The trim step moves with supply and temperature, temperature more than supply, while most of the offset it cancels
+does not, so a code found at one supply and temperature leaves more offset at another. On the amplifier alone between
+resistive sources, every one of 20 mismatch samples kept its offset within 4 mV at any supply from -15 C to 65 C
+after a calibration at 1.8 V and 27 C (make drift, schematic, the drift record), which set the rule to recalibrate by
+pulsing RST_N once the temperature has moved by more than 38 C. In the drawn slice the offset after trim already
+misses 4 mV in a few samples where the trim was set (section 6), and a code set at one corner of the range and read
+at the opposite one (1.62 V and -40 C against 1.98 V and 85 C) left up to @CROSSW@ mV (sa_crossing, extracted, 20
+samples at the tt process), so a calibration does not carry across the whole range. make drift has not been run on
+the drawn slice, so the 38 C rule rests on the amplifier alone.
 
 A reset asserted during a write lets that write finish, and the array keeps its contents through the
 recalibration (make recal, extracted, at tt).
