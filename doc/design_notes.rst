@@ -504,6 +504,16 @@ The first stand-in for the other 15 write drivers on WREN (30 devices with both 
 slower than the real drivers in the bitcell bench. It now has one conducting and one off stack per driver, 5 %
 slower than the real drivers.
 
+1.42 The model's regeneration fit turned negative after the SAE driver grew
+---------------------------------------------------------------------------
+
+With the stronger SAE driver and the wordline waiting for the precharge, the model's column block fired its first
+read 0.15 ns ahead of the timer's own wait, only 14 ps after the split began, so that read saw 5.7 mV. Its decision
+(0.261 ns) came sooner than that of the held 8 mV split (0.297 ns), because its bitline kept falling during
+regeneration, and the fit of t0 + tau ln(VDD / dV) gave tau = -7 ps, which stopped the macro run at tt. The block's
+two reads now fire 0.03 ns before and 0.07 ns after the timer's wait, so the read in the fit has a large split (136 mV
+at tt), and tau came to 14 ps at tt and 10 ps at ss_cold (model bench). The fit still has no input below 10 mV.
+
 2. Measurement methods
 ======================
 
