@@ -130,8 +130,8 @@ measured figures beside them show.
 Parameter              Limit  Unit      Measured worst case and source
 =====================  =====  ========  ================================================================
 t_ACC, CLK to Q        4.0    ns max    1.921 ns (ss_hot), macro, extracted; stretch 3.0 ns also met
-t_SU, setup            1.0    ns min    0.25 ns (A in a read, ss_cold), short control-path bench, schematic
-t_H, hold              0.3    ns min    0.05 ns, short control-path bench, schematic (the setup and hold record)
+t_SU, setup            1.0    ns min    0.05 ns at most, short control-path bench, extracted slice (the setup and hold record)
+t_H, hold              0.3    ns min    0.05 ns at most, short control-path bench, extracted slice (the setup and hold record)
 Clock period           10     ns min    every pattern read back at 100 MHz at every corner, extracted
 Calibration            48     cycles    17 cycles from RST_N release to CAL_DONE, every corner, extracted
 =====================  =====  ========  ================================================================
