@@ -123,7 +123,7 @@ The findings of both reviews are given in the following table.
        next. A 0.3 ns hold does not suit flip-flops on the same clock; the flop bench changes every input
        0.2 ns after the rising edge, as such flip-flops would, and runs outside the sign-off run at ss_cold
        and sf_hot (make flop). Setup and hold measured at every corner (make setuphold, doc/setuphold.txt) are
-       at most 0.25 ns and 0.05 ns, so the datasheet's 1.0 ns and 0.3 ns keep 0.75 ns and 0.25 ns of margin.
+       at most 0.05 ns each, so the datasheet's 1.0 ns and 0.3 ns keep 0.95 ns and 0.25 ns of margin.
      - The macro run at every corner; make flop; make setuphold.
    * - R13
      - CI cannot land on a 2-core machine: 18 macro transients used about 330 CPU minutes.
@@ -428,10 +428,10 @@ of them has been repeated on the present design unless its row says so.
        slice: no read or write error, smallest split 201 and 190 mV, CLK to Q 2.22 and 1.47 ns. The bitcell,
        sa_trim and sa_offset runs were made before the merge of the new timer, which none of them contains.
    * - C3
-     - make setuphold (short control-path bench, schematic)
+     - make setuphold (short control-path bench, the drawn slice extracted, the present ctrl)
      - 5 corners
-     - Worst setup 0.25 ns (A at ss_cold), worst hold 0.05 ns (doc/setuphold.txt), against the datasheet's
-       1.0 ns and 0.3 ns.
+     - Worst setup 0.05 ns, worst hold 0.05 ns (doc/setuphold.txt), against the datasheet's 1.0 ns and 0.3 ns.
+       On the first drawing with the earlier ctrl the worst setup was 0.25 ns (A at ss_cold).
    * - R16
      - make size (36 evaluations, seed 1, amplifier alone, schematic)
      - ss_cold, tt, sf_hot
