@@ -91,7 +91,7 @@ resistive sources, every one of 20 mismatch samples kept its offset within 4 mV 
 after a calibration at 1.8 V and 27 C (make drift, schematic, the drift record), which set the rule to recalibrate by
 pulsing RST_N once the temperature has moved by more than 38 C. In the drawn slice the offset after trim already
 misses 4 mV in a few samples where the trim was set (section 6), and a code set at one corner of the range and read
-at the opposite one (1.62 V and -40 C against 1.98 V and 85 C) left up to @CROSSW@ mV (sa_crossing, extracted, 20
+at the opposite one (1.62 V and -40 C against 1.98 V and 85 C) left up to 16.8 mV (sa_crossing, extracted, 20
 samples at the tt process), so a calibration does not carry across the whole range. make drift has not been run on
 the drawn slice, so the 38 C rule rests on the amplifier alone.
 
@@ -226,41 +226,41 @@ specification sets them; their typical column is the median.
      - mV
      - bitcell, extracted, 20 samples a corner; min at ss_cold
    * - Offset after trim
-     - @OFFMIN@
-     - @OFFMED@
-     - @OFFMAX@
+     - 0.04
+     - 1.87
+     - 6.09
      - mV
      - sa_offset, extracted, 20 samples at tt (limit 4, stretch 2)
    * - Offset after trim, ss_cold and fs_cold
-     - @COLDMIN@
+     - 0.27
      -
-     - @COLDMAX@
+     - 5.24
      - mV
      - sa_offset, extracted, 10 samples a corner
    * - Offset before trim
-     - @UNMIN@
-     - @UNMED@
-     - @UNMAX@
+     - 1.05
+     - 6.81
+     - 29.6
      - mV
-     - sa_offset, extracted
+     - sa_offset, extracted, 20 samples at tt
    * - Trim step in a read
-     - @STMIN@
-     - @STMED@
-     - @STMAX@
+     - 4.54
+     - 5.63
+     - 8.60
      - mV
-     - sa_offset, extracted
+     - sa_offset, extracted, 20 samples at tt
    * - Bitline kick of the input pair
-     - @KMIN@
-     - @KMED@
-     - @KMAX@
+     - 456
+     - 460
+     - 462
      - mV
-     - sa_offset, extracted
+     - sa_offset, extracted, 20 samples at tt
    * - Latch noise, .noise estimate
-     - @NMIN@
-     - @NMED@
-     - @NMAX@
+     - 2.12
+     - 3.38
+     - 4.26
      - mV rms
-     - sa_offset, extracted; an estimate from .noise at a held DC point
+     - sa_offset, extracted, 20 samples at tt; an estimate from .noise at a held DC point
    * - Latch noise, transient estimate
      -
      - 1.15
@@ -274,9 +274,9 @@ specification sets them; their typical column is the median.
      - mV
      - sa_trim, schematic; min at sf_hot (limit 40)
    * - Trim range, drawn slice (shorter end)
-     - @STRMIN@
-     - @STRTT@
-     - @STRMAX@
+     - 108.6
+     - 126.9
+     - 149.9
      - mV
      - slice_trim, extracted; min at ss_hot (limit 40)
 
@@ -322,7 +322,7 @@ The amplifier's figures come from the sa_offset bench, which simulates it inside
 a read: the precharge lets go of the bitlines, a step lowers one line of the selected pair, and the timer fires SAE
 into the load of 16 amplifiers. The search runs as in calibration, with the precharge on and CAL high. In a read the
 input pair pulls both bitlines down by 360 to 460 mV as SAE rises, which lowers its transconductance while the trim
-units keep their gate drive, so the step in a read is @STEP@ mV a code at tt, against 3.7 to 4.8 mV for the
+units keep their gate drive, so the step in a read is 4.5 to 8.6 mV a code at tt, against 3.7 to 4.8 mV for the
 amplifier alone between resistive sources. Half a step then comes near the 4 mV limit, and the difference between
 calibration (bitlines held) and a read (bitlines floating) adds to it, so the trimmed offset misses the limit in a
 few samples at tt, ss_cold and fs_cold (section 6, signoff/pending). The plots below show the offset of the 20
@@ -569,11 +569,13 @@ against 8 fF.
 ========
 
 Every figure of sections 5 to 9 not marked otherwise comes from one whole sign-off run, ``.ci/run`` on a clean clone
-of commit 1a9fca4 with an empty HOME (signoff 1.6c, ngspice 45). It ran 317 tests, then ``signoff run`` on both
-configurations: SIGNOFF PASS for the slice and SIGNOFF OPEN for the macro, whose one open row, the project's
-sa_offset_crossing (6.52 mV against 4 mV, section 4.3), is on the pending list with three recorded attempts. The
-five planted faults were all caught. The run took 40.1 minutes on 8 cores and 147.4 CPU minutes. The model's
-yield, the drift record and the setup and hold figures come from the make targets named beside them.
+of commit d370b61 with an empty HOME (signoff 1.6c, ngspice 45). It ran 384 tests, then ``signoff run`` on both
+configurations: SIGNOFF OPEN for the macro and for the slice, every failing row on the pending list (the trimmed
+offset at tt, ss_cold and fs_cold, the crossing row, the slice's pair matching and its XA and XB wiring). The six
+planted faults were all caught. The run took 61.0 minutes on 8 cores and 175.1 CPU minutes. The matched-node table
+of section 9 comes from the same run's slice configuration. The setup and hold figures come from make setuphold on
+the present design; the model's yield, the drift record and the sizing record come from earlier make targets on
+the amplifier alone, as their sections say.
 
 The figure below shows one read cycle of the macro run at tt: the clock, the selected wordline and SAE, column 0's
 data lines and its Q.

@@ -33,63 +33,72 @@ wire loads. The datasheet, doc/datasheet.rst, describes the macro for its users.
 
 ## Results
 
-Every figure below comes from one run, the whole `signoff run` of `.ci/run` on a clean clone of commit 1a9fca4
-(signoff 1.6c, ngspice 45), called "the CI run" below. "Extracted" means the macro with the drawn column slice's
-capacitance extraction in all 16 columns and every other block as a schematic; "schematic" means no drawn block
-takes part; "model" means the real-number model with parameters from block simulations at the same corner. Rows
-marked "project" are the project's own rows in signoff/ratcol.toml; the rest are the specification's. The
-datasheet gives the same figures with their minimum, typical and maximum over the corners.
+Every figure below comes from one run, the whole `.ci/run` on a clean clone of commit d370b61 (signoff 1.6c, ngspice
+45), called "the CI run" below. "Extracted" means the drawn column slice's capacitance extraction, in all 16
+columns of the macro or alone in a slice bench, with every other block as a schematic; "schematic" means no drawn
+block takes part; "model" means the real-number model with parameters from block simulations at the same corner.
+Rows marked "project" are the project's own rows in signoff/ratcol.toml and signoff/slice.toml; the rest are the
+specification's. The datasheet gives the same figures with their minimum, typical and maximum over the corners.
 
 | Row | Limit | Figure (worst case) | Where | Status |
 |---|---|---|---|---|
-| access (clock edge to valid Q) | at most 4.0 ns | 2.191 ns (ss_cold), 2.170 ns (ss_hot); 32 bit edges found in each | ss_cold, ss_hot | met, extracted |
-| access_stretch | at most 3.0 ns | 2.191 ns | ss_cold, ss_hot | met, extracted |
+| access (clock edge to valid Q) | at most 4.0 ns | 1.916 ns (ss_cold), 1.921 ns (ss_hot); 32 bit edges found in each | ss_cold, ss_hot | met, extracted |
+| access_stretch | at most 3.0 ns | 1.921 ns | ss_cold, ss_hot | met, extracted |
 | function_typical (checkerboard at 100 MHz) | 0 errors | 0 | tt | met, extracted |
-| readback_checkerboard, readback_inverse, readback_walking | 0 errors | 0 in every pattern at every corner | 5 corners | met, extracted |
+| readback_checkerboard, readback_inverse, readback_walking | 0 errors | 0 in every pattern at every corner, overlaps at device thresholds included | 5 corners | met, extracted |
 | calibration_transistors | at most 48 cycles | 17 cycles | tt | met, extracted |
-| power (100 MHz, alternating reads and writes) | at most 1.6 mW | 1.216 mW | tt | met, extracted |
-| bitcell_read_disturb | no flip | 0 in 100 mismatch samples (20 a corner); largest read bump 242 mV (sf_hot) | 5 corners | met, extracted |
-| bitcell_write | no failed write | 0 in 100 mismatch samples; slowest write 0.23 ns (ss_hot, sample 8) | 5 corners | met, extracted |
+| power (100 MHz, alternating reads and writes) | at most 1.6 mW | 1.058 mW | tt | met, extracted |
+| bitcell_read_disturb | no flip | 0 in 100 mismatch samples (20 a corner); largest read bump 220 mV (sf_hot) | 5 corners | met, extracted |
+| bitcell_write | no failed write | 0 in 100 mismatch samples; slowest write 0.94 ns from the wordline (ss_cold) | 5 corners | met, extracted |
 | bitcell_write_nominal (project) | no failed write | 0 at every corner, nominal devices | 5 corners | met, extracted |
-| sa_offset_trimmed | at most 4 mV | 2.36 mV, worst of 20 mismatch samples (codes 11 to 21, step 3.7 to 4.8 mV) | tt | met, schematic |
-| sa_offset_trimmed_stretch | at most 2 mV | 2.36 mV, 3 of 20 samples above | tt | missed (stretch, gates nothing) |
-| sa_offset_untrimmed | printed | 21.2 mV, worst of 20 samples | tt | printed |
-| sa_noise | printed | 2.1 to 4.1 mV rms over 20 samples: an estimate from .noise, which errs high (design notes, section 2.1); the transient estimate beside it, noise_tran_uv, 0.19 to 2.04 mV rms | tt | printed |
-| sa_trim_range | at least 40 mV | 61.8 mV (sf_hot); 65.3 to 86.8 mV at the other corners | 5 corners | met, schematic |
-| slice_trim_range (slice configuration) | at least 40 mV | 131.2 mV (ss_hot); 150.1 to 194.8 mV at the other corners | 5 corners | met, extracted |
+| bitcell_split (project) | mean less 3 sigma at least 25 mV | 73.6 mV (ss_cold: mean 132.1, sigma 19.5), 83.3 mV (fs_cold: mean 140.8, sigma 19.2) | ss_cold, fs_cold, 20 samples | met, extracted |
+| sa_offset_trimmed | at most 4 mV | 6.09 mV worst of 20 mismatch samples, 4 above 4 mV (codes 12 to 20, residual -2.77 to +6.09 mV, trim step in a read 4.5 to 8.6 mV) | tt | not met, extracted, in signoff/pending |
+| sa_offset_trimmed_cold (project) | at most 4 mV | 5.24 mV (ss_cold) and 5.01 mV (fs_cold), worst of 10 samples a corner, 3 of 20 above 4 mV; step 5.5 to 10.2 mV | ss_cold, fs_cold, 10 samples each | not met, extracted, in signoff/pending |
+| sa_offset_trimmed_stretch | at most 2 mV | 6.09 mV | tt | missed (stretch, gates nothing) |
+| sa_offset_untrimmed | printed | 29.6 mV, worst of 20 samples | tt | printed, extracted |
+| sa_noise | printed | 2.1 to 4.3 mV rms over 20 samples: an estimate from .noise, which errs high (design notes, 2.1); the transient estimate runs on the amplifier leaf in make noise | tt | printed, extracted |
+| sa_trim_range | at least 40 mV | 61.8 mV (sf_hot); 65.3 to 86.8 mV at the other corners | 5 corners | met, schematic (amplifier leaf) |
+| slice_trim_range (slice configuration) | at least 40 mV | 108.6 mV (ss_hot); 118.5 to 149.9 mV at the other corners | 5 corners | met, extracted |
 | slice drc, lvs | clean, match | no marker in the kit's KLayout deck or Magic's rules; 88 devices and 20 ports match | | met |
-| sa_offset_crossing (project) | at most 4 mV | 6.52 mV, 5 of 20 samples above; three attempts in the design notes | tt process, 1.62 V/-40 C and 1.98 V/85 C | not met, in signoff/pending |
+| slice_height (slice, project) | at most 80 um | 73.75 um on a width of 4.80 um | | met |
+| slice_matching (slice, project) | at most 2 % | 2.90 % (each bitline's coupling to SEL); table in the datasheet | | not met, extracted, in signoff/pending |
+| slice_xa_wire, slice_xb_wire (slice, project) | at most 8 fF | 8.66 fF and 8.80 fF | | not met, extracted, in signoff/pending |
+| sa_offset_crossing (project) | at most 4 mV | 16.77 mV, 9 of 20 samples above; on the first drawing 83.0 mV; attempts in the design notes (1.8, 1.34) | tt process, 1.62 V/-40 C and 1.98 V/85 C | not met, extracted, in signoff/pending |
 | calibration_logic | at most 48 cycles | 17 cycles, logic bench on the model with the trim-search RTL | tt (zero-delay) | met |
-| logic_bench | no failed check | 0 failures | tt (zero-delay) | met |
+| logic_bench | no failed check | 0 failures, with a wrong decision injected at every vote position | tt (zero-delay) | met |
 | logic_reset | no unknown output after reset | 0 unknown outputs | tt (zero-delay) | met |
-| model_agreement | within 15 % | 8.52 % (ss_cold); 1.30 to 4.54 % at the other corners | 5 corners | met, model against extracted |
-| model_split (project) | at least 25 mV | 125 mV (ss_hot); 195 to 248 mV at the other corners | 5 corners | met, model |
-| model_trim_range (project) | at least 40 mV | 111.9 mV (ss_hot); 122.5 to 155.8 mV at the other corners | 5 corners | met, model from the drawn slice's trim ends |
+| model_agreement | within 15 % | 5.03 % (tt); 0.22 to 4.29 % at the other corners | 5 corners | met, model against extracted |
+| model_split (project) | at least 25 mV | 108.6 mV (ss_hot); 136.4 to 221.9 mV at the other corners | 5 corners | met, model |
+| model_trim_range (project) | at least 40 mV | 90.7 mV (ss_hot, sf_hot); 99.8 to 121.0 mV at the other corners | 5 corners | met, model from the drawn slice's trim ends |
 | flow_route_violations | 0 | 0 | flow's own corners | met |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 0.238 ns, 0.781 ns (ss_100C_1v60) | | met |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 1.669 ns, 0.245 ns (ff_n40C_1v95) | | met |
 | flow_derate | at least 5 % | 5.00 %, read back from the timing run | | met |
 
-The five planted faults were caught in the CI run: trim_complement by sa_trim_range (-0.10 mV at sf_hot),
-write_data_swap by bitcell_write_nominal (4 failed writes at every corner), drawn_trim_slip by model_trim_range
-(-3.0 mV at tt), majority_vote by logic_bench (112 failed checks) and input_contact by the slice's LVS.
+The six planted faults were caught in the CI run: trim_complement by sa_trim_range, write_data_swap by
+bitcell_write_nominal, drawn_trim_slip by model_trim_range (the model's trim range 0 mV at tt in a run by hand on a
+patched copy), majority_vote and last_decision by logic_bench, and input_contact by the slice's LVS.
 
-Beside the rows, the macro run printed, at every corner: no wordline and precharge overlap, no Q toggle in a write
-cycle, no read with less than 25 mV at sense enable and no read in which an amplifier did not fire. The table below
-gives the figures that the timer sets, from the same run (extracted).
+Beside the rows, the macro run printed, at every corner: no wordline and precharge overlap at device thresholds (the
+wordline waits for the precharge's release, with 0.20 to 0.43 ns to spare), no Q toggle in a write cycle, no read
+with less than 25 mV at sense enable and no read in which an amplifier did not fire. The table below gives the read
+path from the same run (extracted), each stage the worst over the timed reads, and beside it the first drawing's
+access from the CI run on commit 1a9fca4.
 
-| Corner | Smallest split at SAE | CLK to WLEN | WLEN to SAE | Access | Model's access | Codes |
-|---|---|---|---|---|---|---|
-| tt | 194 mV | 0.292 ns | 0.308 ns | 1.464 ns | 1.495 ns (2.1 %) | 16 in every column |
-| ss_cold | 117 mV | 0.442 ns | 0.454 ns | 2.191 ns | 2.378 ns (8.5 %) | 16 in every column |
-| ss_hot | 125 mV | 0.451 ns | 0.415 ns | 2.170 ns | 2.266 ns (4.4 %) | 16 in every column |
-| fs_cold | 150 mV | 0.357 ns | 0.368 ns | 1.780 ns | 1.861 ns (4.5 %) | 16 in every column |
-| sf_hot | 240 mV | 0.256 ns | 0.284 ns | 1.301 ns | 1.318 ns (1.3 %) | 16 in every column |
+| Corner | Smallest split at SAE | CLK to WLEN | WLEN to SAE | SAE edge (10 to 90 %) | SAE to decision | Decision to Q | Access | First drawing's access | Model's access |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 220 mV | 0.400 ns | 0.296 ns | 0.188 ns | 0.255 ns | 0.331 ns | 1.247 ns | 1.464 ns | 1.310 ns (5.0 %) |
+| ss_cold | 103 mV | 0.648 ns | 0.442 ns | 0.273 ns | 0.352 ns | 0.563 ns | 1.916 ns | 2.191 ns | 1.964 ns (2.5 %) |
+| ss_hot | 132 mV | 0.652 ns | 0.449 ns | 0.267 ns | 0.397 ns | 0.514 ns | 1.921 ns | 2.170 ns | 1.925 ns (0.2 %) |
+| fs_cold | 152 mV | 0.494 ns | 0.384 ns | 0.205 ns | 0.328 ns | 0.398 ns | 1.528 ns | 1.780 ns | 1.561 ns (2.2 %) |
+| sf_hot | 323 mV | 0.339 ns | 0.295 ns | 0.187 ns | 0.213 ns | 0.300 ns | 1.096 ns | 1.301 ns | 1.143 ns (4.3 %) |
 
-The macro's amplifiers are matched in these runs, so every column ends at the same code (design review, R15, for a
-run with mismatch). Before the timer was set for a designed split, the first cut fired on a 1.4 V split (1.67 V at
-tt), and the checkerboard at tt on the schematic gave 0.878 mW; the drawn slice's wiring and the new timer together
-give 1.216 mW.
+The redrawn slice and the stronger SAE driver shortened the access at ss_cold from 2.19 to 1.92 ns, although the
+wordline now waits for the precharge's release, which alone had added 0.28 ns on the first drawing (design notes,
+1.36). The supply power at tt fell from 1.216 to 1.058 mW. The read path's own
+targets at ss_cold (an SAE edge of 0.15 ns, 0.25 ns to the decision, 0.35 ns to Q and 1.6 ns of access) are not
+reached yet (signoff/pending). The macro's amplifiers are matched in these runs, so every column ends at code 16
+(design review, R15, for a run with mismatch).
 
 ## Use
 
@@ -152,26 +161,24 @@ deck to its last file, are close to its CPU time.
 
 | Bench | Runs | Time a run | Sum |
 |---|---|---|---|
-| macro (model blocks, then the extracted macro) | 5 corners | 16.8 (ss_hot), 17.8 (sf_hot), 18.9 (fs_cold), 19.8 (ss_cold), 20.0 min (tt, with the power window); the model's blocks took 30 to 40 s of each | 93.6 min |
-| bitcell | 20 samples at each of 5 corners, and 5 nominal | 0.2 min at most | 14.5 min |
-| sa_offset (with the transient noise estimate) | 20 samples | 0.7 min at most | 12.8 min |
-| sa_crossing | 20 samples | 0.6 min at most | 9.7 min |
-| model | 5 corners | 0.65 min at most | 2.6 min |
-| sa_trim | 5 corners | 0.3 min at most | 1.4 min |
-| flow | 1 | 3.2 min | 3.2 min |
-| logic | 1 | under 1 s | |
-| planted faults (ratcol) | 4, each its row at every corner it holds | | 2.8 min |
-| slice (DRC, LVS, extraction, slice_trim, fault) | 1 | | 1.3 min |
+| macro (calibration timing, model blocks, then the extracted macro) | 5 corners | 17.6 to 22.3 min | 98.7 min |
+| bitcell (through ctrl's gates and the timer) | 20 samples at each of 5 corners, and 5 nominal | 0.33 min at most | 21.9 min |
+| sa_offset (drawn slice) | 20 samples at tt, 10 each at ss_cold and fs_cold | 0.73 min at most | 22.7 min |
+| sa_crossing (drawn slice) | 20 samples | 0.81 min at most | 14.3 min |
+| model | 5 corners | 0.54 min at most | 2.4 min |
+| sa_trim | 5 corners | 0.28 min at most | 1.3 min |
+| flow | 1 | 3.4 min | 3.4 min |
+| planted faults (ratcol) | 5, each its row at every corner it holds | | 162 s of wall time |
+| slice (DRC, LVS, extraction, slice_trim, matching, fault) | 1 | | about 1.5 min of wall time |
 
-.ci/run took 40.1 minutes of wall time on this 8-core machine and 147.4 CPU minutes (its user and system time,
-build and 317 tests included), against the architecture's budget of 150 CPU minutes. Its peak was 4.46 GB in one
-process. The model's block simulations in every macro run were paid for by a step-guard corner every 40 ps in place
-of 30 ps (design notes, 1.25); the transient noise estimate and the model's trim bisection were shortened to keep
-the whole within budget (design notes, 2.3 and the model's document).
+.ci/run took 61.0 minutes of wall time on this 8-core machine
+and 175.1 CPU minutes (its user and system time, build and 384 tests included), against the architecture's budget of
+170 CPU minutes and a target of 50 minutes of wall time: both are missed (signoff/pending). Its peak was 4.35 GB in
+one process.
 
-On a 2-core machine with 24 GB two simulations run at once: the 147.4 CPU minutes over two CPUs give about 74 minutes,
-and .ci/run should take about 76 minutes there (target 110, limit 120). This was estimated from the figures above,
-not run on such a machine.
+On a 2-core machine with 24 GB two simulations run at once: the 175.1 CPU minutes over two CPUs give about 88
+minutes, and .ci/run should take about 92 minutes there (limit 120). This was estimated from the figures above, not
+run on such a machine.
 
 ## Documents
 
