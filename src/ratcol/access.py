@@ -34,7 +34,7 @@ def access_figures(time, waves, level, cycles, rises):
     # clock to wordline enable to sense enable
     wlen_rises = crossings(time, waves["xmac.wlen"], level, 1)
     sae_rises = crossings(time, waves["xmac.sae"], level, 1)
-    clk_to_wlen, wlen_to_sae = [], []
+    clk_to_wlen, wlen_to_sae, sae_times = [], [], []
     for n in reads:
         start, stop = rises[n], rises[n + 1]
         wlen = first_between(wlen_rises, start, stop)
@@ -45,6 +45,7 @@ def access_figures(time, waves, level, cycles, rises):
             raise MeasureError(f"no SAE rise after WLEN in the read at edge {cycles[n]['index']}")
         clk_to_wlen.append(wlen - start)
         wlen_to_sae.append(sae - wlen)
+        sae_times.append(sae)
 
     # read path after SAE: its edge, each column's decision, then Q
     sae_lows = crossings(time, waves["xmac.sae"], 0.2 * level, 1)
@@ -53,9 +54,8 @@ def access_figures(time, waves, level, cycles, rises):
                                           crossings(time, waves[column(bit, "outn")], level, -1)]))
              for bit in range(BITS)}
     edges, decisions, outputs = [], [], []
-    for n in reads:
+    for n, sae in zip(reads, sae_times):
         start, stop = rises[n], rises[n + 1]
-        sae = first_between(sae_rises, first_between(wlen_rises, start, stop), stop)
         low = first_between(sae_lows, start, stop)
         high = first_between(sae_highs, low, stop) if low is not None else None
         if low is None or high is None:
