@@ -548,8 +548,8 @@ def environment(name):
     return text
 
 
-def measure(bench, transient_noise=None):
-    """The bench's figures; transient_noise(code, trimmed_mv) adds the S-curve's sigma."""
+def measure(bench):
+    """The bench's figures: trim search, offsets, step, noise, and on the slice the read's timing."""
     code = bench.calibrate()
     trimmed = bench.offset_mv(code)
     neighbour = code + 1 if code < LAST_CODE else code - 1
@@ -569,8 +569,6 @@ def measure(bench, transient_noise=None):
     if hasattr(bench, "read_timing"):
         figures["kick_mv"] = bench.kick_mv
         figures.update(bench.read_timing(code, trimmed + TIMING_SPLIT_MV))
-    if transient_noise:
-        figures["noise_tran_uv"] = transient_noise(code, trimmed).sigma_mv * 1e3
     return figures
 
 
