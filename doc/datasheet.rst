@@ -12,10 +12,10 @@ each input device. After reset a successive-approximation search sets each ampli
 bitlines sit at the precharge level, so the sense-enable timer fires on a bitline split of a few hundred millivolts
 or less and the read access stays short at the slow corner.
 
-- Read access 2.19 ns worst case (ss, 1.62 V, -40 C), against a limit of 4.0 ns.
-- Offset after trim 2.4 mV worst of 20 mismatch samples at tt, against a limit of 4 mV.
+- Read access 1.921 ns worst case (ss, 1.62 V, 85 C), against a limit of 4.0 ns.
+- Offset after trim 6.09 mV worst of 20 mismatch samples at tt, which misses the limit of 4 mV (section 6).
 - Calibration in 17 clock cycles after reset, with three votes per trim bit.
-- 1.22 mW at 100 MHz with alternating reads and writes (tt, 1.8 V, 27 C).
+- 1.058 mW at 100 MHz with alternating reads and writes (tt, 1.8 V, 27 C).
 
 Every figure in this datasheet names its source: "extracted" is the macro in transistors with the drawn column
 slice's capacitance extraction in all 16 columns and every other block as a schematic, "schematic" is a bench with
