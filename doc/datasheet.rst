@@ -20,7 +20,8 @@ or less and the read access stays short at the slow corner.
 Every figure in this datasheet names its source: "extracted" is the macro in transistors with the drawn column
 slice's capacitance extraction in all 16 columns and every other block as a schematic, "schematic" is a bench with
 no drawn block, and "model" is the real-number SystemVerilog model with parameters from block simulations at the
-same corner. Unless stated otherwise a figure comes from the whole sign-off run of section 10.
+same corner. The four figures of the list above are extracted. Unless stated otherwise a figure comes from the whole
+sign-off run of section 10.
 
 2. Pins
 =======
