@@ -180,6 +180,12 @@ On a 2-core machine with 24 GB two simulations run at once: the 175.1 CPU minute
 minutes, and .ci/run should take about 92 minutes there (limit 120). This was estimated from the figures above, not
 run on such a machine.
 
+Two later whole runs of .ci/run on clean clones of commits 1a38062 and 2e311ca, which change only the datasheet,
+gave the same figures but took 78.5 and 74.8 minutes of wall time and 293.3 and 278.6 CPU minutes on the same 8-core
+machine. A run of the sa_trim bench alone at tt, made between them, took 0.49 minutes of one CPU, against 0.28 at
+most in the run on d370b61, so the machine ran about 1.7 times slower; the cause was not looked into. At 278.6 CPU
+minutes a 2-core machine would need about 140 minutes for .ci/run, over the limit of 120 (estimated, not run).
+
 ## Documents
 
 - doc/datasheet.rst: the macro's datasheet, with its pins, timing, characteristics over the corners, calibration and
